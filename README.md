@@ -6,7 +6,7 @@ Each cell has an xschem schematic, a layout script on klayout.db, and views gene
 
 ## Set-up
 
-The library needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, ngspice, KLayout, GNU make, Python 3.11 with a virtual environment holding the packages of pyproject.toml, and the sign-off command `signoff`. `.ci/run` installs the Python packages and the Debian ones, and fails if a machine tool is missing.
+The two commands below need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, ngspice, KLayout, GNU make, Python 3.11 with its venv module, access to PyPI, and the sign-off command `signoff` on the machine. The first of them makes the virtual environment build/venv from pyproject.toml, so nothing has to be run before it.
 
 ```
 make          # builds every view of every cell
