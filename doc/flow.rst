@@ -45,9 +45,9 @@ The committed CDL and LEF are generated files. `make commit-views` copies them f
 Normal operation
 ----------------
 
-`make` builds the GDS, CDL and LEF of every cell. `make check` builds them, runs the project's tests with pytest and then `signoff run signoff/vettedlatch.toml`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. `make extract` writes the extracted netlists. Each of the targets gds, cdl, lef, extract and views takes `CELL=NAME` and then builds that cell alone, which is how a fault's build remakes only what its patch touches.
+`make` first makes the virtual environment build/venv from pyproject.toml, which is made again whenever pyproject.toml changes. It then builds the GDS, CDL and LEF of every cell. `make check` builds them, runs the project's tests with pytest and then `signoff run signoff/vettedlatch.toml`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. `make extract` writes the extracted netlists. Each of the targets gds, cdl, lef, extract and views takes `CELL=NAME` and then builds that cell alone, which is how a fault's build remakes only what its patch touches.
 
-.ci/run installs what it uses into build/venv and with apt-get, checks that the machine's EDA tools and the kit are present, builds the views, calls `make check` and prints the time of every stage and signoff/pending.
+.ci/run does only what no Makefile can do. It installs make, python3 and python3-venv with apt-get where they are missing, and checks that the machine's EDA tools and the kit are present. It then runs the README's two commands, `make` and `make check`, as a new user would, and prints the time of every stage and signoff/pending.
 
 Budget
 ------
@@ -58,17 +58,14 @@ Budget
    * - stage
      - time (s)
      - budget on 8 cores (s)
-   * - install of the Python packages
-     - 19
-     - 120, with the views
-   * - views of ve_latq_x1
-     - 1
-     - 120, with the install
-   * - own tests, 41 of them
-     - 0.5
-     - 60
-   * - `signoff run`, with one fault
-     - 17
-     - 480
+   * - Debian packages and tool check
+     - 0
+     - 120, with `make`
+   * - `make`, with the virtual environment and the views of ve_latq_x1
+     - 20
+     - 120, with the packages
+   * - `make check`, with 41 own tests and `signoff run` with one fault
+     - 21
+     - 540
 
 Extraction, characterisation and the routed block are not built yet, so they have no time. `make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.
