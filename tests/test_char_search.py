@@ -1,0 +1,59 @@
+import pytest
+
+from vettedlatch.char.search import SearchError, drive, least_passing
+
+RESOLUTION = 2e-12
+
+
+def run(boundary, guess=0.0, spread=10e-12, lowest=-1e-9, highest=1e-9):
+    results, calls = drive({"only": least_passing(guess, spread, RESOLUTION, lowest, highest)}, lambda asked: {key: value >= boundary for key, value in asked.items()})
+    return results["only"], calls
+
+
+@pytest.mark.parametrize("boundary", [-3.7e-10, -1.234e-11, 0.0, 4.5e-12, 6.1e-10])
+def test_result_passes_and_lies_within_resolution(boundary):
+    found, _ = run(boundary)
+    assert boundary <= found <= boundary + RESOLUTION
+
+
+def test_boundary_just_inside_the_window_is_found():
+    found, _ = run(1e-9 - 1e-12)
+    assert 1e-9 - 1e-12 <= found <= 1e-9
+    found, _ = run(-1e-9 + 1e-12)
+    assert -1e-9 + 1e-12 <= found <= -1e-9 + 1e-12 + RESOLUTION
+
+
+def test_boundary_just_above_the_window_is_undecided():
+    with pytest.raises(SearchError, match="nothing passes"):
+        run(1e-9 + 1e-12)
+
+
+def test_boundary_just_below_the_window_is_undecided():
+    with pytest.raises(SearchError, match="everything passes"):
+        run(-1e-9 - 1e-12)
+
+
+def test_seed_near_the_boundary_saves_probes():
+    _, far = run(3e-10, guess=0.0)
+    _, near = run(3e-10, guess=3.05e-10)
+    assert near < far
+
+
+def test_searches_in_lockstep_keep_their_own_results():
+    searches = {"early": least_passing(0.0, 10e-12, RESOLUTION, -1e-9, 1e-9), "late": least_passing(0.0, 10e-12, RESOLUTION, -1e-9, 1e-9)}
+    boundaries = {"early": -5e-11, "late": 2e-10}
+    results, calls = drive(searches, lambda asked: {key: value >= boundaries[key] for key, value in asked.items()})
+    for key, boundary in boundaries.items():
+        assert boundary <= results[key] <= boundary + RESOLUTION
+    alone = [run(boundary)[1] for boundary in boundaries.values()]
+    assert calls == max(alone)
+
+
+def test_a_probe_that_drops_a_verdict_fails():
+    with pytest.raises(SearchError, match="no verdict"):
+        drive({"only": least_passing(0.0, 10e-12, RESOLUTION, -1e-9, 1e-9)}, lambda asked: {})
+
+
+def test_guess_outside_the_window_is_refused():
+    with pytest.raises(SearchError):
+        run(0.0, guess=2e-9)

@@ -1,0 +1,187 @@
+import os
+import re
+from pathlib import Path
+
+from .ngspice import Session
+from .trial import THRESHOLD, ramp
+from .waves import MeasureError
+
+OPTIONS = "num_threads=1 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+LARGEST_STEP = 20e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2/libs.tech/ngspice"
+    if not path.is_dir():
+        raise BenchError(f"no ihp-sg13g2 ngspice folder under {root}")
+    return path
+
+
+def ports(netlist, name):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read netlist {netlist}: {error}") from error
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{netlist} has no .subckt {name}")
+    return match.group(1).split()
+
+
+def header(netlist, corner):
+    models = kit()
+    osdi = sorted((models / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError(f"no OSDI models under {models / 'osdi'}")
+    lines = [
+        f"* characterisation at {corner.name}",
+        f".lib {models}/models/cornerMOSlv.lib mos_{corner.process}",
+        f".include {Path(netlist).resolve()}",
+        f".option {OPTIONS}",
+        f".temp {corner.temp}",
+    ]
+    return lines, osdi
+
+
+def source(pin):
+    return f"v{pin.lower()}"
+
+
+class Bench:
+    """One cell in one libngspice circuit, with a PWL source on each input and a capacitor on its output."""
+
+    def __init__(self, cell, corner, netlist, folder):
+        self.cell, self.corner, self.vdd = cell, corner, corner.vdd
+        timing = cell.timing
+        self.output = timing.output.lower()
+        names = ports(netlist, cell.name)
+        missing = set(cell.pins) - set(names)
+        if missing:
+            raise BenchError(f"{netlist}: .subckt {cell.name} lacks ports {sorted(missing)}")
+        lines, osdi = header(netlist, corner)
+        for pin in names:
+            direction = cell.pins[pin]
+            if pin == "VDD":
+                lines.append(f"{source(pin)} {pin} 0 {self.vdd}")
+            elif pin == "VSS":
+                lines.append(f"{source(pin)} {pin} 0 0")
+            elif direction == "input":
+                lines.append(f"{source(pin)} {pin} 0 pwl(0 0 1 0)")
+        lines.append(f"xdut {' '.join(names)} {cell.name}")
+        lines.append(f"cload {timing.output} 0 1f")
+        lines.append(".end")
+        self.inputs = cell.inputs
+        self.session = Session("\n".join(lines) + "\n", folder, osdi)
+        self.nodes = [f"xdut.{node}" for node in cell.storage]
+        self.currents = [f"{source(pin)}#branch" for pin in self.inputs + ["VDD"]]
+
+    @property
+    def runs(self):
+        return self.session.runs
+
+    def run(self, trial, load, stop):
+        for pin in self.inputs:
+            self.session.alter_source(source(pin), trial.points(pin, self.vdd, stop))
+        self.session.alter("cload", load)
+        return self.session.transient(stop, LARGEST_STEP, [self.output, *self.nodes, *self.currents])
+
+    def expected(self, stored):
+        levels = {self.output: stored ^ self.cell.timing.output_inverted}
+        for node, name in zip(self.cell.storage, self.nodes):
+            levels[name] = stored ^ (node in self.cell.inverted)
+        return levels
+
+    def holds(self, waves, time, stored):
+        return settled(waves, time, self.expected(stored), self.vdd)
+
+    def edge(self, waves, name, rising, start, stop):
+        """(delay reference excluded) 50% crossing and 20 to 80% slew of a vector between start and stop."""
+        level = self.vdd
+        middle = waves.crossing(name, THRESHOLD * level, rising, start, stop)
+        first, last = (0.2, 0.8) if rising else (0.8, 0.2)
+        try:
+            slew = waves.crossing(name, last * level, rising, start, stop) - waves.crossing(name, first * level, rising, start, stop)
+        except MeasureError:
+            raise MeasureError(f"{name} does not complete its edge between {start:.4g} s and {stop:.4g} s") from None
+        return middle, slew
+
+    def energy(self, waves, start, stop):
+        return self.vdd * waves.charge(f"{source('VDD')}#branch", start, stop)
+
+    def charge(self, waves, pin, start, stop):
+        return waves.charge(f"{source(pin)}#branch", start, stop)
+
+
+def settled(waves, time, levels, vdd):
+    """Whether every named vector stands within 10% of the rail of its level at time."""
+    for name, level in levels.items():
+        volts = waves.at(name, time)
+        if (volts < 0.9 * vdd) if level else (volts > 0.1 * vdd):
+            return False
+    return True
+
+
+def settle(load):
+    """Time for the output to settle at a load, generous at ss."""
+    return 0.6e-9 + load * 25e3
+
+
+def window(slew):
+    return ramp(slew) / 2
+
+
+def leakage(cell, corner, netlist, folder):
+    """Static power of each state, from one operating point of one copy of the cell a state.
+
+    A held state is set by nodesets on the storage nodes. Power counts every
+    source that feeds the copy, the inputs too.
+    """
+    timing = cell.timing
+    names = ports(netlist, cell.name)
+    lines, osdi = header(netlist, corner)
+    states = []
+    for open_ in (1, 0):
+        for data in (0, 1):
+            for stored in ((data,) if open_ else (0, 1)):
+                states.append({timing.data: data, timing.enable: open_, timing.complement: 1 - open_, "stored": stored})
+    probes, sources = [], []
+    for index, state in enumerate(states):
+        nodes = []
+        for pin in names:
+            net = f"{pin.lower()}_{index}"
+            nodes.append(net)
+            if pin == "VDD":
+                volts = corner.vdd
+            elif pin == "VSS":
+                volts = 0.0
+            elif cell.pins[pin] == "input":
+                volts = corner.vdd * state[pin]
+            else:
+                continue
+            lines.append(f"v{net} {net} 0 {volts}")
+            sources.append((index, f"v{net}#branch", volts))
+        lines.append(f"xs{index} {' '.join(nodes)} {cell.name}")
+        for node in cell.storage:
+            level = state["stored"] ^ (node in cell.inverted)
+            lines.append(f".nodeset v(xs{index}.{node})={corner.vdd * level}")
+        probes.append(f"{timing.output.lower()}_{index}")
+    lines.append(".end")
+    session = Session("\n".join(lines) + "\n", folder, osdi)
+    values = session.operating_point(probes + [name for _, name, _ in sources])
+    session.close()
+    found = []
+    for index, state in enumerate(states):
+        shown = state["stored"] ^ timing.output_inverted
+        volts = values[probes[index]]
+        if (volts < 0.9 * corner.vdd) if shown else (volts > 0.1 * corner.vdd):
+            raise BenchError(f"the operating point of {cell.name} lost state {state}")
+        watts = -sum(volts * values[name] for at, name, volts in sources if at == index)
+        found.append({"state": state, "power": watts})
+    return found

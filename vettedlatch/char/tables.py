@@ -1,0 +1,137 @@
+import re
+from pathlib import Path
+
+from .run import CharacterisationError, within_budget
+
+SWEEP_STEP = 5e-12
+
+
+def lef_area(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacterisationError(f"cannot read {path}: {error}") from error
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise CharacterisationError(f"{path} has no SIZE line")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def rows_of(results, kind):
+    found = sorted((result for result in results if result["kind"] == kind), key=lambda result: result["row"] or 0)
+    if not found:
+        raise CharacterisationError(f"no {kind} results")
+    return found
+
+
+def single(results, kind):
+    found = [result for result in results if result["kind"] == kind]
+    if len(found) != 1:
+        raise CharacterisationError(f"{len(found)} {kind} results, where one is needed")
+    return found[0]
+
+
+def grid(rows, key, expected):
+    table = [[point[key] for point in row["points"]] for row in rows]
+    if len(table) != expected[0] or any(len(row) != expected[1] for row in table):
+        raise CharacterisationError(f"table {key} is not {expected[0]} by {expected[1]}")
+    return table
+
+
+def kinds_mean(edges, pin):
+    """Mean charge over the first edge of each kind, a kind being the pin's edge and the output's edge or none."""
+    first = {}
+    for edge in edges:
+        if pin in edge["charges"]:
+            first.setdefault((edge["edge"], edge["output"]), edge["charges"][pin])
+    if not first:
+        raise CharacterisationError(f"no edge of {pin} was measured")
+    return sum(first.values()) / len(first)
+
+
+def quiet_energy(edges, pin, edge):
+    for found in edges:
+        if pin in found["pins"] and found["edge"] == edge and found["output"] is None:
+            return found["energy"]
+    raise CharacterisationError(f"no {edge} of {pin} without an output edge was measured")
+
+
+def swept_setup(rows, value):
+    """Least gap of the sweep at which the value is written, at it and at every greater gap."""
+    ordered = sorted(rows, key=lambda row: row["gap"])
+    key = f"written_{value}"
+    if any(key not in row for row in ordered):
+        raise CharacterisationError(f"a row of the sweep lacks {key}")
+    if not ordered or not ordered[-1][key]:
+        raise CharacterisationError(f"the sweep never writes a {value} at its greatest gap")
+    if ordered[0][key]:
+        raise CharacterisationError(f"the sweep writes a {value} already at its least gap, so it brackets no setup")
+    least = ordered[-1]["gap"]
+    for row in reversed(ordered):
+        if not row[key]:
+            break
+        least = row["gap"]
+    return least
+
+
+def check_sweep(swept, bisected, step=SWEEP_STEP):
+    if abs(swept - bisected) > step * (1 + 1e-6):
+        raise CharacterisationError(
+            f"the swept setup {swept * 1e12:.4g} ps and the bisected one {bisected * 1e12:.4g} ps differ by more than {step * 1e12:g} ps"
+        )
+
+
+def assemble(cell, corner, results, lef):
+    timing = cell.timing
+    data_rows = rows_of(results, "data")
+    enable_rows = rows_of(results, "enable")
+    constraint_rows = rows_of(results, "constraints")
+    shape_data = (len(timing.data_slews), len(timing.loads))
+    shape_enable = (len(timing.pulse_slews), len(timing.loads))
+    shape_constraint = (len(timing.constraint_slews), len(timing.pulse_slews))
+    arcs = {}
+    for name, rows, shape in (("data", data_rows, shape_data), ("enable", enable_rows, shape_enable)):
+        arcs[name] = {key: grid(rows, key, shape) for key in ("rise", "fall", "rise_slew", "fall_slew", "rise_energy", "fall_energy")}
+    constraints = {
+        key: grid(constraint_rows, key, shape_constraint) for key in ("setup_1", "setup_0", "hold_1", "hold_0")
+    }
+    pulse = single(results, "pulse")["points"]
+    if len(pulse) != len(timing.pulse_slews):
+        raise CharacterisationError("the pulse width has a value for each pulse slew")
+    edges = single(results, "passive")["values"]
+    capacitance = {pin: kinds_mean(edges, pin) / corner.vdd for pin in (timing.data, timing.enable, timing.complement)}
+    energy = {
+        timing.data: {"rise": quiet_energy(edges, timing.data, "rise"), "fall": quiet_energy(edges, timing.data, "fall")},
+        timing.enable: {
+            "rise": quiet_energy(edges, timing.enable, "rise") / 2,
+            "fall": quiet_energy(edges, timing.enable, "fall") / 2,
+        },
+        timing.complement: {
+            "rise": quiet_energy(edges, timing.enable, "fall") / 2,
+            "fall": quiet_energy(edges, timing.enable, "rise") / 2,
+        },
+    }
+    states = single(results, "leakage")["states"]
+    sweep = single(results, "sweep")["rows"]
+    swept = {value: swept_setup(sweep, value) for value in (1, 0)}
+    for value in (1, 0):
+        check_sweep(swept[value], constraints[f"setup_{value}"][0][0])
+    runs = within_budget(sum(result["runs"] for result in results), cell.name, corner.name)
+    return {
+        "name": cell.name,
+        "area": lef_area(lef),
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "data_slews": timing.data_slews,
+        "pulse_slews": timing.pulse_slews,
+        "loads": timing.loads,
+        "constraint_slews": timing.constraint_slews,
+        "arcs": arcs,
+        "constraints": constraints,
+        "pulse": pulse,
+        "capacitance": capacitance,
+        "energy": energy,
+        "leakage": states,
+        "sweep": sweep,
+        "swept_setup": {str(value): time for value, time in swept.items()},
+        "runs": runs,
+    }
