@@ -34,7 +34,7 @@ Findings of the first review
      - ve_pulsegen_x1 without Liberty arcs gives a zero-width pulse in the Verilog model and no clock on CLK.
      - medium
      - CK to CLK and CK to CLKB arcs on both CK edges, the pulse width in Liberty and Verilog, and a generated clock on CLK.
-     - Not built yet. Pending rows library:cell:ve_pulsegen_x1 and library:char:liberty_and_verilog.
+     - Not built yet. The characteriser and the Verilog writer exist for latches, and the pulse generator's arcs wait for the cell, pending as library:cell:ve_pulsegen_x1.
    * - L1
      - No limit judged the chain, the pulse width or the skew.
      - high
@@ -64,7 +64,7 @@ Findings of the first review
      - Full tables with ten-step bisections need about 890 runs per latch and corner, so CI runs past an hour on 2 cores.
      - high
      - 3 by 7 tables on pulse pins, 4 by 3 constraints seeded from the neighbour, and at most 500 runs per cell and corner.
-     - Not built yet. Pending row library:char:liberty_and_verilog. Stage times are in the flow chapter.
+     - The characteriser counts the transients of each cell and corner and fails a run past 500. ve_latq_x1 took 293 at tt and 288 at ss in `make liberty` of 2026-12-19, setup sweep included. Stage times are in the flow chapter.
    * - B2
      - An x1 output turns the rated pulse into a runt at ss through sixteen pulse pins and the routed wire.
      - high
@@ -107,7 +107,7 @@ Cases of the second review
    * - R4
      - A hold time judged at the output accepts a capture in which the fast loop of ve_sehpl_x1 takes the new value and the filtered loop keeps the old one.
      - A capture is correct only when every storage node (b1, c1, b2, c2 and m) has settled at the written value, for setup, hold and pulse width, and the chain bench checks the same nodes.
-     - Not built yet, pending as review:case4:capture_all_nodes.
+     - The characteriser judges setup, hold and pulse width on the output and every storage node that the cell's TOML file lists, and ve_latq_x1 is characterised so. The test on ve_sehpl_x1 at one hold point and the chain bench wait for that cell, pending as review:case4:capture_all_nodes.
    * - R5
      - Skew measured only at the opening edge lets the PMOS of an input gate stay on after CLK closes, so a late D overwrites the stored value.
      - skew_ps is the greatest of the opening skew (CLK rise against CLKB fall) and the closing skew (CLK fall against CLKB rise), over both CK edges and all pulse pins.

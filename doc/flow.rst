@@ -34,18 +34,33 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
      - Magic `lef write` from vettedlatch/views/lef.tcl
      - build/lef/NAME.lef
      - views/lef/NAME.lef
+   * - characterise
+     - extracted netlists, LEF and cells/NAME/NAME.toml
+     - vettedlatch.char on libngspice
+     - build/lib/CORNER/vettedlatch_CORNER.lib and build/char/CORNER/NAME.json
+     - views/lib/CORNER/vettedlatch_CORNER.lib
+   * - model
+     - the tt Liberty file and cells/NAME/NAME.toml
+     - vettedlatch.views.verilog
+     - build/verilog/NAME.v
+     - views/verilog/NAME.v
+   * - setup report
+     - build/char/CORNER/NAME.json
+     - vettedlatch.views.sweep
+     - doc/cells/NAME_setup.inc and NAME_setup.svg
+     - yes
    * - sign-off
      - signoff/vettedlatch.toml
      - `signoff run`
      - build/signoff/vettedlatch/report.json
      - never
 
-The committed CDL and LEF are generated files. `make commit-views` copies them from build/, and the rebuilt check of `signoff run` holds them equal to a fresh build. The Makefile sets PDK to ihp-sg13g2, because the machine's default names another kit, and points HOME at build/home for xschem and Magic.
+The committed CDL, LEF, Liberty and Verilog files are generated. `make commit-views` copies them from build/, and the rebuilt check of `signoff run` holds them equal to a fresh build. The characteriser is described in the characterisation chapter. The Makefile sets PDK to ihp-sg13g2, because the machine's default names another kit, and points HOME at build/home for xschem and Magic.
 
 Normal operation
 ----------------
 
-`make` first makes the virtual environment build/venv from pyproject.toml, which is made again whenever pyproject.toml changes. It then builds the GDS, CDL and LEF of every cell. `make check` builds them, runs the project's tests with pytest and then `signoff run signoff/vettedlatch.toml`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. `make extract` writes the extracted netlists. Each of the targets gds, cdl, lef, extract and views takes `CELL=NAME` and then builds that cell alone, which is how a fault's build remakes only what its patch touches.
+`make` first makes the virtual environment build/venv from pyproject.toml, which is made again whenever pyproject.toml changes. It then builds the GDS, CDL and LEF of every cell, extracts each cell with `signoff extract`, characterises all cells at tt and ss, and writes the Verilog models. `make check` builds them, runs the project's tests with pytest and then `signoff run signoff/vettedlatch.toml`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. `make extract` writes the extracted netlists. Each of the targets gds, cdl, lef, extract and verilog takes `CELL=NAME` and then builds that cell alone, which is how a fault's build remakes only what its patch touches.
 
 .ci/run does only what no Makefile can do. It installs make, python3 and python3-venv with apt-get where they are missing, and checks that the machine's EDA tools and the kit are present. It then runs the README's two commands, `make` and `make check`, as a new user would, and prints the time of every stage and signoff/pending.
 

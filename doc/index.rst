@@ -8,6 +8,7 @@ vettedlatch is a library of single-event-upset and single-event-transient harden
 
    template
    cells/ve_latq_x1
+   characterisation
    flow
    design_review
 

@@ -56,9 +56,9 @@ def test_run_budget_just_past_the_limit_fails():
 
 def test_capacitance_is_the_mean_over_kinds_in_either_order():
     edges = [
-        {"pins": ["D"], "edge": "rise", "output": None, "charges": {"D": 1e-15}},
-        {"pins": ["D"], "edge": "rise", "output": None, "charges": {"D": 9e-15}},
-        {"pins": ["D"], "edge": "rise", "output": "rise", "charges": {"D": 5e-15}},
+        {"pins": ["D"], "edge": "rise", "written": None, "charges": {"D": 1e-15}},
+        {"pins": ["D"], "edge": "rise", "written": None, "charges": {"D": 9e-15}},
+        {"pins": ["D"], "edge": "rise", "written": 1, "charges": {"D": 5e-15}},
     ]
     assert kinds_mean(edges, "D") == pytest.approx(3e-15)
     assert kinds_mean([edges[1], edges[0], edges[2]], "D") == pytest.approx(7e-15)

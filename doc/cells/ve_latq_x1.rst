@@ -102,7 +102,60 @@ The least write pulse at tt is the shortest pulse the run tried. The same bench 
      - 189
      - 184
 
-The extracted delays lie 4 to 10% above the schematic's, from the wiring capacitance, and the least pulse at ss moves up by one step of the sweep. Characterised figures come with the characteriser, which is not written yet.
+The extracted delays lie 4 to 10% above the schematic's, from the wiring capacitance, and the least pulse at ss moves up by one step of the sweep. The characterised figures below supersede these sizing figures.
+
+Timing
+------
+
+The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_ss.lib hold the full tables, which `signoff run` simulates again in its logic and arcs checks. The latch is transparent while CLK is high, Q follows D, and Q holds from the falling edge of CLK. Setup and hold are stated against that falling edge. The table below compares the first index point of each table, a slew of 18.6 ps and a load of 1 fF, with the kit's sg13g2_dlhq_1 at the same point of its typical Liberty file.
+
+.. list-table:: ve_latq_x1 from `make liberty` of 2026-12-19, against sg13g2_dlhq_1 in sg13g2_stdcell_typ_1p20V_25C
+   :header-rows: 1
+
+   * - figure
+     - ve_latq_x1 at tt
+     - ve_latq_x1 at ss
+     - sg13g2_dlhq_1 at typical
+   * - D to Q, rise and fall (ps)
+     - 93.3, 93.1
+     - 151.6, 149.1
+     - 176.5, 156.2
+   * - CLK to Q, rise and fall (ps)
+     - 99.5, 97.0
+     - 159.1, 153.8
+     - 150.5, 160.6
+   * - setup of a rising and a falling D (ps)
+     - 52.0, 53.6
+     - 78.6, 81.7
+     - 102.7, 46.5
+   * - hold of a rising and a falling D (ps)
+     - -46.4, -48.0
+     - -73.0, -76.1
+     - -95.4, -36.7
+   * - least CLK pulse (ps)
+     - 58.3
+     - 87.0
+     - 79.8
+   * - capacitance of D, CLK and CLKB (fF)
+     - 3.75, 1.75, 2.04
+     - 3.82, 1.71, 2.01
+     - 2.28, 2.28 on GATE
+   * - mean leakage (pW)
+     - 148
+     - 858
+     - 369
+   * - area (um2)
+     - 18.14
+     - 18.14
+     - 30.84
+
+ve_latq_x1 takes CLKB from outside, where sg13g2_dlhq_1 makes its own clock complement, so it has fewer devices and a shorter clock path. D sees the whole of node b while the latch is open, which is why its capacitance is larger.
+
+.. include:: ve_latq_x1_setup.inc
+
+.. figure:: ve_latq_x1_setup.svg
+
+   D to Q delay of ve_latq_x1 against the arrival of D before the falling edge of CLK, at tt and ss, from the setup sweep of `make liberty`. A curve ends at the last arrival that still writes the value.
 
 Layout
 ------

@@ -102,7 +102,7 @@ class Bench:
         return settled(waves, time, self.expected(stored), self.vdd)
 
     def edge(self, waves, name, rising, start, stop):
-        """(delay reference excluded) 50% crossing and 20 to 80% slew of a vector between start and stop."""
+        """Time of the 50% crossing, and the 20 to 80% slew, of an edge of a vector between start and stop."""
         level = self.vdd
         middle = waves.crossing(name, THRESHOLD * level, rising, start, stop)
         first, last = (0.2, 0.8) if rising else (0.8, 0.2)

@@ -29,14 +29,14 @@ class Latch:
         return middle - event, output_slew
 
     def data_arc(self, slew, load):
-        """D to Q while open, rising then falling."""
+        """D to Q while open, D rising then falling."""
         half, wait = window(slew), settle(load)
         trial = self.start(0, 1)
-        rise = trial.edge(self.data, LEAD + half, slew)
-        fall = trial.edge(self.data, rise + 2 * half + wait, slew)
-        stop = fall + 2 * half + wait
+        first = trial.edge(self.data, LEAD + half, slew)
+        second = trial.edge(self.data, first + 2 * half + wait, slew)
+        stop = second + 2 * half + wait
         waves = self.bench.run(trial, load, stop)
-        return self.arc_result(waves, rise, fall, stop, slew, load, self.data)
+        return self.arc_result(waves, first, second, stop, slew, load, self.data)
 
     def enable_arc(self, slew, load):
         """CLK to Q, writing a 1 and then a 0; the other edges are quick."""
@@ -44,36 +44,39 @@ class Latch:
         trial = self.start(0, 1)
         time = trial.edge(self.clock, LEAD + quick, QUICK)
         time = trial.edge(self.data, time + GAP, QUICK)
-        rise = trial.edge(self.clock, time + GAP + half, slew)
-        time = trial.edge(self.clock, rise + half + wait + quick, QUICK)
+        first = trial.edge(self.clock, time + GAP + half, slew)
+        time = trial.edge(self.clock, first + half + wait + quick, QUICK)
         time = trial.edge(self.data, time + GAP, QUICK)
-        fall = trial.edge(self.clock, time + GAP + half, slew)
-        stop = fall + 2 * half + wait
+        second = trial.edge(self.clock, time + GAP + half, slew)
+        stop = second + 2 * half + wait
         waves = self.bench.run(trial, load, stop)
-        return self.arc_result(waves, rise, fall, stop, slew, load, None)
+        return self.arc_result(waves, first, second, stop, slew, load, None)
 
-    def arc_result(self, waves, rise, fall, stop, slew, load, pin):
+    def arc_result(self, waves, first, second, stop, slew, load, pin):
+        """Delays, slews and energies of the output's rise and fall, after D or CLK wrote a 1 at first and a 0 at second."""
         bench, half = self.bench, window(slew)
-        rise_end, fall_end = fall - half, stop
-        if not bench.holds(waves, rise - half, 0) or not bench.holds(waves, rise_end, 1) or not bench.holds(waves, fall_end, 0):
+        first_end, second_end = second - half, stop
+        if not bench.holds(waves, first - half, 0) or not bench.holds(waves, first_end, 1) or not bench.holds(waves, second_end, 0):
             raise_unsettled(bench, slew, load)
-        rise_delay, rise_slew = self.delay(waves, rise, slew, True, rise_end)
-        fall_delay, fall_slew = self.delay(waves, fall, slew, False, fall_end)
-        swing = load * bench.vdd**2
-        result = {
-            "rise": rise_delay,
-            "fall": fall_delay,
-            "rise_slew": rise_slew,
-            "fall_slew": fall_slew,
-            "rise_energy": bench.energy(waves, rise - half, rise_end) - swing,
-            "fall_energy": bench.energy(waves, fall - half, fall_end),
+        rises = not bench.cell.timing.output_inverted
+        edges = {
+            rises: (first, first_end),
+            not rises: (second, second_end),
         }
+        result = {}
+        for rising, name in ((True, "rise"), (False, "fall")):
+            event, end = edges[rising]
+            result[name], result[f"{name}_slew"] = self.delay(waves, event, slew, rising, end)
+            result[f"{name}_energy"] = bench.energy(waves, event - half, end) - (load * bench.vdd**2 if rising else 0.0)
         if pin:
-            result["charges"] = [abs(bench.charge(waves, pin, rise - half, rise_end)), abs(bench.charge(waves, pin, fall - half, fall_end))]
+            result["charges"] = [abs(bench.charge(waves, pin, first - half, first_end)), abs(bench.charge(waves, pin, second - half, second_end))]
         return result
 
     def passive(self):
-        """Charge and supply energy of each input edge at the quick slew and the lightest load."""
+        """Charge and supply energy of each input edge at the quick slew and the lightest load.
+
+        Each step names the moving pins, their edge, and the value it writes, or None where the stored value stays.
+        """
         bench, quick = self.bench, window(QUICK)
         trial = self.start(0, 1)
         steps = [
@@ -83,14 +86,14 @@ class Latch:
             ("data", "rise", None),
             ("data", "fall", None),
             ("data", "rise", None),
-            ("clock", "rise", "rise"),
+            ("clock", "rise", 1),
             ("clock", "fall", None),
             ("clock", "rise", None),
-            ("data", "fall", "fall"),
-            ("data", "rise", "rise"),
+            ("data", "fall", 0),
+            ("data", "rise", 1),
             ("clock", "fall", None),
             ("data", "fall", None),
-            ("clock", "rise", "fall"),
+            ("clock", "rise", 0),
         ]
         times, time = [], LEAD + quick
         for pins, _, _ in steps:
@@ -99,14 +102,14 @@ class Latch:
         stop = times[-1] + GAP + settle(self.light)
         waves = bench.run(trial, self.light, stop)
         edges = []
-        for index, (pins, edge, output) in enumerate(steps):
+        for index, (pins, edge, written) in enumerate(steps):
             start = times[index] - quick
             end = times[index + 1] - quick if index + 1 < len(times) else stop
             moved = [self.data] if pins == "data" else self.clock
             edges.append({
                 "pins": moved,
                 "edge": edge,
-                "output": output,
+                "written": written,
                 "charges": {pin: abs(bench.charge(waves, pin, start, end)) for pin in moved},
                 "energy": bench.energy(waves, start, end),
             })

@@ -39,11 +39,11 @@ def grid(rows, key, expected):
 
 
 def kinds_mean(edges, pin):
-    """Mean charge over the first edge of each kind, a kind being the pin's edge and the output's edge or none."""
+    """Mean charge over the first edge of each kind, a kind being the pin's edge and the value written, if any."""
     first = {}
     for edge in edges:
         if pin in edge["charges"]:
-            first.setdefault((edge["edge"], edge["output"]), edge["charges"][pin])
+            first.setdefault((edge["edge"], edge["written"]), edge["charges"][pin])
     if not first:
         raise CharacterisationError(f"no edge of {pin} was measured")
     return sum(first.values()) / len(first)
@@ -51,7 +51,7 @@ def kinds_mean(edges, pin):
 
 def quiet_energy(edges, pin, edge):
     for found in edges:
-        if pin in found["pins"] and found["edge"] == edge and found["output"] is None:
+        if pin in found["pins"] and found["edge"] == edge and found["written"] is None:
             return found["energy"]
     raise CharacterisationError(f"no {edge} of {pin} without an output edge was measured")
 

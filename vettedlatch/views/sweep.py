@@ -125,7 +125,7 @@ def main(argv):
         print(error, file=sys.stderr)
         return 1
     output.mkdir(parents=True, exist_ok=True)
-    (output / f"{cell}_setup.rst").write_text(report)
+    (output / f"{cell}_setup.inc").write_text(report)
     (output / f"{cell}_setup.svg").write_text(picture)
     return 0
 

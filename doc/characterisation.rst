@@ -1,0 +1,109 @@
+Characterisation
+================
+
+The characteriser vettedlatch.char makes the library's Liberty files from ngspice runs on the netlists that `signoff extract` writes. The Verilog models are written from those Liberty files. `signoff run` simulates every table again in its logic and arcs checks, so the characteriser measures each figure the way those checks define it.
+
+Design
+------
+
+The characteriser drives ngspice 45 through its shared library, libngspice, from Python. Each job loads one circuit once, with the kit's corner library for sg13_lv_nmos and sg13_lv_pmos and every OSDI model of the kit, and then runs all its transients in that process. Between runs it only changes the PWL input sources and the load capacitor. The deck sets `.option num_threads=1`, so a job takes one core. Jobs run in a pool of one process a core (`nproc`), each in its own folder under build/char/CORNER/CELL/. The kit's models are loaded by the job itself, so nothing depends on a user's .spiceinit or HOME.
+
+The corners come from the locked limits file. The simulator runs gear integration with a truncation tolerance of 0.15, a relative tolerance of 1e-3 and the KLU solver, and the PWL corners of the inputs force its time points at every edge.
+
+.. list-table:: Conventions
+   :header-rows: 1
+
+   * - item
+     - convention
+   * - corners
+     - tt at 1.20 V and 25 C, ss at 1.08 V and 125 C
+   * - input edge
+     - a straight ramp whose 20 to 80% time is the table's slew, centred on its 50% crossing
+   * - delay
+     - from the input's 50% crossing to the output's 50% crossing
+   * - slew
+     - output 20 to 80% time
+   * - output load
+     - one capacitor on the output
+   * - enable and complement
+     - CLK and CLKB switch together with the same slew, as `legal = "CLK ^ CLKB"` tells `signoff`
+   * - correct capture
+     - the output and every storage node listed in the cell's TOML file within 10% of the rail of the written value, 1 ns after the last edge
+   * - capacitance
+     - charge that the input's source delivers over its swing, averaged over the first edge of each kind (the pin's rise or fall, with the output rising, falling or still)
+   * - energy
+     - supply energy of an edge, less the standing current, from the edge's start to the next edge. An output's rise_power also leaves out the C V\ :sup:`2` that the supply puts into the load
+   * - leakage
+     - power of every source at the operating point of each state, with held states set by nodesets on the storage nodes
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - index
+     - points
+   * - D to Q delay, slew and energy
+     - D slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, the kit's values
+     - 7 by 7
+   * - CLK to Q delay, slew and energy
+     - CLK slew 0.0186, 0.174 and 0.3294 ns, the same loads
+     - 3 by 7
+   * - setup and hold of D against the closing CLK edge
+     - D slew 0.0186, 0.51636, 1.263 and 2.5074 ns, CLK slew as above
+     - 4 by 3
+   * - least CLK pulse
+     - CLK slew as above
+     - 3
+
+The CLK slews are limited to the kit's index values that cover the 0.3 ns that the pulse generator may deliver, which is also the max_transition of CLK and CLKB.
+
+One D to Q run makes a rising and a falling edge, and one CLK to Q run writes a 1 and then a 0, so each table point costs one transient. Input capacitance and the energy of the inputs are taken from one run at a 50 ps slew and the lightest load, whose D and CLK edges cover each kind of edge with and without an output edge.
+
+Setup, hold and pulse width
+---------------------------
+
+Each constraint is the least value of a bisection on a correct capture. One transient holds four races, the setup and the hold of a rising and of a falling D, and each race first opens the latch with the old value, so its start does not depend on the race before. The four searches move in lockstep, each on its own bracket. A search starts from the value of the neighbouring table point with a bracket of 10 ps, widens the bracket by doubling until one end fails and the other passes, and halves it to 2 ps. The table holds the passing end plus one further step of 2 ps. A search whose bracket reaches 3 ns without a failing and a passing end is undecided and fails the run.
+
+The least pulse is found the same way, with a write of a 1 and a write of a 0 in each transient, and the table holds the greater of the two.
+
+Setup sweep
+-----------
+
+At the first table point, where D and CLK both have a slew of 18.6 ps, the characteriser also sweeps the setup gap in steps of 5 ps and records whether each value is written and the D to Q delay. This is the curve of Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2. The least swept gap of the passing range must lie within one step of the bisected setup at the same point, or the run fails. This is the second measurement of the setup. `make setup-report` writes the sweep's table and plot into the cell's page.
+
+Normal operation
+----------------
+
+`make liberty` extracts every cell with `signoff extract`, characterises all cells at both corners in one pool, and writes build/lib/tt/vettedlatch_tt.lib and build/lib/ss/vettedlatch_ss.lib, with each cell's results in build/char/CORNER/CELL.json. `make verilog` writes build/verilog/CELL.v from the tt Liberty file. Both are part of `make`. `make commit-views` copies them to views/lib/ and views/verilog/, and the rebuilt check of `signoff run` holds the committed files equal to a fresh build.
+
+The Verilog model is a behavioural latch with a specify block. Its path delays, its setup and hold limits and its least pulse are the tt table entries at the first index point, a slew of 18.6 ps and a load of 1 fF.
+
+Budget
+------
+
+Each job counts its transients, and a cell whose count passes 500 at a corner fails the run. The count includes the setup sweep.
+
+.. list-table:: Transient runs of ve_latq_x1 in `make liberty` of 2026-12-19, nproc 8
+   :header-rows: 1
+
+   * - corner
+     - runs
+   * - tt
+     - 293
+   * - ss
+     - 288
+
+The wall times are in the flow chapter.
+
+Failures
+--------
+
+Any ngspice error, a transient that stops early, a value that is not finite, a vector that the netlist lacks, an output edge that does not cross its thresholds, a state that does not settle, an undecided search, a sweep that disagrees with the bisection and a run count over the budget each fail the run. The Liberty files of the run are removed before it starts, so a failed run leaves no table behind.
+
+Tests
+-----
+
+tests/test_char_search.py, test_char_waves.py, test_char_tables.py, test_char_liberty.py and test_char_ngspice.py test the characteriser. They cover a search boundary just inside and just outside its window, the pick of the least and the greatest in both orders, the 10% settling bar and the run budget just past their limits, a missing netlist, a missing vector, an output that never switches and a garbled deck or Liberty file, each of which must fail and leave no table. The Verilog model's specify values are compared with the Liberty entries they name. The supply energy of a 100 fF capacitor charged through a switch, with a standing leak beside it, is compared with C V\ :sup:`2` within 2%.

@@ -2,7 +2,7 @@
 
 vettedlatch is a library of single-event-upset and single-event-transient hardened sequential cells for IHP SG13G2. Every cell is one row of 3.78 um high, runs from 1.2 V on the kit's low-voltage devices and abuts the kit's sg13g2_stdcell cells. The library is meant for the housekeeping controller of a spacecraft.
 
-Each cell has an xschem schematic, a layout script on klayout.db, and views generated from them (CDL, LEF). The reference manual is in doc/, starting at doc/index.rst.
+Each cell has an xschem schematic, a layout script on klayout.db, and views generated from them (CDL, LEF, Liberty at tt and ss, Verilog). The Liberty files come from the project's own ngspice runs on the extracted cells. The reference manual is in doc/, starting at doc/index.rst.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make          # builds every view of every cell
 make check    # the project's own tests, then signoff run on what was just built
 ```
 
-`make CELL=ve_latq_x1 gds` and the targets `cdl`, `lef`, `extract` and `views` take `CELL=NAME` to limit the work to one cell.
+`make CELL=ve_latq_x1 gds` and the targets `cdl`, `lef`, `extract` and `verilog` take `CELL=NAME` to limit the work to one cell. `make liberty` characterises every cell at both corners.
 
 ## Sign-off
 
