@@ -72,7 +72,7 @@ The least pulse is found the same way, with a write of a 1 and a write of a 0 in
 Setup sweep
 -----------
 
-At the first table point, where D and CLK both have a slew of 18.6 ps, the characteriser also sweeps the setup gap in steps of 5 ps and records whether each value is written and the D to Q delay. This is the curve of Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2. The least swept gap of the passing range must lie within one step of the bisected setup at the same point, or the run fails. This is the second measurement of the setup. `make setup-report` writes the sweep's table and plot into the cell's page.
+At the first table point, where D and CLK both have a slew of 18.6 ps, the characteriser also sweeps the setup gap in steps of 5 ps and records whether each value is written and the D to Q delay. This is the curve of Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2. The least swept gap of the passing range must lie within one step of the bisected setup at the same point, or the run fails. This is the second measurement of the setup. `make setup-report` writes the sweep's data to doc/cells/CELL_setup.csv, and its summary table and plot into the cell's page.
 
 Normal operation
 ----------------

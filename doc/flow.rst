@@ -47,7 +47,7 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
    * - setup report
      - build/char/CORNER/NAME.json
      - vettedlatch.views.sweep
-     - doc/cells/NAME_setup.inc and NAME_setup.svg
+     - doc/cells/NAME_setup.inc, NAME_setup.csv and NAME_setup.svg
      - yes
    * - sign-off
      - signoff/vettedlatch.toml
@@ -74,13 +74,15 @@ Budget
      - time (s)
      - budget on 8 cores (s)
    * - Debian packages and tool check
-     - 0
-     - 120, with `make`
-   * - `make`, with the virtual environment and the views of ve_latq_x1
-     - 20
-     - 120, with the packages
-   * - `make check`, with 41 own tests and `signoff run` with one fault
-     - 21
+     - 1
+     - 120, with `make` less its characterisation
+   * - `make`, with the virtual environment, the views and the extraction of ve_latq_x1, and its characterisation at tt and ss in 31 s
+     - 53
+     - 120 and 60 for extraction, 300 for characterisation
+   * - `make check`, with 101 own tests and `signoff run` with one fault
+     - 22
      - 540
 
-Extraction, characterisation and the routed block are not built yet, so they have no time. `make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.
+A separate run of the characteriser under `taskset -c 0,1`, with two workers, took 93 s for the same 581 transient runs of ve_latq_x1 at both corners. The plan's budget on 2 cores for ten cells at two corners is 18 minutes, so at this rate ten latches of this size would take about 16 minutes.
+
+The routed block is not built yet, so it has no time. `make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.
