@@ -2,6 +2,13 @@ class SearchError(Exception):
     pass
 
 
+def verdict(value, passing, failing):
+    """Asks for one value and returns the bracket (passing, failing) with it in place."""
+    if (yield value):
+        return value, failing
+    return passing, value
+
+
 def least_passing(guess, spread, resolution, lowest, highest):
     """Generator of probes for the least value that passes, where every greater value passes too.
 
@@ -13,38 +20,21 @@ def least_passing(guess, spread, resolution, lowest, highest):
     """
     if not lowest <= guess <= highest or spread <= 0 or resolution <= 0:
         raise SearchError(f"bad search: guess {guess} spread {spread} in [{lowest}, {highest}]")
-    passing = failing = None
-    upper = min(guess + spread, highest)
-    if (yield upper):
-        passing = upper
-    else:
-        failing = upper
+    passing, failing = yield from verdict(min(guess + spread, highest), None, None)
     step = spread
     while passing is None:
         if failing >= highest:
             raise SearchError(f"nothing passes up to {highest}")
         step *= 2
-        probe = min(failing + step, highest)
-        if (yield probe):
-            passing = probe
-        else:
-            failing = probe
+        passing, failing = yield from verdict(min(failing + step, highest), passing, failing)
     step = spread
     while failing is None:
-        probe = max(passing - step, lowest)
-        if (yield probe):
-            passing = probe
-            if probe <= lowest:
-                raise SearchError(f"everything passes down to {lowest}")
-        else:
-            failing = probe
+        if passing <= lowest:
+            raise SearchError(f"everything passes down to {lowest}")
+        passing, failing = yield from verdict(max(passing - step, lowest), passing, failing)
         step *= 2
     while passing - failing > resolution:
-        middle = (passing + failing) / 2
-        if (yield middle):
-            passing = middle
-        else:
-            failing = middle
+        passing, failing = yield from verdict((passing + failing) / 2, passing, failing)
     return passing
 
 
