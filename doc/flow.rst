@@ -74,13 +74,13 @@ Budget
      - time (s)
      - budget on 8 cores (s)
    * - Debian packages and tool check
-     - 1
+     - 0
      - 120, with `make` less its characterisation
    * - `make`, with the virtual environment, the views and the extraction of ve_latq_x1, and its characterisation at tt and ss in 31 s
-     - 53
+     - 52
      - 120 and 60 for extraction, 300 for characterisation
-   * - `make check`, with 101 own tests and `signoff run` with one fault
-     - 22
+   * - `make check`, with 105 own tests and `signoff run` with one fault
+     - 21
      - 540
 
 A separate run of the characteriser under `taskset -c 0,1`, with two workers, took 93 s for the same 581 transient runs of ve_latq_x1 at both corners. The plan's budget on 2 cores for ten cells at two corners is 18 minutes, so at this rate ten latches of this size would take about 16 minutes.
