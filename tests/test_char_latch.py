@@ -18,7 +18,7 @@ class Stub(Latch):
 
     def probe(self, blocks):
         self.transients += 1
-        return {key: built[1] >= self.boundaries[key] for key, built in blocks}, None
+        return {key: built[1] >= self.boundaries[key] for key, built in blocks}, None, None
 
 
 @pytest.mark.parametrize("boundaries", [{1: 61e-12, 0: 44e-12}, {1: 44e-12, 0: 61e-12}])

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import sys
 import time
 from pathlib import Path
@@ -7,18 +8,6 @@ from . import cell as cells
 from .liberty import LibertyError, write
 from .run import CharacterisationError, characterise, save, workers
 from .tables import assemble
-
-
-def timing_of(cell):
-    timing = cell.timing
-    return {
-        "data": timing.data,
-        "enable": timing.enable,
-        "complement": timing.complement,
-        "output": timing.output,
-        "output_inverted": timing.output_inverted,
-        "pulse_max_transition": timing.pulse_max_transition,
-    }
 
 
 def main(argv=None):
@@ -56,7 +45,7 @@ def main(argv=None):
                 print(f"{cell.name} at {corner_name}: {data['runs']} transient runs")
             libraries[corner_name] = assembled
         for corner_name, assembled in libraries.items():
-            write(outputs[corner_name], assembled[0]["corner"], assembled, [timing_of(cell) for cell in loaded])
+            write(outputs[corner_name], assembled[0]["corner"], assembled, [dataclasses.asdict(cell.timing) for cell in loaded])
         print(f"characterised {len(loaded)} cells at {len(arguments.corners)} corners in {time.monotonic() - start:.0f} s on {arguments.processes or workers()} workers")
     except (CharacterisationError, cells.CellError, LibertyError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
-import os
 import re
 from pathlib import Path
+
+from vettedlatch.layout.rules import RuleError, kit_root
 
 from .ngspice import Session
 from .trial import THRESHOLD, ramp
@@ -15,13 +16,10 @@ class BenchError(Exception):
 
 
 def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2/libs.tech/ngspice"
-    if not path.is_dir():
-        raise BenchError(f"no ihp-sg13g2 ngspice folder under {root}")
-    return path
+    try:
+        return kit_root() / "libs.tech/ngspice"
+    except RuleError as error:
+        raise BenchError(str(error)) from error
 
 
 def ports(netlist, name):

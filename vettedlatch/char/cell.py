@@ -1,6 +1,8 @@
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+from vettedlatch.views.pins import PinError, directions
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff/vettedlatch.limits.toml"
@@ -42,7 +44,6 @@ class Cell:
     storage: list
     inverted: list
     timing: Timing
-    netlist: Path = field(default=None)
 
     @property
     def inputs(self):
@@ -89,9 +90,10 @@ def load(path):
     name = table.get("name")
     if name != path.stem:
         raise CellError(f"{path} names cell {name!r}")
-    pins = table.get("pins")
-    if not isinstance(pins, dict) or not pins:
-        raise CellError(f"{path} has no [pins] table")
+    try:
+        pins = directions(path)
+    except PinError as error:
+        raise CellError(str(error)) from error
     storage = table.get("storage", {})
     nodes = storage.get("nodes", [])
     inverted = storage.get("inverted", [])

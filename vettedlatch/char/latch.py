@@ -57,7 +57,7 @@ class Latch:
         bench, half = self.bench, window(slew)
         first_end, second_end = second - half, stop
         if not bench.holds(waves, first - half, 0) or not bench.holds(waves, first_end, 1) or not bench.holds(waves, second_end, 0):
-            raise_unsettled(bench, slew, load)
+            raise BenchError(f"{bench.cell.name} did not settle at slew {slew * 1e12:.4g} ps and load {load * 1e15:.4g} fF")
         rises = not bench.cell.timing.output_inverted
         edges = {
             rises: (first, first_end),
@@ -150,15 +150,18 @@ class Latch:
         return opening + width + half + CHECK, value
 
     def probe(self, blocks):
-        """Runs blocks [(key, builder)] in one transient; each builder appends to the trial and returns (check, expected)."""
+        """Runs blocks [(key, builder)] in one transient. Each builder appends to the trial and returns (check, expected, ...).
+
+        Returns the verdict of each block, the waves, and what each builder returned.
+        """
         trial = self.start(0, 1)
-        time, checks = LEAD, []
+        time, marks = LEAD, {}
         for key, build in blocks:
-            check, expected = build(trial, time)[:2]
-            checks.append((key, check, expected))
-            time = check
+            marks[key] = build(trial, time)
+            time = marks[key][0]
         waves = self.bench.run(trial, self.light, time + window(QUICK))
-        return {key: self.bench.holds(waves, check, expected) for key, check, expected in checks}, waves
+        verdicts = {key: self.bench.holds(waves, mark[0], mark[1]) for key, mark in marks.items()}
+        return verdicts, waves, marks
 
     def constraints(self, data_slew, clock_slew, guesses):
         """Setup and hold of a 0 to 1 and a 1 to 0 change of D against the closing edge, in lockstep."""
@@ -199,19 +202,11 @@ class Latch:
         count = int(round((last - first) / step))
         for index in range(count + 1):
             gap = first + index * step
-            starts = {}
-
-            def builder(value, gap=gap):
-                def build(trial, time):
-                    check, expected, data_time = self.race(trial, time, "setup", value, gap, data_slew, clock_slew)
-                    starts[value] = (data_time, check)
-                    return check, expected
-                return build
-
-            passed, waves = self.probe([(1, builder(1)), (0, builder(0))])
+            blocks = [(value, self.racer(("setup", value), gap, data_slew, clock_slew)) for value in (1, 0)]
+            passed, waves, marks = self.probe(blocks)
             row = {"gap": gap}
             for value in (1, 0):
-                data_time, check = starts[value]
+                check, _, data_time = marks[value]
                 row[f"written_{value}"] = passed[value]
                 try:
                     middle = waves.crossing(self.output, self.bench.vdd / 2, bool(value ^ self.bench.cell.timing.output_inverted),
@@ -222,6 +217,3 @@ class Latch:
             rows.append(row)
         return rows, count + 1
 
-
-def raise_unsettled(bench, slew, load):
-    raise BenchError(f"{bench.cell.name} did not settle at slew {slew * 1e12:.4g} ps and load {load * 1e15:.4g} fF")

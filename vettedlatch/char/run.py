@@ -30,7 +30,6 @@ def jobs(cell_path, netlist, corner, folder):
     found.append(common | {"kind": "pulse"})
     found.append(common | {"kind": "passive"})
     found.append(common | {"kind": "sweep"})
-    found.append(common | {"kind": "leakage"})
     for job in found:
         name = job["kind"] + (f"_{job['row']}" if "row" in job else "")
         job["folder"] = str(Path(folder) / name)
@@ -41,8 +40,6 @@ def work(job):
     cell = cells.load(job["cell"])
     corner = cells.corners()[job["corner"]]
     timing = cell.timing
-    if job["kind"] == "leakage":
-        return {"kind": "leakage", "states": leakage(cell, corner, job["netlist"], job["folder"]), "runs": 0}
     bench = Bench(cell, corner, job["netlist"], job["folder"])
     latch = Latch(bench)
     result = {"kind": job["kind"], "row": job.get("row")}
@@ -66,6 +63,7 @@ def work(job):
         result["points"] = points
     elif job["kind"] == "passive":
         result["values"] = latch.passive()
+        result["states"] = leakage(cell, corner, job["netlist"], Path(job["folder"]) / "leakage")
     elif job["kind"] == "sweep":
         rows, _ = latch.sweep(timing.constraint_slews[0], timing.pulse_slews[0], *timing.sweep)
         result["rows"] = rows

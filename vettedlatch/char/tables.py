@@ -98,7 +98,8 @@ def assemble(cell, corner, results, lef):
     pulse = single(results, "pulse")["points"]
     if len(pulse) != len(timing.pulse_slews):
         raise CharacterisationError("the pulse width has a value for each pulse slew")
-    edges = single(results, "passive")["values"]
+    passive = single(results, "passive")
+    edges = passive["values"]
     capacitance = {pin: kinds_mean(edges, pin) / corner.vdd for pin in (timing.data, timing.enable, timing.complement)}
     energy = {
         timing.data: {"rise": quiet_energy(edges, timing.data, "rise"), "fall": quiet_energy(edges, timing.data, "fall")},
@@ -111,7 +112,7 @@ def assemble(cell, corner, results, lef):
             "fall": quiet_energy(edges, timing.enable, "rise") / 2,
         },
     }
-    states = single(results, "leakage")["states"]
+    states = passive["states"]
     sweep = single(results, "sweep")["rows"]
     swept = {value: swept_setup(sweep, value) for value in (1, 0)}
     for value in (1, 0):
