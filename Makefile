@@ -17,9 +17,10 @@ EXTRACTED := $(CELL:%=build/extracted/%.spice)
 VERILOG := $(CELL:%=build/verilog/%.v)
 
 CORNERS := tt ss
+SWEPT := ve_latq_x1 ve_sehpl_x1
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/vettedlatch_$(corner).lib)
 
-.PHONY: all venv views gds cdl lef extract liberty verilog setup-report commit-views check test signoff sizing clean
+.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report commit-views check test signoff sizing clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -78,14 +79,19 @@ build/verilog/%.v: build/lib/tt/vettedlatch_tt.lib cells/$$*/$$*.toml vettedlatc
 	$(PYTHON) -m vettedlatch.views.verilog $< $* $@
 
 setup-report: build/lib/tt/vettedlatch_tt.lib | $(INSTALLED)
-	for cell in $(CELL); do $(PYTHON) -m vettedlatch.views.sweep $$cell build/char doc/cells; done
+	for cell in $(SWEPT); do $(PYTHON) -m vettedlatch.views.sweep $$cell build/char doc/cells; done
+
+# data arrival against CK, with the pulse generator driving the pulsed latch
+clock-report: build/extracted/ve_sehpl_x1.spice build/extracted/ve_pulsegen_x1.spice | $(INSTALLED)
+	$(PYTHON) -m vettedlatch.char.clocked ve_sehpl_x1 ve_pulsegen_x1 --corners $(CORNERS)
+	$(PYTHON) -m vettedlatch.views.sweep ve_sehpl_x1 build/char doc/cells --clocked
 
 commit-views: views
 	@mkdir -p views/cdl views/lef views/verilog $(CORNERS:%=views/lib/%)
 	for cell in $(CELL); do cp build/cdl/$$cell.cdl views/cdl/; cp build/lef/$$cell.lef views/lef/; cp build/verilog/$$cell.v views/verilog/; done
 	for corner in $(CORNERS); do cp build/lib/$$corner/vettedlatch_$$corner.lib views/lib/$$corner/; done
 
-test: $(INSTALLED)
+test: $(INSTALLED) $(ALL_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m pytest -q tests
 
 signoff: views

@@ -28,7 +28,7 @@ The corners come from the locked limits file. The simulator runs gear integratio
    * - enable and complement
      - CLK and CLKB switch together with the same slew, as `legal = "CLK ^ CLKB"` tells `signoff`
    * - correct capture
-     - the output and every storage node listed in the cell's TOML file within 10% of the rail of the written value, 1 ns after the last edge
+     - the output and every storage node listed in the cell's TOML file within 10% of the rail of the written value, 1 ns after the last edge, or after the cell's settling time where its TOML file states a longer one
    * - capacitance
      - charge that the input's source delivers over its swing, averaged over the first edge of each kind (the pin's rise or fall, with the output rising, falling or still)
    * - energy
@@ -69,10 +69,39 @@ Each constraint is the least value of a bisection on a correct capture. One tran
 
 The least pulse is found the same way, with a write of a 1 and a write of a 0 in each transient, and the table holds the greater of the two.
 
+A capture is judged on every storage node because a pulsed latch with two loops can show the right output while its loops disagree. In ve_sehpl_x1 at tt, D falling 160 ps before CLK closes is taken by the normal loop and not by the filtered one. The C-element holds, and Q_N shows the old value, which a judge of the output alone would count as a hold. tests/test_char_capture.py runs this race on the cell and requires the characteriser to refuse it.
+
 Setup sweep
 -----------
 
 At the first table point, where D and CLK both have a slew of 18.6 ps, the characteriser also sweeps the setup gap in steps of 5 ps and records whether each value is written and the D to Q delay. This is the curve of Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2. The least swept gap of the passing range must lie within one step of the bisected setup at the same point, or the run fails. This is the second measurement of the setup. `make setup-report` writes the sweep's data to doc/cells/CELL_setup.csv, and its summary table and plot into the cell's page.
+
+Setup against CK
+----------------
+
+`make clock-report` repeats the data-arrival sweep with ve_pulsegen_x1 driving the pulse pins of one ve_sehpl_x1, both extracted, so that the arrival of D is taken against the CK edge and not against the pulse. The sweep runs in 5 ps steps with D and CK at a slew of 18.6 ps and 1 fF on Q_N. Each point is one transient of three pulses. The first, after a rising CK edge, stores a 0, the second, after the falling edge, writes a 1, and the third, after the next rising edge, writes a 0, each with D crossing 50% at the swept arrival after its CK edge. A write counts when every storage node has settled at the new value before the next CK edge. vettedlatch.char.clocked writes build/char/CORNER/ve_sehpl_x1_clocked.json, and vettedlatch.views.sweep writes its data, table and plot to doc/cells/ve_sehpl_x1_clock.{csv,inc,svg}. The run is not part of `make`, because its 221 transients a corner take several minutes.
+
+Pulse generators
+----------------
+
+A pulse generator has no stored state, so it has its own procedure. One transient at each pair of CK slew and load makes a rising and a falling CK edge, with the same load on CLK and CLKB, and measures when each output opens and closes its pulse after each CK edge, with the slew of each of those edges.
+
+.. list-table:: Tables of ve_pulsegen_x1
+   :header-rows: 1
+
+   * - table
+     - index
+     - points
+   * - CK to CLK rise and fall, CK to CLKB fall and rise, delay and slew
+     - CK slew 0.0186 to 0.6408 ns, the kit's first five values, load 0.001 to 0.3 pF
+     - 5 by 7
+   * - energy of a CK edge
+     - CK slew as above, at the lightest load
+     - 5
+
+Each output has two arcs from CK, both non_unate since either CK edge starts a pulse. The arc of type combinational_rise holds the edge that opens the pulse on CLK, or closes it on CLKB, and combinational_fall the other edge. Each delay and slew is the greater of its values after a rising and after a falling CK edge. The pulse width is the closing delay less the opening delay, and the characteriser fails a point where it is not positive after either CK edge. The energy of a CK edge leaves out the C V\ :sup:`2` of both loads, and its tables are an internal_power of CK. Leakage is taken with CK low and with CK high. CK slews stop at 0.6408 ns, the max_transition of CK, because the pulse narrows as the CK edge slows.
+
+The Verilog model of a pulse generator raises CLK and lowers CLKB at every CK edge and ends the pulse after the width at the first index point of the tt tables. Its specify block holds the opening delay of each output for both output edges, so that a simulator that honours specify delays the whole pulse by the opening delay and keeps its width.
 
 Normal operation
 ----------------
@@ -106,4 +135,4 @@ Any ngspice error, a transient that stops early, a value that is not finite, a v
 Tests
 -----
 
-tests/test_char_search.py, test_char_waves.py, test_char_tables.py, test_char_liberty.py and test_char_ngspice.py test the characteriser. They cover a search boundary just inside and just outside its window, the pick of the least and the greatest in both orders, the 10% settling bar and the run budget just past their limits, a missing netlist, a missing vector, an output that never switches and a garbled deck or Liberty file, each of which must fail and leave no table. The Verilog model's specify values are compared with the Liberty entries they name. The supply energy of a 100 fF capacitor charged through a switch, with a standing leak beside it, is compared with C V\ :sup:`2` within 2%.
+tests/test_char_search.py, test_char_waves.py, test_char_tables.py, test_char_liberty.py, test_char_ngspice.py, test_char_pulse.py, test_char_clocked.py and test_char_capture.py test the characteriser. They cover a search boundary just inside and just outside its window, the pick of the least and the greatest in both orders, the 10% settling bar and the run budget just past their limits, a missing netlist, a missing vector, an output that never switches and a garbled deck or Liberty file, each of which must fail and leave no table. The Verilog model's specify values are compared with the Liberty entries they name. The supply energy of a 100 fF capacitor charged through a switch, with a standing leak beside it, is compared with C V\ :sup:`2` within 2%. The pulse generator's delays and pulse width at one table point are compared with the same point simulated by the ngspice program with its own measure lines, within 2% or 3 ps, on a netlist made from the cell's schematic, because `signoff` does not simulate the generator's tables again. The delays and widths of the two CK edges are taken in both orders, so that the greater delay and the narrower width are picked either way.

@@ -22,6 +22,11 @@ def test_latch_description_loads_in_seconds_and_farads():
     assert cell.inverted == ["c"]
 
 
+def test_settling_time_is_the_stated_one_or_the_default():
+    assert load(ROOT / "cells/ve_latq_x1/ve_latq_x1.toml").timing.settle == pytest.approx(0.6e-9)
+    assert load(ROOT / "cells/ve_sehpl_x1/ve_sehpl_x1.toml").timing.settle == pytest.approx(1.2e-9)
+
+
 def test_corners_come_from_the_locked_file():
     found = corners()
     assert (found["tt"].vdd, found["tt"].temp) == (1.2, 25)
@@ -38,6 +43,8 @@ def test_corners_come_from_the_locked_file():
         ('inverted = ["c"]', 'inverted = ["z"]'),
         ("[timing]", "[nothing]"),
         ("loads_pf = [", "loads_pf = [x"),
+        ("sweep_ps = [-50, 300]", "sweep_ps = [-50, 300]\nsettle_ns = 0"),
+        ("sweep_ps = [-50, 300]", 'sweep_ps = [-50, 300]\nsettle_ns = "long"'),
     ],
 )
 def test_garbled_descriptions_fail(tmp_path, old, new):

@@ -44,7 +44,7 @@ def test_missing_corner_fails(tmp_path):
     assert not (tmp_path / "doc").exists()
 
 
-def test_sweep_without_the_row_of_200_ps_fails():
+def test_sweep_without_the_asked_row_fails():
     with pytest.raises(sweep.SweepError, match="no row"):
         sweep.delay_at(result(20e-12)["sweep"][:30], 1, 200e-12)
 
@@ -52,3 +52,29 @@ def test_sweep_without_the_row_of_200_ps_fails():
 def test_verilog_from_a_missing_liberty_fails(tmp_path, capsys):
     assert verilog_main([str(tmp_path / "absent.lib"), "ve_latq_x1", str(tmp_path / "model.v")]) == 1
     assert not (tmp_path / "model.v").exists()
+
+
+def clocked_result(latest):
+    rows = []
+    for index in range(41):
+        arrival = -100e-12 + index * 5e-12
+        written = arrival <= latest
+        delay = 4e-10 if written else None
+        rows.append({"arrival": arrival, "written_1": written, "delay_1": delay, "clock_1": delay, "written_0": written, "delay_0": delay, "clock_0": delay})
+    return {"rows": rows, "latest": {"1": latest, "0": latest}, "generator": "ve_pulsegen_x1"}
+
+
+def test_clocked_report_plot_and_data_are_written(tmp_path):
+    for corner, latest in (("tt", 40e-12), ("ss", 60e-12)):
+        (tmp_path / "char" / corner).mkdir(parents=True)
+        (tmp_path / "char" / corner / "ve_case_x1_clocked.json").write_text(json.dumps(clocked_result(latest)))
+    assert sweep.main(["sweep", "ve_case_x1", str(tmp_path / "char"), str(tmp_path / "doc"), "--clocked"]) == 0
+    assert len((tmp_path / "doc/ve_case_x1_clock.csv").read_text().splitlines()) == 2 + 2 * 41
+    assert "   * - ss\n     - 1\n     - 60" in (tmp_path / "doc/ve_case_x1_clock.inc").read_text()
+    assert "against the CK edge" in (tmp_path / "doc/ve_case_x1_clock.svg").read_text()
+
+
+def test_clocked_report_without_a_corner_fails(tmp_path):
+    (tmp_path / "char" / "tt").mkdir(parents=True)
+    (tmp_path / "char" / "tt" / "ve_case_x1_clocked.json").write_text(json.dumps(clocked_result(40e-12)))
+    assert sweep.main(["sweep", "ve_case_x1", str(tmp_path / "char"), str(tmp_path / "doc"), "--clocked"]) == 1

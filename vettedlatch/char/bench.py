@@ -33,18 +33,20 @@ def ports(netlist, name):
     return match.group(1).split()
 
 
-def header(netlist, corner):
-    models = kit()
-    osdi = sorted((models / "osdi").glob("*.osdi"))
+def header(netlist, corner, models=None):
+    """Deck lines that load the kit's models at the corner, or a model header that `signoff` wrote for a bench."""
+    root = kit()
+    osdi = sorted((root / "osdi").glob("*.osdi"))
     if not osdi:
-        raise BenchError(f"no OSDI models under {models / 'osdi'}")
-    lines = [
-        f"* characterisation at {corner.name}",
-        f".lib {models}/models/cornerMOSlv.lib mos_{corner.process}",
-        f".include {Path(netlist).resolve()}",
-        f".option {OPTIONS}",
-        f".temp {corner.temp}",
-    ]
+        raise BenchError(f"no OSDI models under {root / 'osdi'}")
+    lines = [f"* characterisation at {corner.name}"]
+    if models:
+        lines.append(f".include {Path(models).resolve()}")
+    else:
+        lines.append(f".lib {root}/models/cornerMOSlv.lib mos_{corner.process}")
+    lines += [f".include {Path(netlist).resolve()}", f".option {OPTIONS}"]
+    if not models:
+        lines.append(f".temp {corner.temp}")
     return lines, osdi
 
 
@@ -55,7 +57,7 @@ def source(pin):
 class Bench:
     """One cell in one libngspice circuit, with a PWL source on each input and a capacitor on its output."""
 
-    def __init__(self, cell, corner, netlist, folder):
+    def __init__(self, cell, corner, netlist, folder, models=None):
         self.cell, self.corner, self.vdd = cell, corner, corner.vdd
         timing = cell.timing
         self.output = timing.output.lower()
@@ -63,7 +65,7 @@ class Bench:
         missing = set(cell.pins) - set(names)
         if missing:
             raise BenchError(f"{netlist}: .subckt {cell.name} lacks ports {sorted(missing)}")
-        lines, osdi = header(netlist, corner)
+        lines, osdi = header(netlist, corner, models)
         for pin in names:
             direction = cell.pins[pin]
             if pin == "VDD":
@@ -89,6 +91,9 @@ class Bench:
             self.session.alter_source(source(pin), trial.points(pin, self.vdd, stop))
         self.session.alter("cload", load)
         return self.session.transient(stop, LARGEST_STEP, [self.output, *self.nodes, *self.currents])
+
+    def settle(self, load):
+        return settle(load, self.cell.timing.settle)
 
     def expected(self, stored):
         levels = {self.output: stored ^ self.cell.timing.output_inverted}
@@ -126,9 +131,9 @@ def settled(waves, time, levels, vdd):
     return True
 
 
-def settle(load):
-    """Time for the output to settle at a load, generous at ss."""
-    return 0.6e-9 + load * 25e3
+def settle(load, base=0.6e-9):
+    """Time for the output to settle at a load after the cell's own settling time, generous at ss."""
+    return base + load * 25e3
 
 
 def window(slew):

@@ -6,7 +6,8 @@ from vettedlatch.views.pins import PinError, directions
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff/vettedlatch.limits.toml"
-KINDS = ("latch",)
+KINDS = ("latch", "pulse")
+SETTLE = 0.6e-9
 
 
 class CellError(Exception):
@@ -35,6 +36,17 @@ class Timing:
     constraint_slews: list
     pulse_max_transition: float
     sweep: tuple
+    settle: float = SETTLE
+
+
+@dataclass
+class PulseTiming:
+    kind: str
+    input: str
+    high: str
+    low: str
+    input_slews: list
+    loads: list
 
 
 @dataclass
@@ -94,14 +106,16 @@ def load(path):
         pins = directions(path)
     except PinError as error:
         raise CellError(str(error)) from error
+    entry = table.get("timing")
+    if not isinstance(entry, dict):
+        raise CellError(f"{path} has no [timing] table")
+    if entry.get("kind") == "pulse":
+        return Cell(name, pins, [], [], pulse_timing(path, entry, pins))
     storage = table.get("storage", {})
     nodes = storage.get("nodes", [])
     inverted = storage.get("inverted", [])
     if not nodes or any(node not in nodes for node in inverted):
         raise CellError(f"{path}: [storage] needs nodes, and inverted must name some of them")
-    entry = table.get("timing")
-    if not isinstance(entry, dict):
-        raise CellError(f"{path} has no [timing] table")
     try:
         timing = Timing(
             kind=entry["kind"],
@@ -116,16 +130,39 @@ def load(path):
             constraint_slews=[value * 1e-9 for value in ascending(entry["constraint_slews_ns"], "constraint_slews_ns")],
             pulse_max_transition=float(entry["pulse_max_transition_ns"]) * 1e-9,
             sweep=tuple(value * 1e-12 for value in entry["sweep_ps"]),
+            settle=float(entry.get("settle_ns", SETTLE * 1e9)) * 1e-9,
         )
     except KeyError as error:
         raise CellError(f"{path}: [timing] lacks {error.args[0]}") from error
     except (TypeError, ValueError) as error:
         raise CellError(f"{path}: [timing] holds a bad value: {error}") from error
-    if timing.kind not in KINDS:
+    if timing.kind != "latch":
         raise CellError(f"{path}: timing kind {timing.kind!r} is not one of {', '.join(KINDS)}")
     for pin, direction in ((timing.data, "input"), (timing.enable, "input"), (timing.complement, "input"), (timing.output, "output")):
         if pins.get(pin) != direction:
             raise CellError(f"{path}: {pin} is not an {direction} pin")
     if len(timing.sweep) != 2 or timing.sweep[0] >= timing.sweep[1]:
         raise CellError(f"{path}: sweep_ps is [first, last]")
+    if timing.settle <= 0:
+        raise CellError(f"{path}: settle_ns must be positive")
     return Cell(name, pins, nodes, inverted, timing)
+
+
+def pulse_timing(path, entry, pins):
+    try:
+        timing = PulseTiming(
+            kind=entry["kind"],
+            input=entry["input"],
+            high=entry["high"],
+            low=entry["low"],
+            input_slews=[value * 1e-9 for value in ascending(entry["input_slews_ns"], "input_slews_ns")],
+            loads=[value * 1e-12 for value in ascending(entry["loads_pf"], "loads_pf")],
+        )
+    except KeyError as error:
+        raise CellError(f"{path}: [timing] lacks {error.args[0]}") from error
+    for pin, direction in ((timing.input, "input"), (timing.high, "output"), (timing.low, "output")):
+        if pins.get(pin) != direction:
+            raise CellError(f"{path}: {pin} is not an {direction} pin")
+    if timing.high == timing.low:
+        raise CellError(f"{path}: high and low name one pin")
+    return timing

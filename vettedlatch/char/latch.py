@@ -1,4 +1,4 @@
-from .bench import BenchError, settle, window
+from .bench import BenchError, window
 from .search import drive, least_passing
 from .trial import Trial
 from .waves import MeasureError
@@ -20,6 +20,7 @@ class Latch:
         self.clock = [self.enable, self.complement]
         self.output = bench.output
         self.light = timing.loads[0]
+        self.check = max(CHECK, timing.settle)
 
     def start(self, data, open_):
         return Trial({self.data: data, self.enable: open_, self.complement: 1 - open_})
@@ -30,7 +31,7 @@ class Latch:
 
     def data_arc(self, slew, load):
         """D to Q while open, D rising then falling."""
-        half, wait = window(slew), settle(load)
+        half, wait = window(slew), self.bench.settle(load)
         trial = self.start(0, 1)
         first = trial.edge(self.data, LEAD + half, slew)
         second = trial.edge(self.data, first + 2 * half + wait, slew)
@@ -40,7 +41,7 @@ class Latch:
 
     def enable_arc(self, slew, load):
         """CLK to Q, writing a 1 and then a 0; the other edges are quick."""
-        half, quick, wait = window(slew), window(QUICK), settle(load)
+        half, quick, wait = window(slew), window(QUICK), self.bench.settle(load)
         trial = self.start(0, 1)
         time = trial.edge(self.clock, LEAD + quick, QUICK)
         time = trial.edge(self.data, time + GAP, QUICK)
@@ -98,8 +99,8 @@ class Latch:
         times, time = [], LEAD + quick
         for pins, _, _ in steps:
             times.append(trial.edge(self.clock if pins == "clock" else self.data, time, QUICK))
-            time += GAP + settle(self.light)
-        stop = times[-1] + GAP + settle(self.light)
+            time += GAP + self.bench.settle(self.light)
+        stop = times[-1] + GAP + self.bench.settle(self.light)
         waves = bench.run(trial, self.light, stop)
         edges = []
         for index, (pins, edge, written) in enumerate(steps):
@@ -136,7 +137,7 @@ class Latch:
             clock_time, data_time, expected = anchor, anchor + gap, old
         trial.edge(self.data, data_time, data_slew)
         trial.edge(self.clock, clock_time, clock_slew)
-        check = max(data_time + data_half, clock_time + clock_half) + CHECK
+        check = max(data_time + data_half, clock_time + clock_half) + self.check
         return check, expected, data_time
 
     def pulse(self, trial, time, value, width, clock_slew):
@@ -147,7 +148,7 @@ class Latch:
         time = trial.edge(self.data, time + quick, QUICK) + quick + GAP
         opening = trial.edge(self.clock, time + half, clock_slew)
         trial.edge(self.clock, opening + width, clock_slew)
-        return opening + width + half + CHECK, value
+        return opening + width + half + self.check, value
 
     def probe(self, blocks):
         """Runs blocks [(key, builder)] in one transient. Each builder appends to the trial and returns (check, expected, ...).

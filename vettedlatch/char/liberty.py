@@ -52,20 +52,39 @@ class Writer:
 
 def templates(cells):
     """Index values shared by every cell of the library, under template names that give their sizes."""
-    first = cells[0]
-    for other in cells[1:]:
-        for key in ("data_slews", "pulse_slews", "loads", "constraint_slews"):
-            if other[key] != first[key]:
-                raise LibertyError(f"{other['name']} has other {key} than {first['name']}")
+    shared = {}
+    for cell in cells:
+        for key in ("data_slews", "pulse_slews", "loads", "constraint_slews", "input_slews"):
+            if key not in cell:
+                continue
+            first = shared.setdefault(key, (cell["name"], cell[key]))
+            if first[1] != cell[key]:
+                raise LibertyError(f"{cell['name']} has other {key} than {first[0]}")
+    index = {key: value for key, (_, value) in shared.items()}
     forms = {
-        "delay": [("input_net_transition", first["data_slews"], NS), ("total_output_net_capacitance", first["loads"], PF)],
-        "pulse_delay": [("input_net_transition", first["pulse_slews"], NS), ("total_output_net_capacitance", first["loads"], PF)],
-        "constraint": [("constrained_pin_transition", first["constraint_slews"], NS), ("related_pin_transition", first["pulse_slews"], NS)],
-        "width": [("constrained_pin_transition", first["pulse_slews"], NS)],
-        "power": [("input_transition_time", first["data_slews"], NS), ("total_output_net_capacitance", first["loads"], PF)],
-        "pulse_power": [("input_transition_time", first["pulse_slews"], NS), ("total_output_net_capacitance", first["loads"], PF)],
+        "delay": [("input_net_transition", "data_slews", NS), ("total_output_net_capacitance", "loads", PF)],
+        "pulse_delay": [("input_net_transition", "pulse_slews", NS), ("total_output_net_capacitance", "loads", PF)],
+        "constraint": [("constrained_pin_transition", "constraint_slews", NS), ("related_pin_transition", "pulse_slews", NS)],
+        "width": [("constrained_pin_transition", "pulse_slews", NS)],
+        "power": [("input_transition_time", "data_slews", NS), ("total_output_net_capacitance", "loads", PF)],
+        "pulse_power": [("input_transition_time", "pulse_slews", NS), ("total_output_net_capacitance", "loads", PF)],
+        "input_delay": [("input_net_transition", "input_slews", NS), ("total_output_net_capacitance", "loads", PF)],
+        "input_power": [("input_transition_time", "input_slews", NS)],
     }
-    return {role: (f"{role}_{'x'.join(str(len(index)) for _, index, _ in axes)}", axes) for role, axes in forms.items()}
+    found = {}
+    for role, axes in forms.items():
+        if all(key in index for _, key, _ in axes):
+            filled = [(variable, index[key], scale) for variable, key, scale in axes]
+            found[role] = (f"{role}_{'x'.join(str(len(values)) for _, values, _ in filled)}", filled)
+    return found
+
+
+LATCH_ROLES = ("delay", "pulse_delay", "constraint", "width", "power", "pulse_power")
+PULSE_ROLES = ("input_delay", "input_power")
+
+
+def used_roles(cells):
+    return {role for cell in cells for role in (PULSE_ROLES if cell.get("kind") == "pulse" else LATCH_ROLES)}
 
 
 def when(state, timing):
@@ -102,6 +121,7 @@ def write(path, corner, cells, timings):
     out.put(f"voltage : {number(corner['vdd'])};")
     out.close()
     out.put(f"default_operating_conditions : {corner['name']};")
+    forms = {role: form for role, form in forms.items() if role in used_roles(cells)}
     for role, (name, axes) in forms.items():
         kind = "power_lut_template" if "power" in role else "lu_table_template"
         out.open(f"{kind} ({name})")
@@ -110,8 +130,11 @@ def write(path, corner, cells, timings):
         for axis, (_, index, scale) in enumerate(axes, 1):
             out.put(f'index_{axis} ("{row(index, scale)}");')
         out.close()
+    used = used_roles(cells)
+    if missing := used - set(forms):
+        raise LibertyError(f"the library lacks index values for {', '.join(sorted(missing))}")
     for cell, timing in zip(cells, timings):
-        latch(out, cell, timing, forms)
+        (pulse if cell.get("kind") == "pulse" else latch)(out, cell, timing, forms)
     out.close()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -205,6 +228,50 @@ def latch(out, cell, timing, forms):
     out.put(f'enable : "{enable}";')
     out.put(f'data_in : "{data}";')
     out.close()
+    out.close()
+
+
+def pulse(out, cell, timing, forms):
+    """A pulse generator. Each output has one arc for the edge that opens its pulse and one for the edge that closes it."""
+    delay, delay_index = forms["input_delay"][0], [(index, scale) for _, index, scale in forms["input_delay"][1]]
+    power, power_index = forms["input_power"][0], [(index, scale) for _, index, scale in forms["input_power"][1]]
+    arcs, source = cell["arcs"], timing["input"]
+    out.open(f"cell ({cell['name']})")
+    out.put(f"area : {number(cell['area'])};")
+    powers = [state["power"] for state in cell["leakage"]]
+    out.put(f"cell_leakage_power : {number(sum(powers) / len(powers) / PW)};")
+    for state in cell["leakage"]:
+        out.open("leakage_power ()")
+        out.put(f"value : {number(state['power'] / PW)};")
+        out.put(f'when : "{"" if state["state"][source] else "!"}{source}";')
+        out.close()
+
+    out.open(f"pin ({source})")
+    out.put("direction : input;")
+    out.put("clock : true;")
+    out.put(f"capacitance : {number(cell['capacitance'][source] / PF)};")
+    out.put(f"max_transition : {number(cell['input_slews'][-1] / NS)};")
+    out.open("internal_power ()")
+    out.table("rise_power", power, power_index, cell["energy"][source]["rise"], PJ)
+    out.table("fall_power", power, power_index, cell["energy"][source]["fall"], PJ)
+    out.close()
+    out.close()
+
+    for pin, edges in ((timing["high"], (("rise", "combinational_rise"), ("fall", "combinational_fall"))),
+                       (timing["low"], (("fall", "combinational_fall"), ("rise", "combinational_rise")))):
+        prefix = "high" if pin == timing["high"] else "low"
+        out.open(f"pin ({pin})")
+        out.put("direction : output;")
+        out.put(f"max_capacitance : {number(cell['loads'][-1] / PF)};")
+        for edge, kind in edges:
+            out.open("timing ()")
+            out.put(f'related_pin : "{source}";')
+            out.put("timing_sense : non_unate;")
+            out.put(f"timing_type : {kind};")
+            out.table(f"cell_{edge}", delay, delay_index, arcs[f"{prefix}_{edge}"], NS)
+            out.table(f"{edge}_transition", delay, delay_index, arcs[f"{prefix}_{edge}_slew"], NS)
+            out.close()
+        out.close()
     out.close()
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 from . import cell as cells
 from .bench import Bench, leakage
 from .latch import Latch
+from .pulse import PulseBench
+from .pulse import leakage as pulse_leakage
 
 BUDGET = 500
 DEFAULT_PULSE_GUESS = 100e-12
@@ -21,6 +23,11 @@ def jobs(cell_path, netlist, corner, folder):
     timing = cell.timing
     common = {"cell": str(cell_path), "netlist": str(netlist), "corner": corner}
     found = []
+    if timing.kind == "pulse":
+        for row, slew in enumerate(timing.input_slews):
+            found.append(common | {"kind": "edges", "row": row, "slew": slew})
+        found.append(common | {"kind": "rest"})
+        return named(found, folder)
     for row, slew in enumerate(timing.data_slews):
         found.append(common | {"kind": "data", "row": row, "slew": slew})
     for row, slew in enumerate(timing.pulse_slews):
@@ -30,16 +37,35 @@ def jobs(cell_path, netlist, corner, folder):
     found.append(common | {"kind": "pulse"})
     found.append(common | {"kind": "passive"})
     found.append(common | {"kind": "sweep"})
+    return named(found, folder)
+
+
+def named(found, folder):
     for job in found:
         name = job["kind"] + (f"_{job['row']}" if "row" in job else "")
         job["folder"] = str(Path(folder) / name)
     return found
 
 
+def pulse_work(cell, corner, job):
+    result = {"kind": job["kind"], "row": job.get("row")}
+    if job["kind"] == "rest":
+        result["states"] = pulse_leakage(cell, corner, job["netlist"], Path(job["folder"]) / "leakage")
+        result["runs"] = 0
+        return result
+    bench = PulseBench(cell, corner, job["netlist"], job["folder"])
+    result["points"] = [bench.point(job["slew"], load) for load in cell.timing.loads]
+    result["runs"] = bench.runs
+    bench.session.close()
+    return result
+
+
 def work(job):
     cell = cells.load(job["cell"])
     corner = cells.corners()[job["corner"]]
     timing = cell.timing
+    if timing.kind == "pulse":
+        return pulse_work(cell, corner, job)
     bench = Bench(cell, corner, job["netlist"], job["folder"])
     latch = Latch(bench)
     result = {"kind": job["kind"], "row": job.get("row")}

@@ -81,8 +81,59 @@ def check_sweep(swept, bisected, step=SWEEP_STEP):
         )
 
 
+def worse(first, second):
+    return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
+
+
+def narrower(first, second):
+    return [[min(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
+
+
+PULSE_KEYS = ("high_rise", "high_rise_slew", "high_fall", "high_fall_slew", "low_fall", "low_fall_slew", "low_rise", "low_rise_slew")
+
+
+def assemble_pulse(cell, corner, results, lef):
+    """Tables of a pulse generator. Each delay and slew is the greater of the two input edges, each width the lesser."""
+    timing = cell.timing
+    rows = rows_of(results, "edges")
+    shape = (len(timing.input_slews), len(timing.loads))
+    edges = {}
+    for edge in ("rise", "fall"):
+        points = [{"points": [point[edge] for point in row["points"]]} for row in rows]
+        edges[edge] = {key: grid(points, key, shape) for key in (*PULSE_KEYS, "energy", "charge")}
+    arcs = {key: worse(edges["rise"][key], edges["fall"][key]) for key in PULSE_KEYS}
+    widths = {
+        "high": narrower(*[[[fall - rise for rise, fall in zip(*pair)] for pair in zip(edges[edge]["high_rise"], edges[edge]["high_fall"])]
+                           for edge in ("rise", "fall")]),
+        "low": narrower(*[[[rise - fall for fall, rise in zip(*pair)] for pair in zip(edges[edge]["low_fall"], edges[edge]["low_rise"])]
+                          for edge in ("rise", "fall")]),
+    }
+    if any(value <= 0 for table in widths.values() for line in table for value in line):
+        raise CharacterisationError(f"{cell.name} at {corner.name} has a pulse of no width")
+    charges = [edges[edge]["charge"][0][0] for edge in ("rise", "fall")]
+    rest = single(results, "rest")
+    runs = within_budget(sum(result["runs"] for result in results), cell.name, corner.name)
+    return {
+        "name": cell.name,
+        "kind": "pulse",
+        "area": lef_area(lef),
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "input_slews": timing.input_slews,
+        "loads": timing.loads,
+        "arcs": arcs,
+        "edges": edges,
+        "widths": widths,
+        "capacitance": {timing.input: sum(charges) / len(charges) / corner.vdd},
+        "energy": {timing.input: {edge: [line[0] for line in edges[edge]["energy"]] for edge in ("rise", "fall")}},
+        "leakage": rest["states"],
+        "runs": runs,
+    }
+
+
 def assemble(cell, corner, results, lef):
     timing = cell.timing
+    if timing.kind == "pulse":
+        return assemble_pulse(cell, corner, results, lef)
     data_rows = rows_of(results, "data")
     enable_rows = rows_of(results, "enable")
     constraint_rows = rows_of(results, "constraints")

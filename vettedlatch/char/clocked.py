@@ -1,0 +1,148 @@
+import argparse
+import concurrent.futures
+import multiprocessing
+import sys
+from pathlib import Path
+
+from . import cell as cells
+from .bench import BenchError, header, ports, settled, source, window
+from .ngspice import Session
+from .run import CharacterisationError, save
+from .trial import Trial
+from .waves import MeasureError
+
+LEAD = 0.3e-9
+PERIOD = 2.5e-9
+STEP = 5e-12
+LOAD = 1e-15
+
+
+class Pair:
+    """A pulse generator driving the pulse pins of one latch, in one libngspice circuit."""
+
+    def __init__(self, latch, generator, corner, netlists, folder):
+        self.latch, self.generator, self.corner, self.vdd = latch, generator, corner, corner.vdd
+        timing, pulse = latch.timing, generator.timing
+        self.data, self.clock, self.output = timing.data, pulse.input, timing.output.lower()
+        lines, osdi = header(netlists[generator.name], corner)
+        lines.insert(3, f".include {Path(netlists[latch.name]).resolve()}")
+        lines.append(f"{source('VDD')} VDD 0 {self.vdd}")
+        lines.append(f"{source('VSS')} VSS 0 0")
+        for pin in (self.data, self.clock):
+            lines.append(f"{source(pin)} {pin} 0 pwl(0 0 1 0)")
+        wiring = {pulse.input: self.clock, pulse.high: timing.enable, pulse.low: timing.complement}
+        generator_ports = ports(netlists[generator.name], generator.name)
+        latch_ports = ports(netlists[latch.name], latch.name)
+        lines.append(f"xgen {' '.join(wiring.get(pin, pin) for pin in generator_ports)} {generator.name}")
+        lines.append(f"xdut {' '.join(latch_ports)} {latch.name}")
+        lines.append(f"cload {timing.output} 0 {LOAD}")
+        lines.append(".end")
+        self.session = Session("\n".join(lines) + "\n", folder, osdi)
+        self.nodes = [f"xdut.{node}" for node in latch.storage]
+
+    def expected(self, stored):
+        levels = {self.output: stored ^ self.latch.timing.output_inverted}
+        for node, name in zip(self.latch.storage, self.nodes):
+            levels[name] = stored ^ (node in self.latch.inverted)
+        return levels
+
+    def point(self, arrival, slew):
+        """Writes a 1 after a falling CK edge and then a 0 after a rising one, D crossing 50% at arrival after the edge.
+
+        The first rising edge stores a 0, and every edge is a write, so that the sweep costs one transient of three pulses a point.
+        """
+        trial = Trial({self.clock: 0, self.data: 0})
+        edges = [LEAD + window(slew) + index * PERIOD for index in range(3)]
+        for time in edges:
+            trial.edge(self.clock, time, slew)
+        writes = {1: edges[1], 0: edges[2]}
+        for time in writes.values():
+            trial.edge(self.data, time + arrival, slew)
+        stop = edges[2] + PERIOD
+        for pin in (self.clock, self.data):
+            self.session.alter_source(source(pin), trial.points(pin, self.vdd, stop))
+        waves = self.session.transient(stop, 20e-12, [self.output, *self.nodes])
+        row = {"arrival": arrival}
+        for value, edge in writes.items():
+            check = edge + PERIOD - window(slew)
+            row[f"written_{value}"] = settled(waves, check, self.expected(value), self.vdd)
+            rising = bool(value ^ self.latch.timing.output_inverted)
+            try:
+                middle = waves.crossing(self.output, self.vdd / 2, rising, edge - window(slew), check)
+                row[f"delay_{value}"] = middle - (edge + arrival)
+                row[f"clock_{value}"] = middle - edge
+            except MeasureError:
+                row[f"delay_{value}"] = row[f"clock_{value}"] = None
+        return row
+
+
+def latest_arrival(rows, value):
+    """Latest arrival of the sweep at which the value is written, at it and at every earlier arrival."""
+    ordered = sorted(rows, key=lambda row: row["arrival"])
+    key = f"written_{value}"
+    if not ordered or any(key not in row for row in ordered):
+        raise CharacterisationError(f"a row of the clocked sweep lacks {key}")
+    if not ordered[0][key]:
+        raise CharacterisationError(f"the clocked sweep does not write a {value} at its earliest arrival")
+    if ordered[-1][key]:
+        raise CharacterisationError(f"the clocked sweep writes a {value} at its latest arrival, so it brackets no setup")
+    latest = ordered[0]["arrival"]
+    for row in ordered:
+        if not row[key]:
+            break
+        latest = row["arrival"]
+    return latest
+
+
+def sweep(job):
+    latch = cells.load(job["latch"])
+    generator = cells.load(job["generator"])
+    corner = cells.corners()[job["corner"]]
+    pair = Pair(latch, generator, corner, job["netlists"], job["folder"])
+    slew = latch.timing.constraint_slews[0]
+    count = int(round((job["last"] - job["first"]) / STEP))
+    rows = [pair.point(job["first"] + index * STEP, slew) for index in range(count + 1)]
+    runs = pair.session.runs
+    pair.session.close()
+    return {"rows": rows, "runs": runs, "slew": slew, "latest": {str(value): latest_arrival(rows, value) for value in (1, 0)}}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m vettedlatch.char.clocked",
+                                     description="D to output delay against data arrival, with a pulse generator driving the latch")
+    parser.add_argument("latch")
+    parser.add_argument("generator")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--first-ps", type=float, default=-200)
+    parser.add_argument("--last-ps", type=float, default=1400)
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--cells-folder", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.cells_folder)
+    jobs = []
+    for corner in arguments.corners:
+        jobs.append({
+            "latch": str(folder / arguments.latch / f"{arguments.latch}.toml"),
+            "generator": str(folder / arguments.generator / f"{arguments.generator}.toml"),
+            "corner": corner,
+            "netlists": {name: str(Path(arguments.extracted) / f"{name}.spice") for name in (arguments.latch, arguments.generator)},
+            "folder": str(Path(arguments.work) / corner / arguments.latch / "clocked"),
+            "first": arguments.first_ps * 1e-12,
+            "last": arguments.last_ps * 1e-12,
+        })
+    context = multiprocessing.get_context("spawn")
+    try:
+        with concurrent.futures.ProcessPoolExecutor(len(jobs), mp_context=context, max_tasks_per_child=1) as pool:
+            for job, result in zip(jobs, pool.map(sweep, jobs)):
+                result |= {"latch": arguments.latch, "generator": arguments.generator, "corner": job["corner"]}
+                save(Path(arguments.work) / job["corner"] / f"{arguments.latch}_clocked.json", result)
+                print(f"{arguments.latch} driven by {arguments.generator} at {job['corner']}: {result['runs']} transient runs")
+    except (CharacterisationError, cells.CellError, BenchError, MeasureError) as error:
+        print(f"clocked sweep failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+from .bench import LARGEST_STEP, BenchError, header, ports, settle, source, window
+from .ngspice import Session
+from .trial import THRESHOLD, Trial
+from .waves import MeasureError
+
+LEAD = 0.1e-9
+SPACING = 3e-9
+QUICK = 50e-12
+
+
+class PulseBench:
+    """A pulse generator in one libngspice circuit, with a PWL source on its input and the same load on both outputs."""
+
+    def __init__(self, cell, corner, netlist, folder):
+        self.cell, self.corner, self.vdd = cell, corner, corner.vdd
+        timing = cell.timing
+        self.input, self.high, self.low = timing.input, timing.high, timing.low
+        names = ports(netlist, cell.name)
+        missing = set(cell.pins) - set(names)
+        if missing:
+            raise BenchError(f"{netlist}: .subckt {cell.name} lacks ports {sorted(missing)}")
+        lines, osdi = header(netlist, corner)
+        lines.append(f"{source('VDD')} VDD 0 {self.vdd}")
+        lines.append(f"{source('VSS')} VSS 0 0")
+        lines.append(f"{source(self.input)} {self.input} 0 pwl(0 0 1 0)")
+        lines.append(f"xdut {' '.join(names)} {cell.name}")
+        for pin in (self.high, self.low):
+            lines.append(f"c{pin.lower()} {pin} 0 1f")
+        lines.append(".end")
+        self.session = Session("\n".join(lines) + "\n", folder, osdi)
+        self.vectors = [self.high.lower(), self.low.lower(), f"{source(self.input)}#branch", f"{source('VDD')}#branch"]
+
+    @property
+    def runs(self):
+        return self.session.runs
+
+    def run(self, trial, load, stop):
+        self.session.alter_source(source(self.input), trial.points(self.input, self.vdd, stop))
+        for pin in (self.high, self.low):
+            self.session.alter(f"c{pin.lower()}", load)
+        return self.session.transient(stop, LARGEST_STEP, self.vectors)
+
+    def edge(self, waves, name, rising, start, stop):
+        middle = waves.crossing(name, THRESHOLD * self.vdd, rising, start, stop)
+        first, last = (0.2, 0.8) if rising else (0.8, 0.2)
+        try:
+            slew = waves.crossing(name, last * self.vdd, rising, start, stop) - waves.crossing(name, first * self.vdd, rising, start, stop)
+        except MeasureError:
+            raise MeasureError(f"{name} does not complete its edge between {start:.4g} s and {stop:.4g} s") from None
+        return middle, slew
+
+    def point(self, slew, load):
+        """Delays and slews of both outputs after a rising and a falling input edge, with the energy of each edge."""
+        half, wait = window(slew), SPACING + 2 * settle(load)
+        trial = Trial({self.input: 0})
+        rising = trial.edge(self.input, LEAD + half, slew)
+        falling = trial.edge(self.input, rising + wait, slew)
+        stop = falling + wait
+        waves = self.run(trial, load, stop)
+        result = {}
+        for name, event, end in (("rise", rising, falling - half), ("fall", falling, stop)):
+            start = event - half
+            try:
+                opened, opened_slew = self.edge(waves, self.high.lower(), True, start, end)
+                closed, closed_slew = self.edge(waves, self.high.lower(), False, opened, end)
+                low_opened, low_opened_slew = self.edge(waves, self.low.lower(), False, start, end)
+                low_closed, low_closed_slew = self.edge(waves, self.low.lower(), True, low_opened, end)
+            except MeasureError as error:
+                raise BenchError(f"{self.cell.name} made no full pulse after the input {name} at slew {slew * 1e12:.4g} ps and load {load * 1e15:.4g} fF: {error}") from None
+            for output in (self.high.lower(), self.low.lower()):
+                if abs(waves.at(output, end) - (0.0 if output == self.high.lower() else self.vdd)) > 0.1 * self.vdd:
+                    raise BenchError(f"{self.cell.name}: {output} did not settle after the input {name}")
+            result[name] = {
+                "high_rise": opened - event,
+                "high_rise_slew": opened_slew,
+                "high_fall": closed - event,
+                "high_fall_slew": closed_slew,
+                "low_fall": low_opened - event,
+                "low_fall_slew": low_opened_slew,
+                "low_rise": low_closed - event,
+                "low_rise_slew": low_closed_slew,
+                "energy": self.vdd * waves.charge(f"{source('VDD')}#branch", start, end) - 2 * load * self.vdd**2,
+                "charge": abs(waves.charge(f"{source(self.input)}#branch", start, event + half + QUICK)),
+            }
+        return result
+
+
+def leakage(cell, corner, netlist, folder):
+    """Static power with the input low and high, from one operating point of two copies."""
+    timing = cell.timing
+    names = ports(netlist, cell.name)
+    lines, osdi = header(netlist, corner)
+    sources, probes = [], []
+    for index, level in enumerate((0, 1)):
+        nodes = []
+        for pin in names:
+            net = f"{pin.lower()}_{index}"
+            nodes.append(net)
+            if pin == "VDD":
+                volts = corner.vdd
+            elif pin == "VSS":
+                volts = 0.0
+            elif pin == timing.input:
+                volts = corner.vdd * level
+            else:
+                continue
+            lines.append(f"v{net} {net} 0 {volts}")
+            sources.append((index, f"v{net}#branch", volts))
+        lines.append(f"xs{index} {' '.join(nodes)} {cell.name}")
+        probes += [f"{timing.high.lower()}_{index}", f"{timing.low.lower()}_{index}"]
+    lines.append(".end")
+    session = Session("\n".join(lines) + "\n", folder, osdi)
+    values = session.operating_point(probes + [name for _, name, _ in sources])
+    session.close()
+    found = []
+    for index, level in enumerate((0, 1)):
+        high, low = values[f"{timing.high.lower()}_{index}"], values[f"{timing.low.lower()}_{index}"]
+        if high > 0.1 * corner.vdd or low < 0.9 * corner.vdd:
+            raise BenchError(f"{cell.name} is not at rest with {timing.input} at {level}")
+        watts = -sum(volts * values[name] for at, name, volts in sources if at == index)
+        found.append({"state": {timing.input: level}, "power": watts})
+    return found
