@@ -8,11 +8,14 @@ vettedlatch is a library of single-event-upset and single-event-transient harden
 
    template
    cells/ve_latq_x1
+   cells/ve_sehpl_x1
+   cells/ve_pulsegen_x1
    characterisation
+   hardening
    flow
    design_review
 
 Status
 ------
 
-ve_latq_x1 is the only cell drawn so far. The cells, benches and faults still to be built are the rows of signoff/pending, which CI prints on every run.
+ve_latq_x1, ve_sehpl_x1 and ve_pulsegen_x1 are drawn and characterised, and the pulse bench is the first hardening bench. The cells, benches and faults still to be built are the rows of signoff/pending, which CI prints on every run.

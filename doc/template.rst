@@ -43,6 +43,8 @@ Devices are drawn as diffusion strips with shared source and drain nodes by vett
 
 Device diffusion keeps 0.12 um from the cell's side edges. Internal wiring stays on Metal1, and on Metal2 only away from the side edges.
 
+Magic reads two cuts at exactly the least spacing as one contact array, so two Via1 cuts of different nets at 0.22 um are shorted in the extraction that lvs runs, although the kit's DRC deck passes them. Cuts of different nets are kept one grid step further apart.
+
 Pins
 ----
 
