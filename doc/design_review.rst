@@ -19,7 +19,7 @@ Findings of the first review
      - The Schmitt stage inverts, so a filtered path taken straight into the C-element is never in agreement with the normal path, and ve_sehpl_x1 is never written.
      - high
      - Both paths are closed into local loops, and the C-element takes c1 and c2, which are both the complement of D.
-     - Not built yet. Pending rows library:cell:ve_sehpl_x1 and vettedlatch:spec:chain.
+     - ve_sehpl_x1 passes the logic check of `signoff run` at tt and ss, and the pulse bench writes both values into all sixteen latches of its load at both corners (written 32 of 32). The chain bench waits for the routed block, pending as vettedlatch:spec:chain.
    * - O2
      - The flow's global placement removes the hold cells and ve_setfilt_x1, so the chain races and the routed check misses a cell.
      - high
@@ -34,12 +34,12 @@ Findings of the first review
      - ve_pulsegen_x1 without Liberty arcs gives a zero-width pulse in the Verilog model and no clock on CLK.
      - medium
      - CK to CLK and CK to CLKB arcs on both CK edges, the pulse width in Liberty and Verilog, and a generated clock on CLK.
-     - Not built yet. The characteriser and the Verilog writer exist for latches, and the pulse generator's arcs wait for the cell, pending as library:cell:ve_pulsegen_x1.
+     - ve_pulsegen_x1's Liberty holds CK to CLK and CK to CLKB arcs of both kinds, opening and closing, each the slower of the two CK edges, and its Verilog model makes a pulse of the tt width at the first index point. The liberty check of `signoff run` reads them. The generated clock and the gate-level simulation of the chain wait for the routed block, pending as library:block:hk_regbank.
    * - L1
      - No limit judged the chain, the pulse width or the skew.
      - high
      - The locked specification holds the rows chain, pulse_margin, pulse_skew and unlisted_pairs.
-     - Every `signoff run` judges these rows. Their benches are not built yet, so they stand as pending rows vettedlatch:spec:chain, vettedlatch:spec:pulse_margin and vettedlatch:spec:pulse_skew.
+     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 35.1% at tt and 56.8% at ss, and pulse_skew with 15.4 ps at tt and 22.4 ps at ss, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
    * - L2
      - Hits on nets outside a hand-written list, and hits just before a closing edge, flip ve_dicedfrbp_x1 unseen.
      - high
@@ -69,12 +69,12 @@ Findings of the first review
      - An x1 output turns the rated pulse into a runt at ss through sixteen pulse pins and the routed wire.
      - high
      - The generator's output stages are sized for a far-end slew of 0.3 ns at ss.
-     - Not built yet. Pending row vettedlatch:spec:pulse_margin.
+     - The output stages are 9.6 um PMOS and 5.44 um NMOS. The pulse bench gives a far-end slew of 238 ps at tt and 278 ps at ss.
    * - B3
      - The pulse and chain benches saw only cell netlists, and the hold budget had no term for the pulse net's skew.
      - medium
      - The routed RC of CLK and CLKB enters both benches and the hold budget.
-     - Not built yet. Pending rows vettedlatch:spec:chain and vettedlatch:spec:pulse_skew.
+     - The pulse bench drives sixteen extracted latches through an RC ladder of 550 um from the platform's setRC values. The routed RC and the hold budget wait for the block, pending as vettedlatch:spec:chain and library:block:hk_regbank.
    * - B4
      - Metal2 tracks every 0.42 um against 0.48 um sites give seven offsets, and a pin of the kit's size reaches a track at only a few of them.
      - medium
@@ -95,20 +95,20 @@ Cases of the second review
    * - R1
      - After one hit flips a loop of ve_sehpl_x1, node m holds only by charge while the C-element's inputs disagree, and leakage loses the value long after the bench reads it at 3 ns.
      - Node m gets a weak static keeper that the C-element overpowers at both corners. After every latent flip the bench checks that m is held statically, and counts a loss as an upset.
-     - Not built yet, pending as review:case1:sehpl_static_m.
+     - The keeper on m is in ve_sehpl_x1. The upset bench that checks m after each latent flip is pending as review:case1:sehpl_static_m.
    * - R2
      - A hit on one write node of a DICE or of ve_sehpl_x1 drags the shared D net through its open transmission gate, and the other write path then writes the wrong value into the partner node.
      - Each redundant write path has its own input inverter inside the cell. Every upset bench drives D from the weakest permitted kit gate through routed wire, never from an ideal source.
-     - Not built yet, pending as review:case2:shared_d_write_paths.
+     - ve_sehpl_x1 has its own input inverter on each write path. ve_dicelatq_x1 and the upset bench that drives D from sg13g2_inv_1 are pending as review:case2:shared_d_write_paths.
    * - R3
      - A glitch on D or a hit during the pulse leaves too little of the pulse to write ve_sehpl_x1, and a filter bench that only asks for an unchanged output counts the missed write as filtered.
      - The pulse covers a write despite a 100 ps glitch or a hit 200 ps before closing. The filter and upset benches use the generator's far-end pulse, write the opposite of the stored value and require the new value.
-     - Not built yet, pending as review:case3:write_under_glitch.
+     - The benches are not written yet, pending as review:case3:write_under_glitch.
    * - R4
      - A hold time judged at the output accepts a capture in which the fast loop of ve_sehpl_x1 takes the new value and the filtered loop keeps the old one.
      - A capture is correct only when every storage node (b1, c1, b2, c2 and m) has settled at the written value, for setup, hold and pulse width, and the chain bench checks the same nodes.
-     - The characteriser judges setup, hold and pulse width on the output and every storage node that the cell's TOML file lists, and ve_latq_x1 is characterised so. The test on ve_sehpl_x1 at one hold point and the chain bench wait for that cell, pending as review:case4:capture_all_nodes.
+     - The characteriser judges setup, hold and pulse width on the output and every storage node that the cell's TOML file lists. tests/test_char_capture.py runs a hold race on ve_sehpl_x1 at tt in which Q_N holds and the normal loop has taken the new value, and requires the characteriser to refuse it. `signoff run` judges a hold at the output alone, so its arcs check finds the hold of a falling D at a 516 ps D slew larger than needed, which stands as the tool row vettedlatch:arcs:ve_sehpl_x1/*/hold/CLK-D/fall. The chain bench waits for the routed block.
    * - R5
      - Skew measured only at the opening edge lets the PMOS of an input gate stay on after CLK closes, so a late D overwrites the stored value.
      - skew_ps is the greatest of the opening skew (CLK rise against CLKB fall) and the closing skew (CLK fall against CLKB rise), over both CK edges and all pulse pins.
-     - Not built yet, pending as review:case5:closing_skew.
+     - The pulse bench's skew_ps is the greater of the two over both CK edges and all sixteen pulse pins. The closing skew is the greater at ss, 22.4 ps.

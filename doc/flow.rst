@@ -49,6 +49,16 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
      - vettedlatch.views.sweep
      - doc/cells/NAME_setup.inc, NAME_setup.csv and NAME_setup.svg
      - yes
+   * - clock report
+     - extracted netlists of ve_sehpl_x1 and ve_pulsegen_x1
+     - vettedlatch.char.clocked and vettedlatch.views.sweep
+     - doc/cells/ve_sehpl_x1_clock.inc, ve_sehpl_x1_clock.csv and ve_sehpl_x1_clock.svg
+     - yes
+   * - benches
+     - extracted netlists and the platform's setRC.tcl
+     - benches/pulse.py, run by `signoff run`
+     - figures in build/signoff/vettedlatch/report.json
+     - never
    * - sign-off
      - signoff/vettedlatch.toml
      - `signoff run`
