@@ -99,9 +99,9 @@ A pulse generator has no stored state, so it has its own procedure. One transien
      - CK slew as above, at the lightest load
      - 5
 
-Each output has two arcs from CK, both non_unate since either CK edge starts a pulse. The arc of type combinational_rise holds the edge that opens the pulse on CLK, or closes it on CLKB, and combinational_fall the other edge. Each delay and slew is the greater of its values after a rising and after a falling CK edge. The pulse width is the closing delay less the opening delay, and the characteriser fails a point where it is not positive after either CK edge. The energy of a CK edge leaves out the C V\ :sup:`2` of both loads, and its tables are an internal_power of CK. Leakage is taken with CK low and with CK high. CK slews stop at 0.6408 ns, the max_transition of CK, because the pulse narrows as the CK edge slows.
+Each output has two arcs from CK, both non_unate since either CK edge starts a pulse. The arc of type combinational_rise holds the edge that opens the pulse on CLK, or closes it on CLKB, and combinational_fall the other edge. Each delay and slew is the greater of its values after a rising and after a falling CK edge. The pulse width is the closing delay less the opening delay, and the characteriser fails a point where it is not positive after either CK edge. Each output carries the user attribute pulse_width, declared by `define` in the library's header, which is the closing less the opening delay of its arcs at the first index point. That is the width of the pulse after the slower CK edge, and OpenSTA and Yosys read it without a warning. The energy of a CK edge leaves out the C V\ :sup:`2` of both loads, and its tables are an internal_power of CK. Leakage is taken with CK low and with CK high. CK slews stop at 0.6408 ns, the max_transition of CK, because the pulse narrows as the CK edge slows.
 
-The Verilog model of a pulse generator raises CLK and lowers CLKB at every CK edge and ends the pulse after the width at the first index point of the tt tables. Its specify block holds the opening delay of each output for both output edges, so that a simulator that honours specify delays the whole pulse by the opening delay and keeps its width.
+The Verilog model of a pulse generator raises CLK and lowers CLKB at every CK edge and ends the pulse after the pulse_width of CLK in the tt Liberty file. Its specify block holds the opening delay of each output for both output edges, so that a simulator that honours specify delays the whole pulse by the opening delay and keeps its width.
 
 Normal operation
 ----------------
@@ -115,17 +115,23 @@ Budget
 
 Each job counts its transients, and a cell whose count passes 500 at a corner fails the run. The count includes the setup sweep.
 
-.. list-table:: Transient runs of ve_latq_x1 in `make liberty` of 2026-12-19, nproc 8
+.. list-table:: Transient runs in `make liberty` of 2026-12-20, nproc 8
    :header-rows: 1
 
-   * - corner
-     - runs
-   * - tt
+   * - cell
+     - tt
+     - ss
+   * - ve_latq_x1
      - 293
-   * - ss
      - 288
+   * - ve_sehpl_x1
+     - 343
+     - 348
+   * - ve_pulsegen_x1
+     - 35
+     - 35
 
-The wall times are in the flow chapter.
+The sweep of ve_sehpl_x1 covers 0 to 600 ps of setup, 121 transients of its count, because its setup of a falling D at ss is 460 ps. The wall times are in the flow chapter.
 
 Failures
 --------

@@ -34,7 +34,7 @@ Findings of the first review
      - ve_pulsegen_x1 without Liberty arcs gives a zero-width pulse in the Verilog model and no clock on CLK.
      - medium
      - CK to CLK and CK to CLKB arcs on both CK edges, the pulse width in Liberty and Verilog, and a generated clock on CLK.
-     - ve_pulsegen_x1's Liberty holds CK to CLK and CK to CLKB arcs of both kinds, opening and closing, each the slower of the two CK edges, and its Verilog model makes a pulse of the tt width at the first index point. The liberty check of `signoff run` reads them. The generated clock and the gate-level simulation of the chain wait for the routed block, pending as library:block:hk_regbank.
+     - ve_pulsegen_x1's Liberty holds CK to CLK and CK to CLKB arcs of both kinds, opening and closing, each the slower of the two CK edges, and the user attribute pulse_width on each output. Its Verilog model makes a pulse of that width at tt. The liberty check of `signoff run` reads them. The generated clock and the gate-level simulation of the chain wait for the routed block, pending as library:block:hk_regbank.
    * - L1
      - No limit judged the chain, the pulse width or the skew.
      - high

@@ -108,8 +108,10 @@ def test_each_output_has_an_opening_and_a_closing_arc_from_the_input(library):
     assert len(lib.all("lu_table_template")) == 1
 
 
-def test_verilog_pulse_is_the_closing_less_the_opening_delay(library):
+def test_verilog_pulse_is_the_liberty_width_the_closing_less_the_opening_delay(library):
     path, lib = library
+    cell = lib.one("cell", "ve_pulsegen_x1")
+    assert [cell.one("pin", pin).attributes["pulse_width"] for pin in ("CLK", "CLKB")] == ["0.45", "0.45"]
     text = pulse_model(CELL, lib, str(path))
     assert "pulse <= #(0.45) 1'b0;" in text
     assert "(CK => CLK) = (0.23, 0.23);" in text
@@ -121,6 +123,13 @@ def test_verilog_without_a_closing_arc_fails(library):
     text = re.sub(r"timing_type : combinational_fall;", "timing_type : combinational;", path.read_text(), count=1)
     path.write_text(text)
     with pytest.raises(ModelError, match="closing"):
+        pulse_model(CELL, read(path).one("library"), str(path))
+
+
+def test_verilog_without_a_pulse_width_fails(library):
+    path, _ = library
+    path.write_text(path.read_text().replace("pulse_width : 0.45;", "", 1))
+    with pytest.raises(ModelError, match="pulse_width"):
         pulse_model(CELL, read(path).one("library"), str(path))
 
 

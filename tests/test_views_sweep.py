@@ -64,17 +64,45 @@ def clocked_result(latest):
     return {"rows": rows, "latest": {"1": latest, "0": latest}, "generator": "ve_pulsegen_x1"}
 
 
+def clocked_folder(tmp_path, latest, closing):
+    """Sweeps whose latest arrival is latest at each corner, and a generator whose CLK closes at closing after either CK edge,
+    with a setup of 100 ps."""
+    for corner in ("tt", "ss"):
+        folder = tmp_path / "char" / corner
+        folder.mkdir(parents=True)
+        (folder / "ve_case_x1_clocked.json").write_text(json.dumps(clocked_result(latest[corner])))
+        edges = {edge: {"high_fall": [[closing[corner][edge]]]} for edge in ("rise", "fall")}
+        (folder / "ve_pulsegen_x1.json").write_text(json.dumps({"edges": edges}))
+        (folder / "ve_case_x1.json").write_text(json.dumps({"constraints": {"setup_1": [[100e-12]], "setup_0": [[100e-12]]}}))
+    return tmp_path / "char"
+
+
+AGREEING = {"tt": {"rise": 140e-12, "fall": 140e-12}, "ss": {"rise": 160e-12, "fall": 160e-12}}
+
+
 def test_clocked_report_plot_and_data_are_written(tmp_path):
-    for corner, latest in (("tt", 40e-12), ("ss", 60e-12)):
-        (tmp_path / "char" / corner).mkdir(parents=True)
-        (tmp_path / "char" / corner / "ve_case_x1_clocked.json").write_text(json.dumps(clocked_result(latest)))
-    assert sweep.main(["sweep", "ve_case_x1", str(tmp_path / "char"), str(tmp_path / "doc"), "--clocked"]) == 0
+    results = clocked_folder(tmp_path, {"tt": 40e-12, "ss": 60e-12}, AGREEING)
+    assert sweep.main(["sweep", "ve_case_x1", str(results), str(tmp_path / "doc"), "--clocked"]) == 0
     assert len((tmp_path / "doc/ve_case_x1_clock.csv").read_text().splitlines()) == 2 + 2 * 41
-    assert "   * - ss\n     - 1\n     - 60" in (tmp_path / "doc/ve_case_x1_clock.inc").read_text()
+    assert "   * - ss\n     - 1, after a falling CK edge\n     - 60\n     - 60" in (tmp_path / "doc/ve_case_x1_clock.inc").read_text()
     assert "against the CK edge" in (tmp_path / "doc/ve_case_x1_clock.svg").read_text()
 
 
+@pytest.mark.parametrize("edge, shift, agrees", [("fall", 19.9e-12, True), ("fall", 20.1e-12, False), ("rise", -20.1e-12, False), ("rise", -19.9e-12, True)])
+def test_latest_arrival_must_agree_with_the_closing_delay_less_the_setup(tmp_path, edge, shift, agrees):
+    closing = {corner: dict(edges) for corner, edges in AGREEING.items()}
+    closing["tt"][edge] += shift
+    results = clocked_folder(tmp_path, {"tt": 40e-12, "ss": 60e-12}, closing)
+    assert sweep.main(["sweep", "ve_case_x1", str(results), str(tmp_path / "doc"), "--clocked"]) == (0 if agrees else 1)
+
+
 def test_clocked_report_without_a_corner_fails(tmp_path):
-    (tmp_path / "char" / "tt").mkdir(parents=True)
-    (tmp_path / "char" / "tt" / "ve_case_x1_clocked.json").write_text(json.dumps(clocked_result(40e-12)))
-    assert sweep.main(["sweep", "ve_case_x1", str(tmp_path / "char"), str(tmp_path / "doc"), "--clocked"]) == 1
+    results = clocked_folder(tmp_path, {"tt": 40e-12, "ss": 60e-12}, AGREEING)
+    (results / "ss" / "ve_case_x1_clocked.json").unlink()
+    assert sweep.main(["sweep", "ve_case_x1", str(results), str(tmp_path / "doc"), "--clocked"]) == 1
+
+
+def test_clocked_report_without_the_generator_results_fails(tmp_path):
+    results = clocked_folder(tmp_path, {"tt": 40e-12, "ss": 60e-12}, AGREEING)
+    (results / "tt" / "ve_pulsegen_x1.json").write_text("{}")
+    assert sweep.main(["sweep", "ve_case_x1", str(results), str(tmp_path / "doc"), "--clocked"]) == 1

@@ -107,7 +107,7 @@ The Liberty files hold, for each output, an arc of type combinational_rise and o
      - 133.7
      - 146.0
 
-The pulse after a falling CK edge is about 100 ps wider at tt, because the PMOS of the long delay inverters is weaker than their NMOS. The capacitance of CK is 9.45 fF at tt and 8.44 fF at ss, and the mean leakage is 1.63 nW at tt and 8.38 nW at ss, most of it in the output stages. The Verilog model makes a pulse of 629.1 ps, the closing less the opening delay of CLK in the tt tables, after the opening delay of 268.3 ps on CLK and 253.2 ps on CLKB.
+The pulse after a falling CK edge is about 100 ps wider at tt, because the PMOS of the long delay inverters is weaker than their NMOS. The capacitance of CK is 9.45 fF at tt and 8.44 fF at ss, and the mean leakage is 1.63 nW at tt and 8.38 nW at ss, most of it in the output stages. The Liberty file states the pulse_width of each output, the closing less the opening delay of its arcs at the first index point, 629.1 ps on CLK at tt. The Verilog model makes a pulse of that width after the opening delay of 268.3 ps on CLK and 253.2 ps on CLKB.
 
 `signoff` has no static function to simulate for this cell, so its logic and arcs checks take the pulse bench in place of their own runs, as the cell's [[cell]] entry in signoff/vettedlatch.toml says.
 

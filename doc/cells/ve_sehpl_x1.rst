@@ -13,7 +13,7 @@ Section 4 of the paper notes that the output polarity is inverted and that an in
 Circuit
 -------
 
-D drives two input inverters. The first drives node d1, which TG1 passes onto node b1 while CLK is high and CLKB low. The inverter X1 drives c1 from b1. In hold, X3 drives f1 from c1 and TG3 closes the loop from f1 onto b1. The second input inverter drives d2, which TG2 passes onto b2. TG2 is of the least width, and its on-resistance with the capacitance of b2 forms the low-pass filter. The Schmitt-trigger inverter X2 (MP1, MP2, MN1, MN2) drives c2 from b2, with its hysteresis from MP3 and MN3. In hold, X4 drives f2 from c2 and TG4 closes the loop onto b2, so the Schmitt input is always driven. The C-element takes c1 and c2 and drives node m. The keeper inverter MPK, MNK drives mb from m, and the weak feedback inverter MPW, MNW, 1 um long, holds m from mb while the C-element inputs disagree. The output inverter drives Q_N from mb.
+D drives two input inverters. The first drives node d1, which TG1 passes onto node b1 while CLK is high and CLKB low. The inverter X1 drives c1 from b1. In hold, X3 drives f1 from c1 and TG3 closes the loop from f1 onto b1. The second input inverter drives d2, which TG2 passes onto b2. TG2 is of the least width, and its on-resistance with the capacitance of b2 forms the low-pass filter. The Schmitt-trigger inverter X2 (MP1, MP2, MN1, MN2) drives c2 from b2, with its hysteresis from MP3 and MN3. In hold, X4 drives f2 from c2 and TG4 closes the loop onto b2, so the Schmitt input is always driven. TG2 and the Schmitt trigger are meant to hold back a D pulse of the specification's 100 ps from c2. No run of the cell as drawn has measured that yet. The transient filter bench that measures the widest such pulse is pending as vettedlatch:spec:set_sehpl_x1. The C-element takes c1 and c2 and drives node m. The keeper inverter MPK, MNK drives mb from m, and the weak feedback inverter MPW, MNW, 1 um long, holds m from mb while the C-element inputs disagree. The output inverter drives Q_N from mb.
 
 .. list-table:: Polarity, with D at 1
    :header-rows: 1
@@ -191,6 +191,19 @@ The output is Q_N, so a rising D gives a falling output. The delay from D holds 
 .. figure:: ve_sehpl_x1_setup.svg
 
    D to output delay of ve_sehpl_x1 against the arrival of D before the falling edge of CLK, at tt and ss, from the setup sweep of `make liberty`. A curve ends at the last arrival that still writes the value.
+
+Setup against CK
+----------------
+
+In a block the latch is written by ve_pulsegen_x1, so what a user times is the arrival of D against the CK edge. `make clock-report` sweeps that arrival in 5 ps steps with the extracted ve_pulsegen_x1 driving the pulse pins of one extracted ve_sehpl_x1. Each point writes a 1 after a falling CK edge and a 0 after the next rising one. This is Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2.
+
+.. include:: ve_sehpl_x1_clock.inc
+
+.. figure:: ve_sehpl_x1_clock.svg
+
+   D to output delay of ve_sehpl_x1 driven by ve_pulsegen_x1, against the arrival of D after the CK edge, at tt and ss. A curve ends at the last arrival that still writes the value.
+
+D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge. The latest arrival agrees with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point within 13 ps, and vettedlatch.views.sweep refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
 
 Layout
 ------

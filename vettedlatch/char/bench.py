@@ -140,21 +140,15 @@ def window(slew):
     return ramp(slew) / 2
 
 
-def leakage(cell, corner, netlist, folder):
-    """Static power of each state, from one operating point of one copy of the cell a state.
+def copies(cell, corner, netlist, folder, states, nodesets, probes):
+    """The operating point of one copy of the cell a state, each input at the level its state gives.
 
-    A held state is set by nodesets on the storage nodes. Power counts every
-    source that feeds the copy, the inputs too.
+    Returns the probed voltages of each copy, named as the cell's ports in lower case, and the power of each copy,
+    counted over every source that feeds it, the inputs too.
     """
-    timing = cell.timing
     names = ports(netlist, cell.name)
     lines, osdi = header(netlist, corner)
-    states = []
-    for open_ in (1, 0):
-        for data in (0, 1):
-            for stored in ((data,) if open_ else (0, 1)):
-                states.append({timing.data: data, timing.enable: open_, timing.complement: 1 - open_, "stored": stored})
-    probes, sources = [], []
+    sources, probed = [], []
     for index, state in enumerate(states):
         nodes = []
         for pin in names:
@@ -171,20 +165,39 @@ def leakage(cell, corner, netlist, folder):
             lines.append(f"v{net} {net} 0 {volts}")
             sources.append((index, f"v{net}#branch", volts))
         lines.append(f"xs{index} {' '.join(nodes)} {cell.name}")
-        for node in cell.storage:
-            level = state["stored"] ^ (node in cell.inverted)
+        for node, level in nodesets(state).items():
             lines.append(f".nodeset v(xs{index}.{node})={corner.vdd * level}")
-        probes.append(f"{timing.output.lower()}_{index}")
+        probed.append({pin: f"{pin.lower()}_{index}" for pin in probes})
     lines.append(".end")
     session = Session("\n".join(lines) + "\n", folder, osdi)
-    values = session.operating_point(probes + [name for _, name, _ in sources])
+    values = session.operating_point([name for names in probed for name in names.values()] + [name for _, name, _ in sources])
     session.close()
+    levels = [{pin: values[name] for pin, name in names.items()} for names in probed]
+    powers = [-sum(volts * values[name] for at, name, volts in sources if at == index) for index in range(len(states))]
+    return levels, powers
+
+
+def leakage(cell, corner, netlist, folder):
+    """Static power of each state, from one operating point of one copy of the cell a state.
+
+    A held state is set by nodesets on the storage nodes.
+    """
+    timing = cell.timing
+    states = []
+    for open_ in (1, 0):
+        for data in (0, 1):
+            for stored in ((data,) if open_ else (0, 1)):
+                states.append({timing.data: data, timing.enable: open_, timing.complement: 1 - open_, "stored": stored})
+
+    def nodesets(state):
+        return {node: state["stored"] ^ (node in cell.inverted) for node in cell.storage}
+
+    levels, powers = copies(cell, corner, netlist, folder, states, nodesets, [timing.output])
     found = []
-    for index, state in enumerate(states):
+    for state, level, watts in zip(states, levels, powers):
         shown = state["stored"] ^ timing.output_inverted
-        volts = values[probes[index]]
+        volts = level[timing.output]
         if (volts < 0.9 * corner.vdd) if shown else (volts > 0.1 * corner.vdd):
             raise BenchError(f"the operating point of {cell.name} lost state {state}")
-        watts = -sum(volts * values[name] for at, name, volts in sources if at == index)
         found.append({"state": state, "power": watts})
     return found

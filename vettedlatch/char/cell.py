@@ -138,14 +138,18 @@ def load(path):
         raise CellError(f"{path}: [timing] holds a bad value: {error}") from error
     if timing.kind != "latch":
         raise CellError(f"{path}: timing kind {timing.kind!r} is not one of {', '.join(KINDS)}")
-    for pin, direction in ((timing.data, "input"), (timing.enable, "input"), (timing.complement, "input"), (timing.output, "output")):
-        if pins.get(pin) != direction:
-            raise CellError(f"{path}: {pin} is not an {direction} pin")
+    wanted(path, pins, ((timing.data, "input"), (timing.enable, "input"), (timing.complement, "input"), (timing.output, "output")))
     if len(timing.sweep) != 2 or timing.sweep[0] >= timing.sweep[1]:
         raise CellError(f"{path}: sweep_ps is [first, last]")
     if timing.settle <= 0:
         raise CellError(f"{path}: settle_ns must be positive")
     return Cell(name, pins, nodes, inverted, timing)
+
+
+def wanted(path, pins, directions):
+    for pin, direction in directions:
+        if pins.get(pin) != direction:
+            raise CellError(f"{path}: {pin} is not an {direction} pin")
 
 
 def pulse_timing(path, entry, pins):
@@ -160,9 +164,7 @@ def pulse_timing(path, entry, pins):
         )
     except KeyError as error:
         raise CellError(f"{path}: [timing] lacks {error.args[0]}") from error
-    for pin, direction in ((timing.input, "input"), (timing.high, "output"), (timing.low, "output")):
-        if pins.get(pin) != direction:
-            raise CellError(f"{path}: {pin} is not an {direction} pin")
+    wanted(path, pins, ((timing.input, "input"), (timing.high, "output"), (timing.low, "output")))
     if timing.high == timing.low:
         raise CellError(f"{path}: high and low name one pin")
     return timing

@@ -1,4 +1,4 @@
-from .bench import LARGEST_STEP, BenchError, header, ports, settle, source, window
+from .bench import LARGEST_STEP, BenchError, copies, header, ports, settle, source, window
 from .ngspice import Session
 from .trial import THRESHOLD, Trial
 from .waves import MeasureError
@@ -88,35 +88,11 @@ class PulseBench:
 def leakage(cell, corner, netlist, folder):
     """Static power with the input low and high, from one operating point of two copies."""
     timing = cell.timing
-    names = ports(netlist, cell.name)
-    lines, osdi = header(netlist, corner)
-    sources, probes = [], []
-    for index, level in enumerate((0, 1)):
-        nodes = []
-        for pin in names:
-            net = f"{pin.lower()}_{index}"
-            nodes.append(net)
-            if pin == "VDD":
-                volts = corner.vdd
-            elif pin == "VSS":
-                volts = 0.0
-            elif pin == timing.input:
-                volts = corner.vdd * level
-            else:
-                continue
-            lines.append(f"v{net} {net} 0 {volts}")
-            sources.append((index, f"v{net}#branch", volts))
-        lines.append(f"xs{index} {' '.join(nodes)} {cell.name}")
-        probes += [f"{timing.high.lower()}_{index}", f"{timing.low.lower()}_{index}"]
-    lines.append(".end")
-    session = Session("\n".join(lines) + "\n", folder, osdi)
-    values = session.operating_point(probes + [name for _, name, _ in sources])
-    session.close()
+    states = [{timing.input: level} for level in (0, 1)]
+    levels, powers = copies(cell, corner, netlist, folder, states, lambda state: {}, [timing.high, timing.low])
     found = []
-    for index, level in enumerate((0, 1)):
-        high, low = values[f"{timing.high.lower()}_{index}"], values[f"{timing.low.lower()}_{index}"]
-        if high > 0.1 * corner.vdd or low < 0.9 * corner.vdd:
-            raise BenchError(f"{cell.name} is not at rest with {timing.input} at {level}")
-        watts = -sum(volts * values[name] for at, name, volts in sources if at == index)
-        found.append({"state": {timing.input: level}, "power": watts})
+    for state, level, watts in zip(states, levels, powers):
+        if level[timing.high] > 0.1 * corner.vdd or level[timing.low] < 0.9 * corner.vdd:
+            raise BenchError(f"{cell.name} is not at rest with {timing.input} at {state[timing.input]}")
+        found.append({"state": state, "power": watts})
     return found
