@@ -77,7 +77,7 @@ Normal operation
 Budget
 ------
 
-.. list-table:: Stage times of .ci/run on a clean clone with an empty HOME, 8 cores (nproc 8), 2026-12-19
+.. list-table:: Stage times of .ci/run on a clean clone with an empty HOME, 8 cores (nproc 8), 2026-12-20
    :header-rows: 1
 
    * - stage
@@ -86,13 +86,15 @@ Budget
    * - Debian packages and tool check
      - 0
      - 120, with `make` less its characterisation
-   * - `make`, with the virtual environment, the views and the extraction of ve_latq_x1, and its characterisation at tt and ss in 31 s
-     - 52
+   * - `make`, with the virtual environment, the views and the extraction of three cells, and their characterisation at tt and ss in 210 s
+     - 243
      - 120 and 60 for extraction, 300 for characterisation
-   * - `make check`, with 105 own tests and `signoff run` with one fault
-     - 21
+   * - `make check`, with 169 own tests and one listed miss, and `signoff run` with one fault and the pulse bench
+     - 78
      - 540
 
-A separate run of the characteriser under `taskset -c 0,1`, with two workers, took 93 s for the same 581 transient runs of ve_latq_x1 at both corners. The plan's budget on 2 cores for ten cells at two corners is 18 minutes, so at this rate ten latches of this size would take about 16 minutes.
+The characterisation of 2026-12-20 ran 1342 transients for the three cells at both corners, 691 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. Its time on two cores was not measured. A run of ve_latq_x1 alone under `taskset -c 0,1`, with two workers, took 93 s for its 581 transients on 2026-12-19.
+
+`make clock-report` is a design run outside CI. On 2026-12-20 it took 24 minutes for its 642 transients on two workers, while other runs shared the machine's cores.
 
 The routed block is not built yet, so it has no time. `make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.
