@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from vettedlatch.char import cell as cells
-from vettedlatch.char.bench import LARGEST_STEP, OPTIONS, Bench, BenchError, kit, ports, settled
+from vettedlatch.char.bench import LARGEST_STEP, OPTIONS, Bench, BenchError, levels, osdi, ports, settled
 from vettedlatch.char.latch import QUICK, Latch
 from vettedlatch.char.ngspice import Session, SimulationError
 from vettedlatch.char.run import DEFAULT_PULSE_GUESS
@@ -84,13 +84,6 @@ def corner(environment):
     )
 
 
-def osdi():
-    found = sorted((kit() / "osdi").glob("*.osdi"))
-    if not found:
-        raise BenchError(f"no OSDI models under {kit() / 'osdi'}")
-    return found
-
-
 def instance(name, cell, netlist, nets):
     pins = ports(netlist, cell)
     unknown = [pin for pin in pins if pin not in nets]
@@ -165,10 +158,7 @@ class Load:
         self.deck = "\n".join(lines) + "\n"
 
     def levels(self, tap, stored):
-        latch = self.latch
-        found = {f"xl{tap}.{node}": stored ^ (node in latch.inverted) for node in latch.storage}
-        found[net("Q", tap)] = stored ^ latch.timing.output_inverted
-        return found
+        return levels(self.latch, stored, net("Q", tap), f"xl{tap}.")
 
     def names(self):
         found = ["ck"]

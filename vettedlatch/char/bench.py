@@ -33,21 +33,30 @@ def ports(netlist, name):
     return match.group(1).split()
 
 
+def osdi():
+    """The kit's compiled device models, which every deck loads itself."""
+    found = sorted((kit() / "osdi").glob("*.osdi"))
+    if not found:
+        raise BenchError(f"no OSDI models under {kit() / 'osdi'}")
+    return found
+
+
 def header(netlist, corner, models=None):
-    """Deck lines that load the kit's models at the corner, or a model header that `signoff` wrote for a bench."""
-    root = kit()
-    osdi = sorted((root / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise BenchError(f"no OSDI models under {root / 'osdi'}")
+    """Deck lines that load the kit's models at the corner, or a model header that `signoff` wrote for a bench.
+
+    netlist is one file or a list of them.
+    """
+    files = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
     lines = [f"* characterisation at {corner.name}"]
     if models:
         lines.append(f".include {Path(models).resolve()}")
     else:
-        lines.append(f".lib {root}/models/cornerMOSlv.lib mos_{corner.process}")
-    lines += [f".include {Path(netlist).resolve()}", f".option {OPTIONS}"]
+        lines.append(f".lib {kit()}/models/cornerMOSlv.lib mos_{corner.process}")
+    lines += [f".include {Path(path).resolve()}" for path in files]
+    lines.append(f".option {OPTIONS}")
     if not models:
         lines.append(f".temp {corner.temp}")
-    return lines, osdi
+    return lines, osdi()
 
 
 def source(pin):
@@ -96,30 +105,38 @@ class Bench:
         return settle(load, self.cell.timing.settle)
 
     def expected(self, stored):
-        levels = {self.output: stored ^ self.cell.timing.output_inverted}
-        for node, name in zip(self.cell.storage, self.nodes):
-            levels[name] = stored ^ (node in self.cell.inverted)
-        return levels
+        return levels(self.cell, stored, self.output, "xdut.")
 
     def holds(self, waves, time, stored):
         return settled(waves, time, self.expected(stored), self.vdd)
 
     def edge(self, waves, name, rising, start, stop):
-        """Time of the 50% crossing, and the 20 to 80% slew, of an edge of a vector between start and stop."""
-        level = self.vdd
-        middle = waves.crossing(name, THRESHOLD * level, rising, start, stop)
-        first, last = (0.2, 0.8) if rising else (0.8, 0.2)
-        try:
-            slew = waves.crossing(name, last * level, rising, start, stop) - waves.crossing(name, first * level, rising, start, stop)
-        except MeasureError:
-            raise MeasureError(f"{name} does not complete its edge between {start:.4g} s and {stop:.4g} s") from None
-        return middle, slew
+        return edge(waves, name, rising, start, stop, self.vdd)
 
     def energy(self, waves, start, stop):
         return self.vdd * waves.charge(f"{source('VDD')}#branch", start, stop)
 
     def charge(self, waves, pin, start, stop):
         return waves.charge(f"{source(pin)}#branch", start, stop)
+
+
+def edge(waves, name, rising, start, stop, vdd):
+    """Time of the 50% crossing, and the 20 to 80% slew, of an edge of a vector between start and stop."""
+    middle = waves.crossing(name, THRESHOLD * vdd, rising, start, stop)
+    first, last = (0.2, 0.8) if rising else (0.8, 0.2)
+    try:
+        slew = waves.crossing(name, last * vdd, rising, start, stop) - waves.crossing(name, first * vdd, rising, start, stop)
+    except MeasureError:
+        raise MeasureError(f"{name} does not complete its edge between {start:.4g} s and {stop:.4g} s") from None
+    return middle, slew
+
+
+def levels(cell, stored, output=None, prefix=""):
+    """Level of each storage node of a latch holding stored, named with prefix, and of its output where one is named."""
+    found = {} if output is None else {output: stored ^ cell.timing.output_inverted}
+    for node in cell.storage:
+        found[f"{prefix}{node}"] = stored ^ (node in cell.inverted)
+    return found
 
 
 def settled(waves, time, levels, vdd):
@@ -189,12 +206,9 @@ def leakage(cell, corner, netlist, folder):
             for stored in ((data,) if open_ else (0, 1)):
                 states.append({timing.data: data, timing.enable: open_, timing.complement: 1 - open_, "stored": stored})
 
-    def nodesets(state):
-        return {node: state["stored"] ^ (node in cell.inverted) for node in cell.storage}
-
-    levels, powers = copies(cell, corner, netlist, folder, states, nodesets, [timing.output])
+    found_levels, powers = copies(cell, corner, netlist, folder, states, lambda state: levels(cell, state["stored"]), [timing.output])
     found = []
-    for state, level, watts in zip(states, levels, powers):
+    for state, level, watts in zip(states, found_levels, powers):
         shown = state["stored"] ^ timing.output_inverted
         volts = level[timing.output]
         if (volts < 0.9 * corner.vdd) if shown else (volts > 0.1 * corner.vdd):

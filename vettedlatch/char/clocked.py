@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cell as cells
-from .bench import BenchError, header, ports, settled, source, window
+from .bench import BenchError, header, levels, ports, settled, source, window
 from .ngspice import Session
 from .run import CharacterisationError, save
 from .trial import Trial
@@ -24,8 +24,7 @@ class Pair:
         self.latch, self.generator, self.corner, self.vdd = latch, generator, corner, corner.vdd
         timing, pulse = latch.timing, generator.timing
         self.data, self.clock, self.output = timing.data, pulse.input, timing.output.lower()
-        lines, osdi = header(netlists[generator.name], corner)
-        lines.insert(3, f".include {Path(netlists[latch.name]).resolve()}")
+        lines, osdi = header([netlists[generator.name], netlists[latch.name]], corner)
         lines.append(f"{source('VDD')} VDD 0 {self.vdd}")
         lines.append(f"{source('VSS')} VSS 0 0")
         for pin in (self.data, self.clock):
@@ -41,10 +40,7 @@ class Pair:
         self.nodes = [f"xdut.{node}" for node in latch.storage]
 
     def expected(self, stored):
-        levels = {self.output: stored ^ self.latch.timing.output_inverted}
-        for node, name in zip(self.latch.storage, self.nodes):
-            levels[name] = stored ^ (node in self.latch.inverted)
-        return levels
+        return levels(self.latch, stored, self.output, "xdut.")
 
     def point(self, arrival, slew):
         """Writes a 1 after a falling CK edge and then a 0 after a rising one, D crossing 50% at arrival after the edge.

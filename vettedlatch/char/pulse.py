@@ -1,6 +1,6 @@
-from .bench import LARGEST_STEP, BenchError, copies, header, ports, settle, source, window
+from .bench import LARGEST_STEP, BenchError, copies, edge, header, ports, settle, source, window
 from .ngspice import Session
-from .trial import THRESHOLD, Trial
+from .trial import Trial
 from .waves import MeasureError
 
 LEAD = 0.1e-9
@@ -41,13 +41,7 @@ class PulseBench:
         return self.session.transient(stop, LARGEST_STEP, self.vectors)
 
     def edge(self, waves, name, rising, start, stop):
-        middle = waves.crossing(name, THRESHOLD * self.vdd, rising, start, stop)
-        first, last = (0.2, 0.8) if rising else (0.8, 0.2)
-        try:
-            slew = waves.crossing(name, last * self.vdd, rising, start, stop) - waves.crossing(name, first * self.vdd, rising, start, stop)
-        except MeasureError:
-            raise MeasureError(f"{name} does not complete its edge between {start:.4g} s and {stop:.4g} s") from None
-        return middle, slew
+        return edge(waves, name, rising, start, stop, self.vdd)
 
     def point(self, slew, load):
         """Delays and slews of both outputs after a rising and a falling input edge, with the energy of each edge."""
