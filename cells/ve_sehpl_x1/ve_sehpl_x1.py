@@ -5,7 +5,7 @@ from vettedlatch.layout import Gate, LayoutError, Node, RowCell, Strip, pin_heig
 from vettedlatch.layout.rules import GRID
 from vettedlatch.layout.template import HEIGHT, METAL2_PITCH
 
-WIDTH = 14.40
+WIDTH = 15.36
 EDGE_CLEARANCE = 0.12
 N_BOTTOM = 0.48
 P_TOP = 3.30
@@ -29,7 +29,6 @@ class Drawing:
         self.half_metal = rules["Cnt_a"] / 2
         self.metal_space = rules["M1_b"]
         self.gate_half = rules["Gat_a1"] / 2
-        self.poly_pad = rules["Cnt_a"] / 2 + rules["Cnt_d"]
         self.contact_to_activ = rules["Cnt_e"] + rules["Cnt_a"] / 2
         self.via_side = rules["V1_a"] / 2 + rules["V1_c"]
         self.via_end = rules["V1_a"] / 2 + rules["V1_c1"]
@@ -135,9 +134,9 @@ def draw(path):
     via_pitch = snap(rules["V1_a"] + rules["V1_b"] + GRID)
     beside_line = snap(max(metal2_pitch, via_pitch) - node_to_gate)
 
-    # The router's via on a pin bar keeps the Metal2 space from the cell's own via at the bar's end,
-    # so each bar holds one Metal2 pitch of track positions plus that clearance.
-    bar_span = snap(max(pin, METAL2_PITCH + 2 * metal2_end + metal2_space + via_end))
+    # The three input bars are stacked, so each holds two Metal2 pitches of track positions ahead of the
+    # Metal2 space to the cell's own via at its end, and each pin can take its own track at every offset.
+    bar_span = snap(max(pin, 2 * METAL2_PITCH + 2 * metal2_end + metal2_space + via_end))
     d1_left = snap(bar_span + metal_space - 2 * node_to_gate)
 
     normal_nodes = [
@@ -168,14 +167,10 @@ def draw(path):
         ("mb", "mb", SMALL, SMALL, WEAK_LENGTH),
         ("m", "m", KEEPER_N, KEEPER_P, 0),
     ]
-    out_n, out_p = snap(OUT_N / OUT_FINGERS), snap(OUT_P / OUT_FINGERS)
-    # the D contact of the filtered path sits left of its gate, clear of the d2 strap and the output gate
+    # the D contact of the filtered path sits left of its gate, clear of the d2 strap
     d_offset = snap(via_end + metal_space + half_metal - node_to_gate)
-    d_clearance = snap(max(step, d_offset + drawing.poly_pad + rules["Gat_b"] + gate_half - 2 * node_to_gate))
     filtered_nodes = [
         ("VSS", "VDD", 0, 0, 0),
-        ("Q_N", "Q_N", 0, 0, 0),
-        ("VSS", "VDD", 0, d_clearance, 0),
         ("d2", "d2", 0, beside_via, 0),
         ("b2", "b2", beside_line, beside_via, 0),
         ("f2", "f2", beside_strap, 0, 0),
@@ -184,14 +179,22 @@ def draw(path):
         ("c2", "c2", 0, 0, 0),
     ]
     filtered_gates = [
-        ("mb", "mb", out_n, out_p, 0),
-        ("mb", "mb", out_n, out_p, 0),
         ("D", "D", INPUT_N, INPUT_P, 0),
         ("CLK", "CLKB", SMALL, SMALL, 0),
         ("CLKB", "CLK", SMALL, SMALL, 0),
         ("c2", "c2", SMALL, SMALL, 0),
         ("b2", "b2", SCHMITT_N, SCHMITT_P, 0),
         ("b2", "b2", SCHMITT_N, SCHMITT_P, 0),
+    ]
+    out_n, out_p = snap(OUT_N / OUT_FINGERS), snap(OUT_P / OUT_FINGERS)
+    output_nodes = [
+        ("VSS", "VDD", 0, 0, 0),
+        ("Q_N", "Q_N", 0, 0, 0),
+        ("VSS", "VDD", 0, 0, 0),
+    ]
+    output_gates = [
+        ("mb", "mb", out_n, out_p, 0),
+        ("mb", "mb", out_n, out_p, 0),
     ]
 
     def place(left):
@@ -204,17 +207,21 @@ def draw(path):
             Strip(cell, "n", start, N_BOTTOM, [Node("sn"), Gate("c2", SMALL), Node("VDD", left=strap_to_strap)]),
             Strip(cell, "p", start, P_TOP, [Node("sp"), Gate("c2", SMALL), Node("VSS")]),
         )
-        return normal_pair, middle_pair, filtered_pair, hysteresis_pair
+        # the output inverter at the right end, where no Metal2 of the cell crosses Q_N
+        output_pair = drawing.pair(snap(hysteresis_pair[0].right + rules["Act_b"]), output_nodes, output_gates)
+        return normal_pair, middle_pair, filtered_pair, hysteresis_pair, output_pair
 
-    spare = snap(WIDTH - EDGE_CLEARANCE - place(EDGE_CLEARANCE)[3][0].right)
+    spare = snap(WIDTH - EDGE_CLEARANCE - place(EDGE_CLEARANCE)[4][0].right)
     if spare < 0:
         raise LayoutError(f"ve_sehpl_x1 needs {snap(WIDTH - spare)} um")
     strips = place(snap(EDGE_CLEARANCE + math.floor(spare / 2 / GRID) * GRID))
     for pair in strips:
         for strip in pair:
             strip.draw()
-    (normal_n, normal_p), (middle_n, middle_p), (filtered_n, filtered_p), (hysteresis_n, hysteresis_p) = strips
-    normal, middle, filtered, hysteresis = normal_n.x, middle_n.x, filtered_n.x, hysteresis_n.x
+    (normal_n, normal_p), (middle_n, middle_p), (filtered_n, filtered_p), (hysteresis_n, hysteresis_p), (output_n, output_p) = (
+        strips
+    )
+    normal, middle, filtered, hysteresis, output = normal_n.x, middle_n.x, filtered_n.x, hysteresis_n.x, output_n.x
 
     def columns(lower, upper, indices):
         for index in indices:
@@ -308,67 +315,60 @@ def draw(path):
     drawing.wire(middle[4], m_level, middle[7] - pad_offset, m_level)
     mb_level = snap(drawing.p_bottom(middle_p, 7) - contact_to_activ)
     drawing.contact(middle[5], mb_level)
-    drawing.wire(middle[5], mb_level, filtered[1] - pad_offset, mb_level)
-
-    # output inverter in two fingers, gates joined under the Q_N strap
-    drawing.supply(filtered_n, filtered_p, 0)
-    drawing.supply(filtered_n, filtered_p, 4)
-    columns(filtered_n, filtered_p, [1, 3])
-    drawing.poly(filtered[1], mb_level, filtered[3], mb_level)
-    drawing.contact(filtered[1], mb_level, pad_x=filtered[1] - pad_offset)
-    drawing.strap(filtered_n, filtered_p, 2)
-    q_level = snap(clk_level - metal2_pitch)
-    cell.pin("Q_N", filtered[2] + half_metal - pin, q_level - bar_half, filtered[2] + half_metal, q_level + bar_half)
+    drawing.wire(middle[5], mb_level, middle[8], mb_level)
+    mb_high = snap(clkb_high + metal2_pitch)
+    drawing.via(middle[8], mb_high)
 
     # input inverter of the filtered path
-    columns(filtered_n, filtered_p, [5])
-    d_pad = snap(filtered[5] - d_offset)
+    drawing.supply(filtered_n, filtered_p, 0)
+    columns(filtered_n, filtered_p, [1])
+    d_pad = snap(filtered[1] - d_offset)
     d_filtered = snap(
-        max(drawing.n_top(filtered_n, 3) + contact_to_activ, filtered_n.contacts[4][3] + metal_space + via_end)
+        max(drawing.n_top(filtered_n, 1) + contact_to_activ, filtered_n.contacts[0][3] + metal_space + via_end)
     )
-    drawing.contact(filtered[5], d_filtered, pad_x=d_pad)
+    drawing.contact(filtered[1], d_filtered, pad_x=d_pad)
     drawing.via(d_pad, d_filtered, metal1="x", lone=True, toward=-1)
-    drawing.strap(filtered_n, filtered_p, 6)
+    drawing.strap(filtered_n, filtered_p, 2)
 
     # clock crossing of the filtered path: CLKB on a poly step, CLK on Metal1 under the b2 junction
     low_filtered = snap(
-        max(drawing.n_top(filtered_n, 7) + contact_to_activ, filtered_n.contacts[8][3] + metal_space + half_metal)
+        max(drawing.n_top(filtered_n, 3) + contact_to_activ, filtered_n.contacts[4][3] + metal_space + half_metal)
     )
-    high_filtered = snap(drawing.p_bottom(filtered_p, 9) - contact_to_activ)
+    high_filtered = snap(drawing.p_bottom(filtered_p, 5) - contact_to_activ)
     step_level = snap((clk_level + c2_level) / 2)
-    drawing.poly(filtered[7], drawing.n_top(filtered_n, 7), filtered[7], low_filtered)
-    drawing.contact(filtered[7], low_filtered)
-    drawing.wire(filtered[7], low_filtered, filtered[9], low_filtered)
-    drawing.wire(filtered[7], low_filtered, filtered[7], clk_level)
-    drawing.via(filtered[7], clk_level, metal2="y")
-    drawing.wire(filtered[9], low_filtered, filtered[9], high_filtered)
-    drawing.poly(filtered[9], high_filtered, filtered[9], drawing.p_bottom(filtered_p, 9))
-    drawing.contact(filtered[9], high_filtered)
-    drawing.poly(filtered[7], drawing.p_bottom(filtered_p, 7), filtered[7], step_level)
-    drawing.poly(filtered[7], step_level, filtered[9], step_level)
-    drawing.poly(filtered[9], step_level, filtered[9], drawing.n_top(filtered_n, 9))
-    drawing.contact(filtered[7], clkb_high)
-    drawing.via(filtered[7], clkb_high, lone=True, toward=1)
+    drawing.poly(filtered[3], drawing.n_top(filtered_n, 3), filtered[3], low_filtered)
+    drawing.contact(filtered[3], low_filtered)
+    drawing.wire(filtered[3], low_filtered, filtered[5], low_filtered)
+    drawing.wire(filtered[3], low_filtered, filtered[3], clk_level)
+    drawing.via(filtered[3], clk_level, metal2="y")
+    drawing.wire(filtered[5], low_filtered, filtered[5], high_filtered)
+    drawing.poly(filtered[5], high_filtered, filtered[5], drawing.p_bottom(filtered_p, 5))
+    drawing.contact(filtered[5], high_filtered)
+    drawing.poly(filtered[3], drawing.p_bottom(filtered_p, 3), filtered[3], step_level)
+    drawing.poly(filtered[3], step_level, filtered[5], step_level)
+    drawing.poly(filtered[5], step_level, filtered[5], drawing.n_top(filtered_n, 5))
+    drawing.contact(filtered[3], clkb_high)
+    drawing.via(filtered[3], clkb_high, lone=True, toward=1)
 
     # b2: Metal2 up from the NMOS, Metal1 on to the PMOS, Metal2 over to the Schmitt trigger
     b2_level = snap(c2_level - metal2_half - metal2_space - metal2_end)
-    drawing.via(filtered[8], d_track, metal1="x", metal2="y", lone=True)
-    drawing.via(filtered[8], b2_level, metal2="y")
-    drawing.strap(filtered_n, filtered_p, 8, bottom=b2_level - via_end)
-    columns(filtered_n, filtered_p, [13, 15])
-    drawing.poly(filtered[13], b2_level, filtered[15], b2_level)
-    drawing.contact(filtered[13], b2_level)
-    drawing.via(filtered[13], b2_level, lone=True, toward=-1)
-    drawing.metal2((filtered[8], d_track), (filtered[8], b2_level), (filtered[13], b2_level))
+    drawing.via(filtered[4], d_track, metal1="x", metal2="y", lone=True)
+    drawing.via(filtered[4], b2_level, metal2="y")
+    drawing.strap(filtered_n, filtered_p, 4, bottom=b2_level - via_end)
+    columns(filtered_n, filtered_p, [9, 11])
+    drawing.poly(filtered[9], b2_level, filtered[11], b2_level)
+    drawing.contact(filtered[9], b2_level)
+    drawing.via(filtered[9], b2_level, lone=True, toward=-1)
+    drawing.metal2((filtered[4], d_track), (filtered[4], b2_level), (filtered[9], b2_level))
 
     # f2, X4 and c2
-    drawing.strap(filtered_n, filtered_p, 10)
-    columns(filtered_n, filtered_p, [11])
-    x4_pad = snap(filtered[10] + via_to_strap)
-    drawing.contact(filtered[11], c2_level, pad_x=x4_pad)
+    drawing.strap(filtered_n, filtered_p, 6)
+    columns(filtered_n, filtered_p, [7])
+    x4_pad = snap(filtered[6] + via_to_strap)
+    drawing.contact(filtered[7], c2_level, pad_x=x4_pad)
     drawing.via(x4_pad, c2_level)
-    drawing.supply(filtered_n, filtered_p, 12)
-    drawing.strap(filtered_n, filtered_p, 16)
+    drawing.supply(filtered_n, filtered_p, 8)
+    drawing.strap(filtered_n, filtered_p, 12)
     hysteresis_pad = snap(hysteresis[1] - pad_offset)
     drawing.wire(x4_pad, c2_level, hysteresis_pad, c2_level)
 
@@ -381,17 +381,36 @@ def draw(path):
     cell.rect("Metal1", box[0], box[1], box[2], HEIGHT)
     sp_track = hysteresis_p.contact_rows(0)[0]
     sn_track = hysteresis_n.contact_rows(0)[0]
-    for column in (filtered[14], hysteresis[0]):
+    for column in (filtered[10], hysteresis[0]):
         drawing.via(column, sp_track, metal2="y", lone=True)
         drawing.via(column, sn_track, metal2="y", lone=True)
-    drawing.metal2((filtered[14], sp_track), (hysteresis[0], sp_track))
-    drawing.metal2((filtered[14], sn_track), (hysteresis[0], sn_track))
+    drawing.metal2((filtered[10], sp_track), (hysteresis[0], sp_track))
+    drawing.metal2((filtered[10], sn_track), (hysteresis[0], sn_track))
+
+    # output inverter in two fingers, gates joined under the Q_N strap
+    if clkb_high > drawing.p_bottom(output_p, 1) - contact_to_activ:
+        raise LayoutError("the output inverter has no room for mb on the CLKB track")
+    drawing.supply(output_n, output_p, 0)
+    drawing.supply(output_n, output_p, 4)
+    columns(output_n, output_p, [1, 3])
+    mb_pad = snap(output[2] - via_to_strap)
+    drawing.poly(output[1], clkb_high, output[3], clkb_high)
+    drawing.contact(output[1], clkb_high, pad_x=mb_pad)
+    drawing.via(mb_pad, clkb_high, metal2="y", lone=True, toward=-1)
+    drawing.strap(output_n, output_p, 2)
+    q_level = snap(clk_level - metal2_pitch)
+    q_right = snap(output[4] + rules["Cnt_a"] / 2)
+    cell.pin("Q_N", q_right - pin, q_level - bar_half, q_right, q_level + bar_half)
 
     # global nets across the middle
     drawing.metal2((bar_via, d_level), (bar_via, d_track), (d_pad, d_track), (d_pad, d_filtered))
-    drawing.metal2((bar_via, clk_level), (filtered[7], clk_level))
-    drawing.metal2((normal[5], clkb_track), (middle[0], clkb_track), (middle[0], clkb_high), (filtered[7], clkb_high))
+    drawing.metal2((bar_via, clk_level), (filtered[3], clk_level))
+    drawing.metal2((normal[5], clkb_track), (middle[0], clkb_track), (middle[0], clkb_high), (filtered[3], clkb_high))
     drawing.metal2((c2_pad, c2_level), (x4_pad, c2_level))
+
+    # mb above CLKB until CLKB ends, then on the CLKB track under sp to the output inverter
+    mb_turn = snap(filtered[3] + metal2_end + metal2_space + metal2_half)
+    drawing.metal2((middle[8], mb_high), (mb_turn, mb_high), (mb_turn, clkb_high), (mb_pad, clkb_high))
     return cell.write(path)
 
 

@@ -208,6 +208,34 @@ D may arrive well after the CK edge and still be written, because the pulse open
 Layout
 ------
 
-The cell is 14.40 um wide, thirty sites, and 54.43 um2, which is 1.76 times sg13g2_dlhq_1 (figure sehpl_x1_per_dlhq_1 of `signoff run`). The normal path is at the left, then the C-element with the keeper and its weak feedback, then the output inverter in two fingers, and the filtered path at the right, with MP3 and MN3 at the right end. D, CLK, CLKB and c2 cross the cell on Metal2. The least distance between the diffusion of b1 or c1 and that of b2 or c2 is 5.835 um, from the drain of X1 on c1 to the source and drain of TG2 on b2, measured on the layout script's placement. The spacing bench will measure it from the drawn geometry.
+The cell is 15.36 um wide, thirty-two sites, and 58.06 um2, which is 1.88 times sg13g2_dlhq_1 (figure sehpl_x1_per_dlhq_1 of `signoff run`). The normal path is at the left, then the C-element with the keeper and its weak feedback, then the filtered path with MP3 and MN3, and the output inverter in two fingers at the right end. D, CLK, CLKB, c2 and mb cross the cell on Metal2. mb runs above CLKB until CLKB ends in the filtered path and then on the CLKB track to the output inverter. The least distance between the diffusion of b1 or c1 and that of b2 or c2 is 4.78 um, from the drain of X1 on c1 to the source and drain of TG2 on b2, measured on the layout script's placement. The spacing bench will measure it from the drawn geometry.
+
+Each signal pin lies where no Metal2 of the cell crosses it, so the router can take a pin on a Metal2 track and leave it up or down on that track. The bars of D, CLK and CLKB are stacked at the left end. Each bar is long enough for two Metal2 pitches of track positions ahead of the Metal2 space to the cell's own via at its right end, so that stacked pins can take different tracks. Q_N is a bar at the right end, right of the mb via of the output inverter.
+
+.. list-table:: Pin bars, Metal1, 0.21 um high
+   :header-rows: 1
+
+   * - pin
+     - x (um)
+     - y centre (um)
+     - free Metal2 tracks at offsets 0 to 6
+   * - D
+     - 0.245 to 1.730
+     - 1.120
+     - 2 at each
+   * - CLK
+     - 0.245 to 1.730
+     - 1.535
+     - 2 at each
+   * - CLKB
+     - 0.245 to 1.730
+     - 2.440
+     - 2 at each
+   * - Q_N
+     - 14.405 to 15.115
+     - 1.125
+     - 2 at offset 1, 1 at the others
+
+A track counts as free where the router's Via1 keeps the Metal1 space from every other net and no Metal2 of the cell comes within the Metal2 space of that via's pad anywhere along the track. vettedlatch.layout.access reaches every pin at all seven offsets.
 
 `signoff run` passes drc, lvs, pex, lef, original and abutment for this cell.
