@@ -79,7 +79,7 @@ At the first table point, where D and CLK both have a slew of 18.6 ps, the chara
 Setup against CK
 ----------------
 
-`make clock-report` repeats the data-arrival sweep with ve_pulsegen_x1 driving the pulse pins of one ve_sehpl_x1, both extracted, so that the arrival of D is taken against the CK edge and not against the pulse. The sweep runs in 5 ps steps with D and CK at a slew of 18.6 ps and 1 fF on Q_N. Each point is one transient of three pulses. The first, after a rising CK edge, stores a 0, the second, after the falling edge, writes a 1, and the third, after the next rising edge, writes a 0, each with D crossing 50% at the swept arrival after its CK edge. A write counts when every storage node has settled at the new value before the next CK edge. vettedlatch.char.clocked writes build/char/CORNER/ve_sehpl_x1_clocked.json, and vettedlatch.views.sweep writes its data, table and plot to doc/cells/ve_sehpl_x1_clock.{csv,inc,svg}. The run is not part of `make`, because its 221 transients a corner take several minutes.
+`make clock-report` repeats the data-arrival sweep with ve_pulsegen_x1 driving the pulse pins of one ve_sehpl_x1, both extracted, so that the arrival of D is taken against the CK edge and not against the pulse. The sweep runs in 5 ps steps with D and CK at a slew of 18.6 ps and 1 fF on Q_N. Each point is one transient of three pulses. The first, after a rising CK edge, stores a 0, the second, after the falling edge, writes a 1, and the third, after the next rising edge, writes a 0, each with D crossing 50% at the swept arrival after its CK edge. A write counts when every storage node has settled at the new value before the next CK edge. vettedlatch.char.clocked writes build/char/CORNER/ve_sehpl_x1_clocked.json, and vettedlatch.views.sweep writes its data, table and plot to doc/cells/ve_sehpl_x1_clock.{csv,inc,svg}. The run is not part of `make`, because its 321 transients a corner take several minutes.
 
 Pulse generators
 ----------------
@@ -131,7 +131,7 @@ Each job counts its transients, and a cell whose count passes 500 at a corner fa
      - 35
      - 35
 
-The sweep of ve_sehpl_x1 covers 0 to 600 ps of setup, 121 transients of its count, because its setup of a falling D at ss is 460 ps. The wall times are in the flow chapter.
+The sweep of ve_sehpl_x1 covers 0 to 600 ps of setup, 121 transients of its count, because its setup of a falling D at ss is 454 ps. The wall times are in the flow chapter.
 
 Failures
 --------

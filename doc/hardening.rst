@@ -60,7 +60,7 @@ The bench then finds the least CLK pulse that writes ve_sehpl_x1 at that corner,
      - latch writes of the run that left every storage node and Q_N at the new value, and the writes tried
      -
 
-A pulse that never crosses mid-rail at some tap gives a width of 0 and a margin of -100%, and no skew, which `signoff` then reports as a missing figure. A missing vector, a failed simulation, an unread setRC line, a value that is not finite, and a pulse that ends less than 400 ps before D moves each stop the bench with an error. The far-end pulse at ss closes about 1.35 ns after its CK edge, so every bench that writes through ve_pulsegen_x1 has to read the latch later than that.
+A pulse that never crosses mid-rail at some tap gives a width of 0 and a margin of -100%, and no skew, which `signoff` then reports as a missing figure. A missing vector, a failed simulation, an unread setRC line, a value that is not finite, and a pulse that ends less than 400 ps before D moves each stop the bench with an error. The far-end pulse at ss closes about 1.6 ns after its CK edge, so every bench that writes through ve_pulsegen_x1 has to read the latch later than that.
 
 Each run writes its measured rows to pulse.json in the run folder.
 

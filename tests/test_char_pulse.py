@@ -108,14 +108,21 @@ def test_each_output_has_an_opening_and_a_closing_arc_from_the_input(library):
     assert len(lib.all("lu_table_template")) == 1
 
 
-def test_verilog_pulse_is_the_liberty_width_the_closing_less_the_opening_delay(library):
+def test_verilog_pulse_opens_and_closes_on_the_liberty_arcs(library):
     path, lib = library
     cell = lib.one("cell", "ve_pulsegen_x1")
     assert [cell.one("pin", pin).attributes["pulse_width"] for pin in ("CLK", "CLKB")] == ["0.45", "0.45"]
     text = pulse_model(CELL, lib, str(path))
     assert "pulse <= #(0.45) 1'b0;" in text
-    assert "(CK => CLK) = (0.23, 0.23);" in text
-    assert "(CK => CLKB) = (0.23, 0.23);" in text
+    assert "(CK => CLK) = (0.23, 0.68);" in text
+    assert "(CK => CLKB) = (0.68, 0.23);" in text
+
+
+def test_verilog_pulse_narrower_than_its_opening_delay_fails(library):
+    path, _ = library
+    path.write_text(path.read_text().replace("pulse_width : 0.45;", "pulse_width : 0.2;"))
+    with pytest.raises(ModelError, match="narrower than its opening delay"):
+        pulse_model(CELL, read(path).one("library"), str(path))
 
 
 def test_verilog_without_a_closing_arc_fails(library):

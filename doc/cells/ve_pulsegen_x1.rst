@@ -124,39 +124,39 @@ The pulse bench, described in the chapter on hardening benches, drives sixteen e
      - ss
      - limit
    * - least pulse width over all taps (ps)
-     - 502.7
-     - 841.8
+     - 499.8
+     - 838.3
      -
    * - far-end slew of CLK (ps)
-     - 237.9
-     - 277.9
+     - 236.4
+     - 275.2
      - 300, the max_transition of the latches' pulse pins
    * - least write pulse of ve_sehpl_x1 at that slew (ps)
-     - 372
-     - 537
+     - 371
+     - 533
      -
    * - margin_pct (%)
-     - 35.1
-     - 56.8
+     - 34.8
+     - 57.2
      - at least 20
    * - opening skew (ps)
-     - 12.4
-     - 9.1
+     - 9.6
+     - 11.8
      -
    * - closing skew (ps)
-     - 15.4
-     - 22.4
+     - 15.5
+     - 24.4
      -
    * - skew_ps (ps)
-     - 15.4
-     - 22.4
+     - 15.5
+     - 24.4
      - at most 25
    * - writes that stored the new value
      - 32 of 32
      - 32 of 32
      -
 
-The far-end pulse at ss closes about 1.6 ns after its CK edge, so a bench or a block that writes through this cell reads the latches later than that.
+The far-end pulse at ss closes about 1.6 ns after its CK edge, so a bench or a block that writes through this cell reads the latches later than that. The closing skew at ss is within 0.6 ps of its limit. It grew from 22.4 ps when ve_sehpl_x1 was redrawn with longer pin bars, whose pulse pins now load the wire a little more.
 
 Layout
 ------

@@ -152,36 +152,36 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - ve_sehpl_x1 at ss
      - sg13g2_dlhq_1 at typical
    * - D to output, rise and fall (ps)
-     - 546.4, 454.8
-     - 866.9, 733.7
+     - 551.3, 461.1
+     - 875.4, 744.0
      - 176.5, 156.2
    * - CLK to output, rise and fall (ps)
-     - 511.0, 446.0
-     - 809.2, 718.6
+     - 517.5, 451.4
+     - 820.4, 727.4
      - 150.5, 160.6
    * - setup of a rising and a falling D (ps)
-     - 169.2, 280.1
-     - 275.4, 459.8
+     - 170.8, 278.6
+     - 278.6, 453.6
      - 102.7, 46.5
    * - hold of a rising and a falling D (ps)
-     - -107.4, -108.9
-     - -179.3, -173.0
+     - -110.5, -112.1
+     - -183.9, -179.2
      - -95.4, -36.7
    * - least CLK pulse at CLK slews of 18.6, 174 and 329 ps (ps)
-     - 245.8, 327.8, 442.2
-     - 402.0, 472.8, 573.5
+     - 245.8, 326.5, 442.2
+     - 400.8, 470.2, 571.0
      - 79.8
    * - capacitance of D, CLK and CLKB (fF)
-     - 4.83, 6.49, 6.38
-     - 4.73, 6.44, 6.33
+     - 4.77, 6.37, 6.50
+     - 4.67, 6.33, 6.45
      - 2.28, 2.28 on GATE
    * - mean leakage (pW)
      - 500
      - 2177
      - 369
    * - area (um2)
-     - 54.43
-     - 54.43
+     - 58.06
+     - 58.06
      - 30.84
 
 The output is Q_N, so a rising D gives a falling output. The delay from D holds the filtered path, whose TG2 and Schmitt trigger add their delay on purpose, so that a data glitch shorter than that delay never reaches the C-element. The setup of a falling D is the longer one, because b2 then has to rise through TG2 past the Schmitt trigger's upper threshold. The least write pulse grows with the CLK slew, since a slow edge leaves the transmission gates fully on for less of the pulse. ve_pulsegen_x1 is sized so that its far-end pulse exceeds that least pulse, and the pulse bench states by how much.
@@ -203,7 +203,7 @@ In a block the latch is written by ve_pulsegen_x1, so what a user times is the a
 
    D to output delay of ve_sehpl_x1 driven by ve_pulsegen_x1, against the arrival of D after the CK edge, at tt and ss. A curve ends at the last arrival that still writes the value.
 
-D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge. The latest arrival agrees with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point within 13 ps, and vettedlatch.views.sweep refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
+D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge. The latest arrival agrees with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point within 9 ps, and vettedlatch.views.sweep refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
 
 Layout
 ------
@@ -218,24 +218,19 @@ Each signal pin lies where no Metal2 of the cell crosses it, so the router can t
    * - pin
      - x (um)
      - y centre (um)
-     - free Metal2 tracks at offsets 0 to 6
    * - D
      - 0.245 to 1.730
      - 1.120
-     - 2 at each
    * - CLK
      - 0.245 to 1.730
      - 1.535
-     - 2 at each
    * - CLKB
      - 0.245 to 1.730
      - 2.440
-     - 2 at each
    * - Q_N
      - 14.405 to 15.115
      - 1.125
-     - 2 at offset 1, 1 at the others
 
-A track counts as free where the router's Via1 keeps the Metal1 space from every other net and no Metal2 of the cell comes within the Metal2 space of that via's pad anywhere along the track. vettedlatch.layout.access reaches every pin at all seven offsets.
+vettedlatch.layout.access reaches every pin at all seven offsets with one via each. The router's own pin access on the test array of the routed block chapter is the judge of all pins together.
 
 `signoff run` passes drc, lvs, pex, lef, original and abutment for this cell.

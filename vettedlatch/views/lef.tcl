@@ -32,5 +32,5 @@ while {$index != -1} {
     set index [port $index next]
 }
 
-lef write $out -toplayer
+lef write $out -pinonly
 quit -noprompt

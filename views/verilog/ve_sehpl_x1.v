@@ -15,10 +15,10 @@ module ve_sehpl_x1 (D, CLK, CLKB, Q_N);
     not (Q_N, state);
 
     specify
-        (D => Q_N) = (0.546447, 0.454806);
-        (posedge CLK => (Q_N -: D)) = (0.510996, 0.445994);
-        $setuphold (negedge CLK, posedge D, 0.169187, -0.107375, notifier);
-        $setuphold (negedge CLK, negedge D, 0.280125, -0.108937, notifier);
+        (D => Q_N) = (0.551307, 0.461113);
+        (posedge CLK => (Q_N -: D)) = (0.51754, 0.451376);
+        $setuphold (negedge CLK, posedge D, 0.17075, -0.1105, notifier);
+        $setuphold (negedge CLK, negedge D, 0.278562, -0.112062, notifier);
         $width (posedge CLK, 0.24575);
     endspecify
 endmodule
