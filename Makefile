@@ -20,11 +20,12 @@ CORNERS := tt ss
 SWEPT := ve_latq_x1 ve_sehpl_x1
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/vettedlatch_$(corner).lib)
 
-.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report commit-views check test signoff sizing clean
+.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report commit-views check test signoff sizing clean \
+	block block-report block-picture pin-access
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views
+all: views block
 
 # python environment from pyproject.toml
 $(INSTALLED): pyproject.toml
@@ -91,13 +92,38 @@ commit-views: views
 	for cell in $(CELL); do cp build/cdl/$$cell.cdl views/cdl/; cp build/lef/$$cell.lef views/lef/; cp build/verilog/$$cell.v views/verilog/; done
 	for corner in $(CORNERS); do cp build/lib/$$corner/vettedlatch_$$corner.lib views/lib/$$corner/; done
 
-test: $(INSTALLED) $(ALL_CELLS:%=build/extracted/%.spice)
+# routed block, one flow run folder under build/block
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/hk_regbank/base
+
+block: $(BLOCK)/6_final.odb
+
+$(BLOCK)/6_final.odb: $(ALL_CELLS:%=build/gds/%.gds) $(ALL_CELLS:%=build/lef/%.lef) $(LIBS) $(addprefix block/hk_regbank/,hk_regbank.v config.mk constraint.sdc dont_touch.tcl) | $(INSTALLED)
+	rm -rf $(BLOCK)/flow
+	@mkdir -p $(BLOCK)/flow
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/hk_regbank/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK)/flow NUM_CORES=$$(nproc) > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
+	$(PYTHON) -m vettedlatch.block.flow collect $(BLOCK_RESULTS) $(BLOCK)
+
+block-report: block $(ALL_CELLS:%=build/verilog/%.v)
+	$(PYTHON) -m vettedlatch.block.flow holds $(BLOCK)/6_final.v block/hk_regbank/hk_regbank.v
+	$(PYTHON) -m vettedlatch.block.timing
+	$(PYTHON) -m vettedlatch.block.gatesim $(BLOCK)/6_final.v $(BLOCK)/6_final_tt.sdf
+
+# each cell at the seven offsets of the Metal2 tracks, routed by OpenROAD
+pin-access: $(ALL_CELLS:%=build/lef/%.lef) | $(INSTALLED)
+	$(PYTHON) -m vettedlatch.block.pin_access signoff/vettedlatch.toml --run build/pin_access
+
+block-picture: block
+	$(PYTHON) -m vettedlatch.block.picture $(BLOCK)/6_final.gds doc/block_hk_regbank.png
+
+test: $(INSTALLED) $(ALL_CELLS:%=build/extracted/%.spice) block
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: views block
 	signoff run signoff/vettedlatch.toml
 
-check: views test signoff
+check: views block test block-report pin-access signoff
 
 sizing: build/cdl/ve_latq_x1.cdl build/gds/ve_latq_x1.gds $(INSTALLED)
 	$(PYTHON) benches/sizing_ve_latq_x1.py $< build/sizing/schematic

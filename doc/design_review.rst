@@ -24,7 +24,7 @@ Findings of the first review
      - The flow's global placement removes the hold cells and ve_setfilt_x1, so the chain races and the routed check misses a cell.
      - high
      - dont_touch on the hold cells, ve_setfilt_x1 and the chain nets before global placement, and the library's cells on DONT_USE_CELLS.
-     - Not built yet. Pending rows library:block:hk_regbank and vettedlatch:routed.
+     - block/hk_regbank/dont_touch.tcl sets dont_touch on the hold cells, the chain's latches and nets and the pulse nets before floorplan, and ve_* is on DONT_USE_CELLS (doc/block.rst). tests/test_block_flow.py finds all 18 hold cells of the block's netlist in the routed netlist, and the routed check of `signoff run` finds every row cell in the routed GDS. ve_setfilt_x1 joins the block with its cell, pending as library:cell:ve_setfilt_x1.
    * - O3
      - A hand check of critical charge by C V / 2 is 3 to 20 times below the measured values.
      - medium
@@ -34,12 +34,12 @@ Findings of the first review
      - ve_pulsegen_x1 without Liberty arcs gives a zero-width pulse in the Verilog model and no clock on CLK.
      - medium
      - CK to CLK and CK to CLKB arcs on both CK edges, the pulse width in Liberty and Verilog, and a generated clock on CLK.
-     - ve_pulsegen_x1's Liberty holds CK to CLK and CK to CLKB arcs of both kinds, opening and closing, each the slower of the two CK edges, and the user attribute pulse_width on each output. Its Verilog model makes a pulse of that width at tt. The liberty check of `signoff run` reads them. The generated clock and the gate-level simulation of the chain wait for the routed block, pending as library:block:hk_regbank.
+     - ve_pulsegen_x1's Liberty holds CK to CLK and CK to CLKB arcs of both kinds, opening and closing, each the slower of the two CK edges, and the user attribute pulse_width on each output. Its Verilog model makes a pulse of that width at tt. The liberty check of `signoff run` reads them. The block's constraints declare a generated clock on CLK whose edges take the generator's opening and closing arcs. Its Verilog model opens on the opening arc and closes on the closing arc, because a Verilog path delay counts from the input's change. The routed chain shifts a fixed pattern in Icarus Verilog with the routed block's SDF at tt, with 0 mismatches in 80 cycles, and races when one hold cell has no delay (tests/test_block_gatesim.py).
    * - L1
      - No limit judged the chain, the pulse width or the skew.
      - high
      - The locked specification holds the rows chain, pulse_margin, pulse_skew and unlisted_pairs.
-     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 35.1% at tt and 56.8% at ss, and pulse_skew with 15.4 ps at tt and 22.4 ps at ss, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
+     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 34.8% at tt and 57.2% at ss, and pulse_skew with 15.5 ps at tt and 24.4 ps at ss, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
    * - L2
      - Hits on nets outside a hand-written list, and hits just before a closing edge, flip ve_dicedfrbp_x1 unseen.
      - high
@@ -69,17 +69,17 @@ Findings of the first review
      - An x1 output turns the rated pulse into a runt at ss through sixteen pulse pins and the routed wire.
      - high
      - The generator's output stages are sized for a far-end slew of 0.3 ns at ss.
-     - The output stages are 9.6 um PMOS and 5.44 um NMOS. The pulse bench gives a far-end slew of 238 ps at tt and 278 ps at ss.
+     - The output stages are 9.6 um PMOS and 5.44 um NMOS. The pulse bench gives a far-end slew of 236 ps at tt and 275 ps at ss.
    * - B3
      - The pulse and chain benches saw only cell netlists, and the hold budget had no term for the pulse net's skew.
      - medium
      - The routed RC of CLK and CLKB enters both benches and the hold budget.
-     - The pulse bench drives sixteen extracted latches through an RC ladder of 550 um from the platform's setRC values. The routed RC and the hold budget wait for the block, pending as vettedlatch:spec:chain and library:block:hk_regbank.
+     - The pulse bench drives sixteen extracted latches through an RC ladder of 550 um from the platform's setRC values. The hold budget of the routed block takes the closing skew of its pulse net from OpenSTA, 11 ps at tt (doc/block.rst). The routed RC in the pulse and chain benches waits, pending as vettedlatch:spec:chain.
    * - B4
      - Metal2 tracks every 0.42 um against 0.48 um sites give seven offsets, and a pin of the kit's size reaches a track at only a few of them.
      - medium
-     - Pin bars are 0.21 um high and at least 0.71 um long, and internal Metal2 keeps clear of them.
-     - tests/test_access.py places the router's via over ve_latq_x1's pins at all seven offsets. The router's own pin-access run is pending as library:block:pin_access_array.
+     - Pin bars are 0.21 um high and at least 0.71 um long, stacked bars hold two Metal2 tracks each, and the cell's own Metal2 keeps a via pad and the Metal2 space clear of every pin.
+     - tests/test_access.py places the router's via over ve_latq_x1's pins at all seven offsets. `make pin-access` places every cell at the seven offsets and finds no missed pin and no router violation (doc/block.rst). Its first run on the routed block found ve_sehpl_x1 without an access pattern at five offsets, and the cell was redrawn.
 
 Cases of the second review
 --------------------------
@@ -111,4 +111,4 @@ Cases of the second review
    * - R5
      - Skew measured only at the opening edge lets the PMOS of an input gate stay on after CLK closes, so a late D overwrites the stored value.
      - skew_ps is the greatest of the opening skew (CLK rise against CLKB fall) and the closing skew (CLK fall against CLKB rise), over both CK edges and all pulse pins.
-     - The pulse bench's skew_ps is the greater of the two over both CK edges and all sixteen pulse pins. The closing skew is the greater at ss, 22.4 ps.
+     - The pulse bench's skew_ps is the greater of the two over both CK edges and all sixteen pulse pins. The closing skew is the greater at ss, 24.4 ps.

@@ -54,6 +54,21 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
      - vettedlatch.char.clocked and vettedlatch.views.sweep
      - doc/cells/ve_sehpl_x1_clock.inc, ve_sehpl_x1_clock.csv and ve_sehpl_x1_clock.svg
      - yes
+   * - block
+     - block/hk_regbank/, the GDS, LEF and Liberty just built
+     - OpenROAD-flow-scripts on the ihp-sg13g2 platform, `make block`
+     - build/block/6_final.odb, .gds, .v, .sdc and .spef
+     - never
+   * - block report
+     - build/block/ and the Verilog models
+     - vettedlatch.block on OpenSTA and Icarus Verilog, `make block-report`
+     - build/block/timing.txt, 6_final_tt.sdf and gatesim/
+     - never
+   * - block picture
+     - build/block/6_final.gds
+     - vettedlatch.block.picture, `make block-picture`
+     - doc/block_hk_regbank.png
+     - yes
    * - benches
      - extracted netlists and the platform's setRC.tcl
      - benches/pulse.py, run by `signoff run`
@@ -65,12 +80,14 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
      - build/signoff/vettedlatch/report.json
      - never
 
+Magic writes each LEF pin as the cell's pin shape alone (`lef write -pinonly`), and the rest of the pin's net as an obstruction. With the whole net as the pin, Magic's topmost-layer form gave pins on the cell's inner Metal2 and on GatPoly, and OpenROAD's pin access stalled on them.
+
 The committed CDL, LEF, Liberty and Verilog files are generated. `make commit-views` copies them from build/, and the rebuilt check of `signoff run` holds them equal to a fresh build. The characteriser is described in the characterisation chapter. The Makefile sets PDK to ihp-sg13g2, because the machine's default names another kit, and points HOME at build/home for xschem and Magic.
 
 Normal operation
 ----------------
 
-`make` first makes the virtual environment build/venv from pyproject.toml, which is made again whenever pyproject.toml changes. It then builds the GDS, CDL and LEF of every cell, extracts each cell with `signoff extract`, characterises all cells at tt and ss, and writes the Verilog models. `make check` builds them, runs the project's tests with pytest and then `signoff run signoff/vettedlatch.toml`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. `make extract` writes the extracted netlists. Each of the targets gds, cdl, lef, extract and verilog takes `CELL=NAME` and then builds that cell alone, which is how a fault's build remakes only what its patch touches.
+`make` first makes the virtual environment build/venv from pyproject.toml, which is made again whenever pyproject.toml changes. It then builds the GDS, CDL and LEF of every cell, extracts each cell with `signoff extract`, characterises all cells at tt and ss, writes the Verilog models and runs the flow of the routed block. `make check` builds them, runs the project's tests with pytest, times the block and simulates its chain (`make block-report`), and then runs `signoff run signoff/vettedlatch.toml`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. `make extract` writes the extracted netlists. Each of the targets gds, cdl, lef, extract and verilog takes `CELL=NAME` and then builds that cell alone, which is how a fault's build remakes only what its patch touches.
 
 .ci/run does only what no Makefile can do. It installs make, python3 and python3-venv with apt-get where they are missing, and checks that the machine's EDA tools and the kit are present. It then runs the README's two commands, `make` and `make check`, as a new user would, and prints the time of every stage and signoff/pending.
 
@@ -95,6 +112,6 @@ Budget
 
 The characterisation of 2026-12-20 ran 1342 transients for the three cells at both corners, 691 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. Its time on two cores was not measured. A run of ve_latq_x1 alone under `taskset -c 0,1`, with two workers, took 93 s for its 581 transients on 2026-12-19.
 
-`make clock-report` is a design run outside CI. On 2026-12-20 it took 24 minutes for its 642 transients on two workers, while other runs shared the machine's cores.
+`make clock-report` is a design run outside CI. On 2026-12-20 it took 28 minutes for its 642 transients on two workers, while other runs shared the machine's cores.
 
 The routed block is not built yet, so it has no time. `make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.

@@ -12,10 +12,11 @@ vettedlatch is a library of single-event-upset and single-event-transient harden
    cells/ve_pulsegen_x1
    characterisation
    hardening
+   block
    flow
    design_review
 
 Status
 ------
 
-ve_latq_x1, ve_sehpl_x1 and ve_pulsegen_x1 are drawn and characterised, and the pulse bench is the first hardening bench. The cells, benches and faults still to be built are the rows of signoff/pending, which CI prints on every run.
+ve_latq_x1, ve_sehpl_x1 and ve_pulsegen_x1 are drawn and characterised, the pulse bench is the first hardening bench, and the routed block hk_regbank places, routes and times them among the kit's cells. The cells, benches and faults still to be built are the rows of signoff/pending, which CI prints on every run.

@@ -1,0 +1,64 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from vettedlatch.block.gatesim import SimulationError, icarus_sdf, parse, simulate
+
+CASES = Path(__file__).parent / "cases" / "block"
+BLOCK = Path("build/block")
+MODELS = sorted(Path("build/verilog").glob("*.v"))
+BENCH = Path("block/hk_regbank/hk_regbank_tb.v")
+
+
+def test_conditions_and_conditional_delays_are_dropped():
+    text = icarus_sdf((CASES / "conditions.sdf").read_text())
+    assert "COND" not in text and "VOLTAGE" not in text and "TEMPERATURE" not in text
+    assert "(IOPATH A X (0.091:0.091:0.091) (0.073:0.073:0.073))" in text
+
+
+def test_lone_value_of_a_pulse_generator_arc_is_its_rise_alone():
+    text = icarus_sdf((CASES / "conditions.sdf").read_text())
+    assert "(IOPATH CK CLK (0.3344:0.3344:0.3344) ())" in text
+    assert "(IOPATH CK CLK () (0.9637:0.9637:0.9637))" in text
+    assert "(IOPATH CK CLKB (0.9416:0.9416:0.9416) ())" in text
+    assert "(IOPATH A X (0.1:0.1:0.1))" in text
+
+
+@pytest.mark.parametrize("cut", ["not sdf", "(DELAYFILE (CELL (DELAY (ABSOLUTE (IOPATH A X (1)))", "(DELAYFILE (CELL)))", "(DELAYFILE (CELL (CELLTYPE \"x\")))"])
+def test_garbled_sdf_fails(cut):
+    with pytest.raises(SimulationError):
+        icarus_sdf(cut)
+
+
+def test_result_line_is_read():
+    assert parse("hk_regbank cycles 120 checked 80 mismatches 2 unknown 1\n") == {"cycles": 120, "checked": 80, "mismatches": 2, "unknown": 1}
+
+
+@pytest.mark.parametrize("output", ["", "hk_regbank cycles 120 checked 0 mismatches 0 unknown 0\n", "hk_regbank cycles x checked 80 mismatches 0 unknown 0\n"])
+def test_missing_or_empty_result_fails(output):
+    with pytest.raises(SimulationError):
+        parse(output)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        simulate(tmp_path / "none.v", CASES / "conditions.sdf", BENCH, MODELS, tmp_path)
+
+
+def test_routed_chain_shifts_the_pattern(tmp_path):
+    result = simulate(BLOCK / "6_final.v", BLOCK / "6_final_tt.sdf", BENCH, MODELS, tmp_path)
+    assert result["mismatches"] == 0 and result["unknown"] == 0
+    assert result["checked"] == 80
+
+
+def test_routed_chain_with_one_hold_cell_of_no_delay_races(tmp_path):
+    text = (BLOCK / "6_final_tt.sdf").read_text()
+    start = text.index("(INSTANCE stage_hold08)")
+    end = text.index("(CELL", start)
+    cell = re.sub(r"\(IOPATH A X .*\)", "(IOPATH A X (0.0:0.0:0.0) (0.0:0.0:0.0))", text[start:end])
+    assert cell != text[start:end], "stage_hold08 has no delay in the SDF"
+    sdf = tmp_path / "6_final_tt.sdf"
+    sdf.write_text(text[:start] + cell + text[end:])
+    result = simulate(BLOCK / "6_final.v", sdf, BENCH, MODELS, tmp_path / "work")
+    assert result["mismatches"] > 0

@@ -6,14 +6,14 @@ Each cell has an xschem schematic, a layout script on klayout.db, and views gene
 
 ## Set-up
 
-The two commands below need the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (the pulse bench reads the wire resistance and capacitance of its ihp-sg13g2 platform), xschem, Magic, ngspice, KLayout, GNU make, Python 3.11 with its venv module, access to PyPI, and the sign-off command `signoff` on the machine. The first of them makes the virtual environment build/venv from pyproject.toml, so nothing has to be run before it.
+The two commands below need the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (the routed block hk_regbank is built with its ihp-sg13g2 platform, and the pulse bench reads the platform's wire resistance and capacitance), OpenROAD, OpenSTA, Yosys, Icarus Verilog, xschem, Magic, ngspice, KLayout, GNU make, Python 3.11 with its venv module, access to PyPI, and the sign-off command `signoff` on the machine. The first of them makes the virtual environment build/venv from pyproject.toml, so nothing has to be run before it.
 
 ```
-make          # builds every view of every cell
-make check    # the project's own tests, then signoff run on what was just built
+make          # builds every view of every cell and the routed block
+make check    # the project's own tests and the block's timing and simulation, then signoff run on what was just built
 ```
 
-`make CELL=ve_latq_x1 gds` and the targets `cdl`, `lef`, `extract` and `verilog` take `CELL=NAME` to limit the work to one cell. `make liberty` characterises every cell at both corners. `make setup-report` and `make clock-report` write the setup sweeps of the latches into their pages under doc/cells/.
+`make CELL=ve_latq_x1 gds` and the targets `cdl`, `lef`, `extract` and `verilog` take `CELL=NAME` to limit the work to one cell. `make liberty` characterises every cell at both corners. `make setup-report` and `make clock-report` write the setup sweeps of the latches into their pages under doc/cells/. `make block` runs the flow of the routed block into build/block/, `make block-report` times it with OpenSTA and simulates its chain in Icarus Verilog, and `make block-picture` draws doc/block_hk_regbank.png.
 
 ## Sign-off
 
