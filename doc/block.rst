@@ -144,7 +144,7 @@ Timing
      - 0.011
      - 0.011
 
-The worst hold slack of the whole block is between two flip-flops of the source. pulse_clk carries 20.9 fF of wire in the flow's SPEF, far less than the 550 um that the pulse bench assumes.
+The worst hold slack of the whole block is between two flip-flops of the source. pulse_clk carries 20.9 fF of wire in the flow's SPEF, about 121 um at the platform's setRC capacitance of 0.173 fF/um, far less than the 550 um that the pulse bench assumes. An Elmore estimate of its skew, 250 Ohm of that wire times half its capacitance and half of the sixteen pins' 102 fF, gives about 15 ps against the 11 ps of OpenSTA.
 
 Gate-level simulation
 ---------------------

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from vettedlatch.block.gatesim import SimulationError, icarus_sdf, parse, simulate
+from vettedlatch.block.timing import analyse
 
 CASES = Path(__file__).parent / "cases" / "block"
 BLOCK = Path("build/block")
@@ -46,14 +47,21 @@ def test_missing_netlist_fails(tmp_path):
         simulate(tmp_path / "none.v", CASES / "conditions.sdf", BENCH, MODELS, tmp_path)
 
 
-def test_routed_chain_shifts_the_pattern(tmp_path):
-    result = simulate(BLOCK / "6_final.v", BLOCK / "6_final_tt.sdf", BENCH, MODELS, tmp_path)
+@pytest.fixture(scope="module")
+def routed_sdf(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("timing")
+    analyse("tt", BLOCK, "build/lib", folder, folder / "6_final_tt.sdf")
+    return folder / "6_final_tt.sdf"
+
+
+def test_routed_chain_shifts_the_pattern(tmp_path, routed_sdf):
+    result = simulate(BLOCK / "6_final.v", routed_sdf, BENCH, MODELS, tmp_path)
     assert result["mismatches"] == 0 and result["unknown"] == 0
     assert result["checked"] == 80
 
 
-def test_routed_chain_with_one_hold_cell_of_no_delay_races(tmp_path):
-    text = (BLOCK / "6_final_tt.sdf").read_text()
+def test_routed_chain_with_one_hold_cell_of_no_delay_races(tmp_path, routed_sdf):
+    text = routed_sdf.read_text()
     start = text.index("(INSTANCE stage_hold08)")
     end = text.index("(CELL", start)
     cell = re.sub(r"\(IOPATH A X .*\)", "(IOPATH A X (0.0:0.0:0.0) (0.0:0.0:0.0))", text[start:end])
