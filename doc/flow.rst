@@ -87,7 +87,7 @@ The committed CDL, LEF, Liberty and Verilog files are generated. `make commit-vi
 Normal operation
 ----------------
 
-`make` first makes the virtual environment build/venv from pyproject.toml, which is made again whenever pyproject.toml changes. It then builds the GDS, CDL and LEF of every cell, extracts each cell with `signoff extract`, characterises all cells at tt and ss, writes the Verilog models and runs the flow of the routed block. `make check` builds them, runs the project's tests with pytest, times the block and simulates its chain (`make block-report`), and then runs `signoff run signoff/vettedlatch.toml`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. `make extract` writes the extracted netlists. Each of the targets gds, cdl, lef, extract and verilog takes `CELL=NAME` and then builds that cell alone, which is how a fault's build remakes only what its patch touches.
+`make` first makes the virtual environment build/venv from pyproject.toml, which is made again whenever pyproject.toml changes. It then builds the GDS, CDL and LEF of every cell, extracts each cell with `signoff extract`, characterises all cells at tt and ss, writes the Verilog models and runs the flow of the routed block. `make check` builds them, runs the project's tests with pytest, times the block and simulates its chain (`make block-report`), routes the pin-access array (`make pin-access`), and then runs `signoff run signoff/vettedlatch.toml`, and fails on SIGNOFF FAIL or SIGNOFF ERROR. `make extract` writes the extracted netlists. Each of the targets gds, cdl, lef, extract and verilog takes `CELL=NAME` and then builds that cell alone, which is how a fault's build remakes only what its patch touches.
 
 .ci/run does only what no Makefile can do. It installs make, python3 and python3-venv with apt-get where they are missing, and checks that the machine's EDA tools and the kit are present. It then runs the README's two commands, `make` and `make check`, as a new user would, and prints the time of every stage and signoff/pending.
 
@@ -102,16 +102,16 @@ Budget
      - budget on 8 cores (s)
    * - Debian packages and tool check
      - 0
-     - 120, with `make` less its characterisation
-   * - `make`, with the virtual environment, the views and the extraction of three cells, and their characterisation at tt and ss in 210 s
-     - 243
-     - 120 and 60 for extraction, 300 for characterisation
-   * - `make check`, with 169 own tests and one listed miss, and `signoff run` with one fault and the pulse bench
-     - 78
+     - 120, with `make` less its characterisation and the block
+   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 230 s, and the flow of the routed block in about 120 s
+     - 389
+     - 120 and 60 for extraction, 300 for characterisation, 300 for the block
+   * - `make check`, with 239 own tests and one listed miss in 71 s, `make block-report`, `make pin-access` with OpenROAD for 161 s on one thread, and `signoff run` with one fault, the pulse bench and the routed check
+     - 281
      - 540
 
-The characterisation of 2026-12-20 ran 1342 transients for the three cells at both corners, 691 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. Its time on two cores was not measured. A run of ve_latq_x1 alone under `taskset -c 0,1`, with two workers, took 93 s for its 581 transients on 2026-12-19.
+The characterisation of 2026-12-20 ran 1342 transients for the three cells at both corners, 691 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. Its time on two cores was not measured. A run of ve_latq_x1 alone under `taskset -c 0,1`, with two workers, took 93 s for its 581 transients on 2026-12-19. The flow of the routed block took 241 s under `taskset -c 0,1` with NUM_CORES=2 on 2026-12-20, and the pin-access array runs on one thread in any case. The whole of .ci/run on two cores has not been timed.
 
 `make clock-report` is a design run outside CI. On 2026-12-20 it took 28 minutes for its 642 transients on two workers, while other runs shared the machine's cores.
 
-The routed block is not built yet, so it has no time. `make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.
+`make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.
