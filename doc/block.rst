@@ -74,7 +74,7 @@ Flow
 Constraints
 -----------
 
-block/hk_regbank/constraint.sdc declares CK at 20 ns and a generated clock pulse_clk on the generator's CLK pin, with a rising edge at each CK edge. The generator's Liberty gives a CK to CLK arc for the opening edge (combinational_rise) and one for the closing edge (combinational_fall), and their difference is the pulse_width attribute of the pin. OpenSTA adds each arc to its edge of the generated clock, so the falling edge is shifted by 1 ps and not by the width, which would count the width twice. The pulse at a latch is therefore the generator's Liberty pulse at the load that the SPEF gives.
+block/hk_regbank/constraint.sdc declares CK at 20 ns and a generated clock pulse_clk on the generator's CLK pin, with a rising edge at each CK edge. The generator's Liberty gives a CK to CLK arc for the opening edge (combinational_rise) and one for the closing edge (combinational_fall), and their difference is the pulse_width attribute of the pin. OpenSTA adds each arc to its edge of the generated clock, so the falling edge is shifted by 1 ps and not by the width, which would count the width twice. The pulse at a latch is therefore the generator's Liberty pulse at the load that the SPEF gives. OpenSTA's least pulse at a latch of the routed block, 0.628 ns at tt and 1.005 ns at ss, is within 0.3% of the pulse_width attribute, and tests/test_block_timing.py holds it within 5%, which a width counted twice would break.
 
 A stage takes its neighbour's value at the next pulse, not at the pulse that launches it. Two multicycle paths of two pulse periods state this, one between the stages and one from the CK domain into the first stage. Each moves the setup check to the next pulse, and with it the hold check to the closing edge of the launching pulse, which is the race that the hold cells must cover.
 
@@ -131,18 +131,21 @@ Timing
      - worst hold slack of the chain
      - opening skew of pulse_clk
      - closing skew of pulse_clk
+     - least pulse at a latch
    * - tt
      - 6.754
      - 0.096
      - 0.266
      - 0.011
      - 0.011
+     - 0.628
    * - ss
      - 6.080
      - 0.208
      - 0.504
      - 0.011
      - 0.011
+     - 1.005
 
 The worst hold slack of the whole block is between two flip-flops of the source. pulse_clk carries 20.9 fF of wire in the flow's SPEF, about 121 um at the platform's setRC capacitance of 0.173 fF/um, far less than the 550 um that the pulse bench assumes. An Elmore estimate of its skew, 250 Ohm of that wire times half its capacitance and half of the sixteen pins' 102 fF, gives about 15 ps against the 11 ps of OpenSTA.
 

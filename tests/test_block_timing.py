@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,7 @@ CASES = Path(__file__).parent / "cases" / "block"
 def test_figures_are_read():
     figures = parse((CASES / "sta_output.txt").read_text())
     assert figures == {"setup_slack_ns": 8.412, "hold_slack_ns": 0.193, "chain_hold_slack_ns": 0.193,
-                       "pulse_opening_skew_ns": 0.021, "pulse_closing_skew_ns": 0.034}
+                       "pulse_opening_skew_ns": 0.021, "pulse_closing_skew_ns": 0.034, "pulse_width_ns": 0.627}
 
 
 @pytest.mark.parametrize("change", [
@@ -52,3 +53,11 @@ def test_routed_block_meets_setup_and_hold(tmp_path, corner):
     assert figures["setup_slack_ns"] >= 0
     assert figures["hold_slack_ns"] >= 0
     assert figures["chain_hold_slack_ns"] >= figures["hold_slack_ns"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_pulse_at_the_latches_is_the_liberty_width(tmp_path, corner):
+    text = Path(f"build/lib/{corner}/vettedlatch_{corner}.lib").read_text()
+    width = float(re.search(r"pin \(CLK\) \{\s*direction : output;\s*pulse_width : (\S+);", text)[1])
+    figures = analyse(corner, "build/block", "build/lib", tmp_path)
+    assert figures["pulse_width_ns"] == pytest.approx(width, rel=0.05)

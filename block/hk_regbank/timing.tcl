@@ -30,6 +30,11 @@ foreach pin [get_pins stage*/CLK] {
   lappend opening $rise
   lappend closing $fall
 }
+set widths ""
+foreach rise $opening fall $closing {
+  lappend widths [expr {$fall - $rise}]
+}
+puts "pulse_width_ns [format %.3f [lindex [lsort -real $widths] 0]]"
 set opening [lsort -real $opening]
 set closing [lsort -real $closing]
 puts "pulse_opening_skew_ns [format %.3f [expr {[lindex $opening end] - [lindex $opening 0]}]]"

@@ -14,6 +14,7 @@ FIGURES = {
     "chain_hold_slack_ns": re.compile(r"^chain_hold_slack_ns (\S+)$", re.M),
     "pulse_opening_skew_ns": re.compile(r"^pulse_opening_skew_ns (\S+)$", re.M),
     "pulse_closing_skew_ns": re.compile(r"^pulse_closing_skew_ns (\S+)$", re.M),
+    "pulse_width_ns": re.compile(r"^pulse_width_ns (\S+)$", re.M),
 }
 
 
