@@ -103,14 +103,16 @@ Budget
    * - Debian packages and tool check
      - 0
      - 120, with `make` less its characterisation and the block
-   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 230 s, and the flow of the routed block in about 120 s
-     - 389
+   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 208 s, and the flow of the routed block in about 130 s
+     - 373
      - 120 and 60 for extraction, 300 for characterisation, 300 for the block
-   * - `make check`, with 239 own tests and one listed miss in 71 s, `make block-report`, `make pin-access` with OpenROAD for 161 s on one thread, and `signoff run` with one fault, the pulse bench and the routed check
-     - 281
+   * - `make check`, with 241 own tests and one listed miss in 74 s, `make block-report`, `make pin-access` with OpenROAD for 153 s on one thread, and `signoff run` with one fault, the pulse bench and the routed check
+     - 280
      - 540
 
-The characterisation of 2026-12-20 ran 1342 transients for the three cells at both corners, 691 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. Its time on two cores was not measured. A run of ve_latq_x1 alone under `taskset -c 0,1`, with two workers, took 93 s for its 581 transients on 2026-12-19. The flow of the routed block took 241 s under `taskset -c 0,1` with NUM_CORES=2 on 2026-12-20, and the pin-access array runs on one thread in any case. The whole of .ci/run on two cores has not been timed.
+The characterisation of 2026-12-20 ran 1342 transients for the three cells at both corners, 691 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1.
+
+On two cores, a clean clone ran .ci/run under `taskset -c 0,1` (nproc 2) on 2026-12-20 in 1237 s, with `make` in 890 s, its characterisation in 617 s on two workers, and `make check` in 347 s, with the pin-access array's OpenROAD for 152 s. The flow of the routed block alone took 241 s under `taskset -c 0,1` with NUM_CORES=2.
 
 `make clock-report` is a design run outside CI. On 2026-12-20 it took 28 minutes for its 642 transients on two workers, while other runs shared the machine's cores.
 
