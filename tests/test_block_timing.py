@@ -1,9 +1,9 @@
-import re
 from pathlib import Path
 
 import pytest
 
 from vettedlatch.block.timing import TimingError, analyse, parse
+from vettedlatch.char.liberty import read
 
 CASES = Path(__file__).parent / "cases" / "block"
 
@@ -47,17 +47,20 @@ def test_garbled_parasitics_fail(tmp_path):
         analyse("tt", tmp_path, "build/lib", tmp_path)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_routed_block_meets_setup_and_hold(tmp_path, corner):
-    figures = analyse(corner, "build/block", "build/lib", tmp_path)
+@pytest.fixture(scope="module", params=["tt", "ss"])
+def routed(request, tmp_path_factory):
+    return request.param, analyse(request.param, "build/block", "build/lib", tmp_path_factory.mktemp(request.param))
+
+
+def test_routed_block_meets_setup_and_hold(routed):
+    _, figures = routed
     assert figures["setup_slack_ns"] >= 0
     assert figures["hold_slack_ns"] >= 0
     assert figures["chain_hold_slack_ns"] >= figures["hold_slack_ns"]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_pulse_at_the_latches_is_the_liberty_width(tmp_path, corner):
-    text = Path(f"build/lib/{corner}/vettedlatch_{corner}.lib").read_text()
-    width = float(re.search(r"pin \(CLK\) \{\s*direction : output;\s*pulse_width : (\S+);", text)[1])
-    figures = analyse(corner, "build/block", "build/lib", tmp_path)
+def test_pulse_at_the_latches_is_the_liberty_width(routed):
+    corner, figures = routed
+    library = read(f"build/lib/{corner}/vettedlatch_{corner}.lib").one("library")
+    width = float(library.one("cell", "ve_pulsegen_x1").one("pin", "CLK").attributes["pulse_width"])
     assert figures["pulse_width_ns"] == pytest.approx(width, rel=0.05)

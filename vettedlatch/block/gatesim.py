@@ -63,8 +63,6 @@ def icarus_sdf(text):
     conditional delays are dropped (their unconditional twins stay) and so are
     the header's operating conditions.
     """
-    if not text.lstrip().startswith("(DELAYFILE"):
-        raise SimulationError("the SDF does not start with DELAYFILE")
     root = tree(text)
     root[:] = [item for item in root if not (isinstance(item, list) and item[:1] in (["VOLTAGE"], ["PROCESS"], ["TEMPERATURE"]))]
     paths = 0
