@@ -1,0 +1,373 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from benches import seu
+from vettedlatch.char import cell as cells
+from vettedlatch.char.bench import kit
+from vettedlatch.char.ngspice import Session
+from vettedlatch.char.waves import Waves
+from vettedlatch.hardening import hit as hits
+from vettedlatch.hardening import upset
+from vettedlatch.hardening.netlist import NetlistError, internal_nets
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LATCH = CASES / "extracted" / "ve_sehpl_x1.spice"
+CELL = ROOT / "cells" / "ve_sehpl_x1" / "ve_sehpl_x1.toml"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+VDD = 1.2
+SHAPE = hits.Shape(100e-15, 5e-12, 50e-12)
+
+
+def case(nets=("b1",), stored=0, moment="hold", fraction=1.0):
+    return upset.Case(tuple(nets), tuple(1 for _ in nets), stored, moment, fraction)
+
+
+def outcome(kind, nets=("b1",), stored=0, moment="hold", fraction=1.0):
+    return upset.Outcome(case(nets, stored, moment, fraction), kind == "upset", kind == "static", kind == "latent", kind == "glitch")
+
+
+# hit model
+
+def test_the_hit_current_integrates_to_its_charge():
+    times = numpy.linspace(0, 2e-9, 200001)
+    current = [SHAPE.current(time) for time in times]
+    assert numpy.trapezoid(current, times) == pytest.approx(SHAPE.charge, rel=1e-4)
+    assert SHAPE.amplitude() == pytest.approx(100e-15 / 45e-12)
+    assert SHAPE.current(-1e-12) == 0.0
+
+
+def test_ngspice_injects_the_charge_of_the_hit(tmp_path):
+    lines = ["* charge of one hit", "r1 n 0 1k", "c1 n 0 10f", hits.source("n", "n", SHAPE), ".end"]
+    session = Session("\n".join(lines) + "\n", tmp_path, seu.osdi())
+    session.command(hits.alter("n", SHAPE.amplitude(), 100e-12, SHAPE))
+    session.command(f"save all @{hits.source_name('n')}[current]")
+    waves = session.transient(1.5e-9, 5e-12, [f"@{hits.source_name('n')}[current]", "n"])
+    session.close()
+    current = waves[f"@{hits.source_name('n')}[current]"]
+    assert numpy.trapezoid(current, waves.time) == pytest.approx(SHAPE.amplitude() * (SHAPE.fall - SHAPE.rise), rel=0.01)
+    assert current.max() == pytest.approx(0.697 * SHAPE.amplitude(), rel=0.01)
+    assert waves.at("n", 150e-12) < 0
+
+
+@pytest.mark.parametrize("environment, message", [
+    ({"SIGNOFF_TAU_RISE_PS": "5", "SIGNOFF_TAU_FALL_PS": "50"}, "SIGNOFF_QHIT_FC is not set"),
+    ({"SIGNOFF_QHIT_FC": "1e2x", "SIGNOFF_TAU_RISE_PS": "5", "SIGNOFF_TAU_FALL_PS": "50"}, "not a number"),
+    ({"SIGNOFF_QHIT_FC": "nan", "SIGNOFF_TAU_RISE_PS": "5", "SIGNOFF_TAU_FALL_PS": "50"}, "not a finite number"),
+    ({"SIGNOFF_QHIT_FC": "100", "SIGNOFF_TAU_RISE_PS": "50", "SIGNOFF_TAU_FALL_PS": "5"}, "must exceed"),
+    ({"SIGNOFF_QHIT_FC": "0", "SIGNOFF_TAU_RISE_PS": "5", "SIGNOFF_TAU_FALL_PS": "50"}, "positive"),
+])
+def test_a_bad_hit_parameter_fails(environment, message):
+    with pytest.raises(hits.HitError, match=message):
+        hits.from_environment(environment)
+
+
+def test_the_corner_hit_is_read_in_its_units():
+    shape = hits.from_environment({"SIGNOFF_QHIT_FC": "100", "SIGNOFF_TAU_RISE_PS": "5", "SIGNOFF_TAU_FALL_PS": "50"})
+    assert (shape.charge, shape.rise, shape.fall) == pytest.approx((100e-15, 5e-12, 50e-12))
+
+
+# internal nets
+
+def test_the_nets_are_read_from_the_netlist():
+    nets = internal_nets(LATCH, "ve_sehpl_x1")
+    assert sorted(nets) == sorted(["d1", "b1", "c1", "f1", "d2", "b2", "sp", "sn", "c2", "f2", "pm", "nm", "m", "mb"])
+
+
+def test_one_more_internal_net_is_hit_too(tmp_path):
+    text = LATCH.read_text().replace("XMMNT1 b1 CLK d1 VSS", "XMMNT1 b1 CLK split VSS", 1)
+    text = text.replace(".ends", "rsplit split d1 10\n+ tc1=0\nCsplit split VSS 0.1f\n.ends", 1)
+    path = tmp_path / "split.spice"
+    path.write_text(text)
+    nets = internal_nets(path, "ve_sehpl_x1")
+    assert "split" in nets and len(nets) == 15
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".ends", ""), "has no .ends"),
+    (lambda text: text.replace(".subckt ve_sehpl_x1", ".subckt ve_other_x1"), "no .subckt ve_sehpl_x1"),
+    (lambda text: text.replace(".ends", "Q1 a b c npn\n.ends"), "no device this reader knows"),
+    (lambda text: text.replace(".ends", ".param x=1\n.ends"), "a control line"),
+    (lambda text: text.replace(".ends", "C1 m\n.ends"), "fewer than 2 terminals"),
+])
+def test_a_garbled_netlist_fails(tmp_path, change, message):
+    path = tmp_path / "garbled.spice"
+    path.write_text(change(LATCH.read_text()))
+    with pytest.raises(NetlistError, match=message):
+        internal_nets(path, "ve_sehpl_x1")
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        internal_nets(tmp_path / "none.spice", "ve_sehpl_x1")
+
+
+# judging one hit
+
+def flat(value):
+    return numpy.full(5, value)
+
+
+TIMES = numpy.array([0.0, 1e-9, 2e-9, 4e-9, 9e-9])
+
+
+def latch_waves(output=VDD, storage=None, keeper=None):
+    """ve_sehpl_x1 holding 0 (Q_N high, b1 b2 m high, c1 c2 mb low), with vectors replaced as given."""
+    cell = cells.load(CELL)
+    vectors = {"q_n": flat(output) if numpy.isscalar(output) else numpy.asarray(output)}
+    for node in cell.storage:
+        vectors[f"xdut.{node}"] = flat(VDD if node in cell.inverted else 0.0)
+    for node, values in (storage or {}).items():
+        vectors[f"xdut.{node}"] = numpy.asarray(values, dtype=float)
+    if keeper is not None:
+        vectors["xdut.m"] = numpy.asarray(keeper, dtype=float)
+    return cell, Waves(TIMES, vectors)
+
+
+def judged(**changes):
+    cell, waves = latch_waves(**changes)
+    return upset.judge(case(), waves, VDD, cell, 1e-9, 9e-9, "m")
+
+
+def test_a_clean_hold_is_held():
+    assert judged().kind() == "held"
+
+
+def test_a_storage_node_just_off_its_rail_is_latent():
+    assert judged(storage={"c1": [0, 0, 0, 0.121, 0]}).kind() == "latent"
+    assert judged(storage={"c1": [0, 0, 0, 0.119, 0]}).kind() == "held"
+    found = judged(storage={"b2": [VDD, VDD, VDD, 1.079, VDD]})
+    assert found.kind() == "latent" and found.wrong == ("b2",)
+
+
+def test_an_output_just_past_mid_rail_at_the_read_is_an_upset():
+    assert judged(output=[VDD, VDD, 0.5, 0.59, 0.59]).kind() == "upset"
+    assert judged(output=[VDD, VDD, 0.5, 0.61, 0.61]).kind() == "transient"
+
+
+def test_an_output_that_dips_and_recovers_is_a_transient():
+    assert judged(output=[VDD, VDD, 0.2, VDD, VDD]).kind() == "transient"
+    assert judged(output=[VDD, VDD, 0.61, VDD, VDD]).kind() == "held"
+
+
+def test_an_output_that_was_switching_towards_its_level_is_no_glitch():
+    assert judged(output=[0.0, 0.1, VDD, VDD, VDD]).kind() == "held"
+
+
+def test_a_keeper_node_lost_to_the_static_current_is_an_upset():
+    assert judged(keeper=[VDD, VDD, VDD, VDD, 0.59]).kind() == "static loss"
+    assert judged(keeper=[VDD, VDD, VDD, VDD, 0.61]).flipped is False
+    assert judged(output=[VDD, VDD, VDD, VDD, 0.5]).flipped is True
+
+
+# plans, ladders and figures
+
+def test_the_hit_times_fall_before_closing_and_in_hold():
+    times = upset.moments(1.2e-9, 1.3e-9)
+    assert times == pytest.approx({"hold": 2.3e-9, "close-200": 1.0e-9, "close-100": 1.1e-9, "close-50": 1.15e-9})
+
+
+def test_each_hit_pushes_its_net_away_from_its_level():
+    assert upset.sense(0.6, VDD) == 1 and upset.sense(0.59, VDD) == -1
+
+
+def test_smaller_charges_follow_only_where_the_full_charge_did_not_hold():
+    found = upset.ladder([outcome("held", ("c1",)), outcome("latent", ("b1",)), outcome("upset", ("b1", "b2"))])
+    assert [(rung.nets, rung.fraction) for rung in found] == [(("b1",), fraction) for fraction in upset.FRACTIONS[:-1]]
+
+
+def test_the_budget_holds_600_runs_and_refuses_601():
+    assert upset.within_budget(600) == 600
+    with pytest.raises(upset.UpsetError, match="601"):
+        upset.within_budget(601)
+
+
+def test_a_ladder_that_holds_above_a_failing_charge_is_not_monotone():
+    rising = [outcome(kind, fraction=fraction) for kind, fraction in zip(["held", "held", "latent", "latent", "upset"], upset.FRACTIONS)]
+    good, broken = upset.monotone(rising)
+    assert good == ["b1"] and broken == []
+    bent = [outcome(kind, ("c1",), fraction=fraction) for kind, fraction in zip(["held", "latent", "held", "latent", "latent"], upset.FRACTIONS)]
+    good, broken = upset.monotone(rising + bent)
+    assert good == ["b1"] and broken == [(("c1",), 0, "hold")]
+
+
+def test_a_pair_counts_only_where_neither_node_flips_alone():
+    found = [outcome("held", ("c1",)), outcome("latent", ("c2",)), outcome("upset", ("c1", "c2")),
+             outcome("upset", ("b1",), moment="close-200"), outcome("upset", ("b1", "m"), moment="close-200"),
+             outcome("upset", ("b2", "m"), stored=1)]
+    assert upset.pair_flips(found) == {frozenset({"c1", "c2"}), frozenset({"b2", "m"})}
+
+
+@pytest.mark.parametrize("listed, flips, unlisted", [
+    ([("c1", "c2")], 1, 1),
+    ([("m", "b2")], 1, 1),
+    ([("c1", "c2"), ("b2", "m")], 2, 0),
+    ([], 0, 2),
+])
+def test_pair_flips_are_split_by_the_list(listed, flips, unlisted):
+    found = [outcome("upset", ("c1", "c2")), outcome("upset", ("b2", "m"), stored=1), outcome("held", ("b1", "b2"))]
+    figures = upset.tally(found, listed)
+    assert (figures["pair_flips"], figures["unlisted_pair_flips"]) == (flips, unlisted)
+
+
+def test_single_figures_keep_upsets_apart_from_latent_flips_and_transients():
+    found = [outcome("upset"), outcome("static"), outcome("latent"), outcome("glitch"), outcome("held"),
+             upset.Outcome(case(), False, False, True, True)]
+    figures = upset.tally(found, [])
+    assert {key: figures[key] for key in ("upsets", "static_losses", "latent", "transients", "single_hits")} == \
+        {"upsets": 2, "static_losses": 1, "latent": 2, "transients": 2, "single_hits": 6}
+
+
+# the bench's description and pulse
+
+def test_a_pair_or_keeper_outside_the_storage_nodes_is_refused(tmp_path):
+    for storage, message in ((
+            'nodes = ["b1", "c1"]\ninverted = ["b1"]\nredundant_pairs = [["b1", "q"]]\n', "two storage nodes"), (
+            'nodes = ["b1", "c1"]\ninverted = ["b1"]\nkeeper = "m"\n', "keeper node")):
+        path = tmp_path / "ve_sehpl_x1.toml"
+        path.write_text(CELL.read_text().split("[storage]")[0] + "[storage]\n" + storage)
+        with pytest.raises(seu.UpsetBenchError, match=message):
+            seu.hardening(path)
+
+
+def far_rows(first, second):
+    """Far-end rows of two CK edges whose CLK pulses last first and second seconds."""
+    rows, vectors = [], {}
+    times = numpy.linspace(0, 12e-9, 12001)
+    clk, clkb = numpy.zeros_like(times), numpy.full_like(times, VDD)
+    for index, (width, edge) in enumerate(((first, "rise"), (second, "fall"))):
+        opening = 1e-9 + index * 5e-9
+        inside = (times >= opening) & (times < opening + width)
+        clk[inside], clkb[inside] = VDD, 0.0
+        rows.append({"tap": seu.pulse.TAPS, "ck_edge": edge, "ck_time": opening - 0.3e-9, "end": opening + 3e-9,
+                     "clk": (opening, opening + width), "clkb": (opening, opening + width), "clk_width": width, "clkb_width": width})
+    vectors[seu.pulse.net("CLK", seu.pulse.TAPS)] = clk
+    vectors[seu.pulse.net("CLKB", seu.pulse.TAPS)] = clkb
+    return Waves(times, vectors), rows
+
+
+@pytest.mark.parametrize("first, second, edge", [(500e-12, 600e-12, "rise"), (600e-12, 500e-12, "fall")])
+def test_the_narrower_far_end_pulse_is_replayed(first, second, edge):
+    waves, rows = far_rows(first, second)
+    played = seu.replay(waves, rows, VDD)
+    assert played["ck_edge"] == edge and played["width"] == pytest.approx(500e-12)
+    assert played["closing"] - seu.LEAD == pytest.approx(0.3e-9 + seu.pulse.CK_SLEW + 500e-12, abs=2e-12)
+
+
+def test_a_missing_far_end_pulse_fails():
+    waves, rows = far_rows(500e-12, 600e-12)
+    rows[1]["clk"] = None
+    with pytest.raises(seu.UpsetBenchError, match="no far-end pulse"):
+        seu.replay(waves, rows, VDD)
+
+
+# the bench on the schematic netlist
+
+def ideal_pulse(vdd, opening=0.3e-9, width=0.6e-9, ramp=40e-12):
+    closing = opening + width
+    high = [(0.0, 0.0), (opening - ramp / 2, 0.0), (opening + ramp / 2, vdd), (closing - ramp / 2, vdd), (closing + ramp / 2, 0.0)]
+    low = [(time, vdd - volts) for time, volts in high]
+    return {"points": {"CLK": high, "CLKB": low}, "closing": closing, "end": closing + ramp, "width": width}
+
+
+def job(tmp_path, netlist, stored, cases):
+    corner = cells.corners()["tt"]
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit()}/models/cornerMOSlv.lib mos_tt\n.temp {corner.temp}\n")
+    combined = tmp_path / "cells.spice"
+    driver = KIT_CELLS.read_text().split(".subckt sg13g2_inv_1 ", 1)[1].split(".ends", 1)[0]
+    combined.write_text(Path(netlist).read_text() + "\n.subckt sg13g2_inv_1 " + driver + ".ends\n")
+    played = ideal_pulse(corner.vdd)
+    return {"cell": str(CELL), "netlist": str(combined), "header": str(header), "vdd": corner.vdd, "rc": (2.0, 0.17e-15),
+            "shape": (SHAPE.charge, SHAPE.rise, SHAPE.fall), "nets": internal_nets(netlist, "ve_sehpl_x1"), "keeper": "m",
+            "replay": played, "times": upset.moments(played["closing"], played["end"]), "stored": stored, "cases": cases,
+            "folder": str(tmp_path / f"run_{stored}")}
+
+
+def test_a_latent_flip_keeps_the_cell_and_the_keeper_holds_m(tmp_path):
+    found, runs = seu.work(job(tmp_path, LATCH, 0, [case(("b1",))]))
+    assert runs == 1 and found[0].kind() == "latent" and "b1" in found[0].wrong
+
+
+def test_without_the_keeper_the_static_current_takes_m(tmp_path):
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    shutil.copy(LATCH, copy / "ve_sehpl_x1.spice")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / "upset" / "keeper_removed.patch")], cwd=copy, check=True)
+    found, _ = seu.work(job(tmp_path, copy / "ve_sehpl_x1.spice", 0, [case(("b1",))]))
+    assert found[0].static_loss and found[0].flipped
+
+
+def test_a_pair_that_flips_only_together_is_counted(tmp_path):
+    cases = [case(("c1",), stored=1), case(("c2",), stored=1), case(("c1", "c2"), stored=1)]
+    found, runs = seu.work(job(tmp_path, LATCH, 1, cases))
+    assert runs == 3
+    assert [outcome.flipped for outcome in found] == [False, False, True]
+    assert upset.tally(found, [("c1", "c2")])["pair_flips"] == 1
+    assert upset.tally(found, [])["unlisted_pair_flips"] == 1
+
+
+def environment(tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit()}/models/cornerMOSlv.lib mos_tt\n")
+    return dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="25",
+                SIGNOFF_QHIT_FC="100", SIGNOFF_TAU_RISE_PS="5", SIGNOFF_TAU_FALL_PS="50", SIGNOFF_HEADER=str(header),
+                SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
+
+
+def run_bench(tmp_path, netlist):
+    return subprocess.run([sys.executable, "-m", "benches.seu", "ve_sehpl_x1"], cwd=ROOT, env=environment(tmp_path, netlist),
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_the_bench_fails_without_a_netlist(tmp_path):
+    result = run_bench(tmp_path, tmp_path / "none.spice")
+    assert result.returncode == 1 and "no file" in result.stderr and " = " not in result.stdout
+
+
+def test_the_bench_fails_on_a_netlist_that_ngspice_refuses(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "extracted" / "ve_pulsegen_x1.spice").read_text() + LATCH.read_text().replace("sg13_lv_nmos", "sg13_nokit_nmos"))
+    (tmp_path / "run").mkdir()
+    result = run_bench(tmp_path, netlist)
+    assert result.returncode == 1 and "upset bench failed" in result.stderr and " = " not in result.stdout
+
+
+def keeper_current(corner_name, stored):
+    """Steady current at which m of the schematic ve_sehpl_x1 crosses mid-rail with loop 1 flipped, from a 20 ns ramp to 60 uA."""
+    corner = cells.corners()[corner_name]
+    cell = cells.load(CELL)
+    held = levels_with_loop_one_flipped(cell, stored)
+    keeper = held["m"]
+    lines = [f".lib {kit()}/models/cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp}", f".include {LATCH}",
+             f".option {seu.OPTIONS}", f"vvdd VDD 0 {corner.vdd}", "vvss VSS 0 0", f"vd D 0 {corner.vdd * stored}", "vclk CLK 0 0",
+             f"vclkb CLKB 0 {corner.vdd}", "xdut D CLK CLKB Q_N VDD VSS ve_sehpl_x1",
+             f"iramp xdut.m 0 pwl(0 0 20n {60e-6 if keeper else -60e-6})",
+             ".ic " + " ".join(f"v(xdut.{node})={corner.vdd * level}" for node, level in held.items()), ".end"]
+    return lines, corner, keeper
+
+
+def levels_with_loop_one_flipped(cell, stored):
+    held = {node: stored ^ (node in cell.inverted) for node in cell.storage}
+    held["b1"], held["c1"] = 1 - held["b1"], 1 - held["c1"]
+    return held
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+@pytest.mark.parametrize("stored", [0, 1])
+def test_the_keeper_holds_m_well_past_the_static_current(tmp_path, corner_name, stored):
+    lines, corner, keeper = keeper_current(corner_name, stored)
+    session = Session("* keeper strength\n" + "\n".join(lines) + "\n", tmp_path, seu.osdi())
+    waves = session.transient(20e-9, 20e-12, ["xdut.m", "xdut.c1", "xdut.c2"])
+    session.close()
+    assert (waves.at("xdut.c1", 1e-9) > corner.vdd / 2) != (waves.at("xdut.c2", 1e-9) > corner.vdd / 2)
+    crossing = waves.crossing("xdut.m", corner.vdd / 2, not keeper, 0)
+    amps = crossing / 20e-9 * 60e-6
+    print(f"keeper of m holding {keeper} at {corner_name}: {amps * 1e6:.1f} uA")
+    assert amps > 3 * seu.STATIC_AMPS

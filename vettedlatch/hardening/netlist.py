@@ -1,0 +1,79 @@
+import re
+from pathlib import Path
+
+TERMINALS = {"m": 4, "c": 2, "r": 2, "d": 2}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """Lines with their continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"a continuation line opens the netlist: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def body(text, cell):
+    """Ports and device lines of one .subckt."""
+    lines = logical_lines(text)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+            inside = []
+            for inner in lines[index + 1:]:
+                if inner.split()[0].lower() == ".ends":
+                    return ports, inside
+                inside.append(inner)
+            raise NetlistError(f".subckt {cell} has no .ends")
+    raise NetlistError(f"no .subckt {cell}")
+
+
+def nodes(line):
+    words = [word for word in line.split() if "=" not in word]
+    kind = words[0][0].lower()
+    if kind == "x":
+        if len(words) < 3:
+            raise NetlistError(f"an instance names no nets: {line!r}")
+        return words[1:-1]
+    if kind in TERMINALS:
+        count = TERMINALS[kind]
+        if len(words) < count + 1:
+            raise NetlistError(f"a device has fewer than {count} terminals: {line!r}")
+        return words[1:count + 1]
+    raise NetlistError(f"a line that is no device this reader knows: {line!r}")
+
+
+def internal_nets(path, cell):
+    """Every net of cell that is not one of its ports, in the order of first use.
+
+    Nets are compared as written, except that ground is never internal.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    ports, lines = body(text, cell)
+    found = []
+    for line in lines:
+        if line.startswith("."):
+            raise NetlistError(f"{path}: a control line inside .subckt {cell}: {line!r}")
+        for net in nodes(line):
+            if net not in ports and net != "0" and net not in found:
+                found.append(net)
+    if not found:
+        raise NetlistError(f"{path}: .subckt {cell} has no internal net")
+    if any(not re.fullmatch(r"[A-Za-z0-9_#.\[\]<>]+", net) for net in found):
+        raise NetlistError(f"{path}: .subckt {cell} has a net name ngspice cannot take")
+    return found

@@ -1,0 +1,194 @@
+import itertools
+from dataclasses import dataclass
+
+from vettedlatch.char.bench import levels, settled
+from vettedlatch.char.trial import THRESHOLD
+from vettedlatch.char.waves import MeasureError
+
+FRACTIONS = (1 / 16, 1 / 8, 1 / 4, 1 / 2, 1.0)
+BEFORE_CLOSING = (200e-12, 100e-12, 50e-12)
+HOLD_AFTER = 1e-9
+READ_AFTER = 3e-9
+BUDGET = 600
+
+
+class UpsetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    """One hit: the nets hit together, each with its sense (1 draws charge out of a high net, -1 puts it into a low one)."""
+
+    nets: tuple
+    senses: tuple
+    stored: int
+    moment: str
+    fraction: float = 1.0
+
+    @property
+    def pair(self):
+        return len(self.nets) == 2
+
+
+@dataclass(frozen=True)
+class Outcome:
+    case: Case
+    upset: bool
+    static_loss: bool
+    latent: bool
+    glitch: bool
+    wrong: tuple = ()
+
+    @property
+    def flipped(self):
+        return self.upset or self.static_loss
+
+    @property
+    def held(self):
+        return not (self.flipped or self.latent or self.glitch)
+
+    def kind(self):
+        if self.flipped:
+            return "static loss" if self.static_loss and not self.upset else "upset"
+        if self.latent:
+            return "latent"
+        return "transient" if self.glitch else "held"
+
+
+def moments(closing, end):
+    """Hit times by name: 1 ns after the pulse has ended, and 200, 100 and 50 ps before its closing edge."""
+    found = {"hold": end + HOLD_AFTER}
+    for before in BEFORE_CLOSING:
+        found[f"close-{before * 1e12:.0f}"] = closing - before
+    return found
+
+
+def sense(volts, vdd):
+    """The sense that pushes a net away from its level: out of a net at or above mid-rail, into one below."""
+    return 1 if volts >= THRESHOLD * vdd else -1
+
+
+def singles(nets, references, times, vdd):
+    """Every internal net alone, both stored values, every hit time, at the full charge."""
+    found = []
+    for stored, waves in sorted(references.items()):
+        for moment, time in times.items():
+            for net in nets:
+                found.append(Case((net,), (sense(waves.at(f"xdut.{net}", time), vdd),), stored, moment))
+    return found
+
+
+def pairs(storage, references, times, vdd):
+    """Every pair of storage nodes hit together, both stored values, every hit time, at the full charge."""
+    found = []
+    for stored, waves in sorted(references.items()):
+        for moment, time in times.items():
+            for first, second in itertools.combinations(storage, 2):
+                senses = tuple(sense(waves.at(f"xdut.{net}", time), vdd) for net in (first, second))
+                found.append(Case((first, second), senses, stored, moment))
+    return found
+
+
+def ladder(outcomes):
+    """The smaller charges of every single-net case that did not simply hold at the full charge."""
+    found = []
+    for outcome in outcomes:
+        case = outcome.case
+        if case.pair or case.fraction != 1.0 or outcome.held:
+            continue
+        for fraction in FRACTIONS[:-1]:
+            found.append(Case(case.nets, case.senses, case.stored, case.moment, fraction))
+    return found
+
+
+def within_budget(runs, budget=BUDGET):
+    if runs > budget:
+        raise UpsetError(f"the bench needs {runs} transient runs, over its budget of {budget}")
+    return runs
+
+
+def monotone(outcomes):
+    """Nets whose every charge ladder holds below some charge and fails from it on, and the ladders that do not.
+
+    A ladder that fails at a charge and holds at a larger one breaks the
+    premise that a net holding at the full charge holds at every smaller one.
+    """
+    ladders = {}
+    for outcome in outcomes:
+        case = outcome.case
+        if not case.pair:
+            ladders.setdefault((case.nets, case.stored, case.moment), []).append(outcome)
+    good, broken = set(), []
+    for key, rungs in ladders.items():
+        if len(rungs) < 2:
+            continue
+        rungs.sort(key=lambda outcome: outcome.case.fraction)
+        failing = [not outcome.held for outcome in rungs]
+        if failing != sorted(failing):
+            broken.append(key)
+        else:
+            good.add(key[0][0])
+    for key in broken:
+        good.discard(key[0][0])
+    return sorted(good), broken
+
+
+def judge(case, waves, vdd, cell, hit, stop, keeper=None):
+    """The outcome of one hit, from the output and storage nodes read 3 ns after it and the keeper node at stop.
+
+    An upset is an output on the wrong side of mid-rail at the read. A glitch
+    is an output that crosses mid-rail away from its level after the hit. A
+    latent flip leaves a storage node off its rail while the output is right.
+    A static loss is the output or the keeper node on the wrong side at stop,
+    after a steady current has pushed the keeper node away from its level.
+    """
+    output = cell.timing.output.lower()
+    read = hit + READ_AFTER
+    expected = levels(cell, case.stored, output, "xdut.")
+    middle = THRESHOLD * vdd
+
+    def wrong_side(name, time):
+        return (waves.at(name, time) >= middle) != bool(expected[name])
+
+    upset = wrong_side(output, read)
+    try:
+        waves.crossing(output, middle, not expected[output], hit, read)
+        glitch = True
+    except MeasureError:
+        glitch = False
+    stored = {name: level for name, level in expected.items() if name != output}
+    wrong = tuple(sorted(name.removeprefix("xdut.") for name, level in stored.items()
+                         if not settled(waves, read, {name: level}, vdd)))
+    static_loss = wrong_side(output, stop) or (keeper is not None and wrong_side(f"xdut.{keeper}", stop))
+    return Outcome(case, upset, static_loss, bool(wrong) and not upset, glitch, wrong)
+
+
+def pair_flips(outcomes):
+    """Pairs that flip the cell together where neither node flips it alone, at the same value, time and charge."""
+    alone = {(outcome.case.nets[0], outcome.case.stored, outcome.case.moment, outcome.case.fraction)
+             for outcome in outcomes if not outcome.case.pair and outcome.flipped}
+    found = set()
+    for outcome in outcomes:
+        case = outcome.case
+        if case.pair and outcome.flipped and not any((net, case.stored, case.moment, case.fraction) in alone for net in case.nets):
+            found.add(frozenset(case.nets))
+    return found
+
+
+def tally(outcomes, listed_pairs):
+    """The bench's figures from every outcome."""
+    single = [outcome for outcome in outcomes if not outcome.case.pair]
+    double = [outcome for outcome in outcomes if outcome.case.pair]
+    listed = {frozenset(pair) for pair in listed_pairs}
+    flipping = pair_flips(outcomes)
+    return {
+        "upsets": sum(outcome.flipped for outcome in single),
+        "static_losses": sum(outcome.static_loss and not outcome.upset for outcome in single),
+        "latent": sum(outcome.latent and not outcome.flipped for outcome in single),
+        "transients": sum(outcome.glitch and not outcome.flipped for outcome in single),
+        "single_hits": len(single),
+        "pair_hits": len(double),
+        "pair_flips": len(flipping & listed),
+        "unlisted_pair_flips": len(flipping - listed),
+    }
