@@ -20,7 +20,7 @@ CORNERS := tt ss
 SWEPT := ve_latq_x1 ve_sehpl_x1
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/vettedlatch_$(corner).lib)
 
-.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report commit-views check test signoff sizing clean \
+.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report upset-report commit-views check test signoff sizing clean \
 	block block-report block-picture pin-access
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -86,6 +86,14 @@ setup-report: build/lib/tt/vettedlatch_tt.lib | $(INSTALLED)
 clock-report: build/extracted/ve_sehpl_x1.spice build/extracted/ve_pulsegen_x1.spice | $(INSTALLED)
 	$(PYTHON) -m vettedlatch.char.clocked ve_sehpl_x1 ve_pulsegen_x1 --corners $(CORNERS)
 	$(PYTHON) -m vettedlatch.views.sweep ve_sehpl_x1 build/char doc/cells --clocked
+
+# upset tables of the pulsed latch at both corners, from the bench that signoff runs
+UPSET_RUN := build/signoff/vettedlatch.sim.seu_ve_sehpl_x1/spec/seu_ve_sehpl_x1
+
+# signoff sim exits 1 on a missed row, and the report refuses a corner whose bench left no record
+upset-report: gds cdl | $(INSTALLED)
+	-signoff sim signoff/vettedlatch.toml seu_ve_sehpl_x1
+	$(PYTHON) -m vettedlatch.views.upsets $(UPSET_RUN) doc/cells/ve_sehpl_x1_upsets.inc
 
 commit-views: views
 	@mkdir -p views/cdl views/lef views/verilog $(CORNERS:%=views/lib/%)

@@ -95,15 +95,15 @@ Cases of the second review
    * - R1
      - After one hit flips a loop of ve_sehpl_x1, node m holds only by charge while the C-element's inputs disagree, and leakage loses the value long after the bench reads it at 3 ns.
      - Node m gets a weak static keeper that the C-element overpowers at both corners. After every latent flip the bench checks that m is held statically, and counts a loss as an upset.
-     - The keeper on m is in ve_sehpl_x1. The upset bench that checks m after each latent flip is pending as review:case1:sehpl_static_m.
+     - The keeper on m is in ve_sehpl_x1. The upset bench pushes m away from its level with 2 uA for 5 ns after every hit and counts a loss as an upset. `make upset-report` of 2026-12-20 found no static loss at tt or ss, and tests/test_seu.py shows the loss on a copy of the cell without the keeper.
    * - R2
      - A hit on one write node of a DICE or of ve_sehpl_x1 drags the shared D net through its open transmission gate, and the other write path then writes the wrong value into the partner node.
      - Each redundant write path has its own input inverter inside the cell. Every upset bench drives D from the weakest permitted kit gate through routed wire, never from an ideal source.
-     - ve_sehpl_x1 has its own input inverter on each write path. ve_dicelatq_x1 and the upset bench that drives D from sg13g2_inv_1 are pending as review:case2:shared_d_write_paths.
+     - ve_sehpl_x1 has its own input inverter on each write path, and its upset bench drives D from sg13g2_inv_1 through 100 um of wire. ve_dicelatq_x1 is pending as review:case2:shared_d_write_paths.
    * - R3
      - A glitch on D or a hit during the pulse leaves too little of the pulse to write ve_sehpl_x1, and a filter bench that only asks for an unchanged output counts the missed write as filtered.
      - The pulse covers a write despite a 100 ps glitch or a hit 200 ps before closing. The filter and upset benches use the generator's far-end pulse, write the opposite of the stored value and require the new value.
-     - The benches are not written yet, pending as review:case3:write_under_glitch.
+     - The upset bench writes the opposite value with the far-end pulse and requires the new value. It finds the write of ve_sehpl_x1 blocked by single hits 200, 100 and 50 ps before closing, 97 at tt and 43 at ss in `make upset-report` of 2026-12-20, pending as vettedlatch:spec:seu_sehpl_x1. The transient filter bench is not written yet. Both stand as review:case3:write_under_glitch.
    * - R4
      - A hold time judged at the output accepts a capture in which the fast loop of ve_sehpl_x1 takes the new value and the filtered loop keeps the old one.
      - A capture is correct only when every storage node (b1, c1, b2, c2 and m) has settled at the written value, for setup, hold and pulse width, and the chain bench checks the same nodes.

@@ -1,7 +1,7 @@
 Hardening benches
 =================
 
-The hardening benches are `signoff` [[bench]] entries in signoff/vettedlatch.toml. `signoff run` runs each at both corners on the extracted netlists and judges the figures it prints against the rows of the locked specification. The pulse bench is the first of them. The upset, critical-charge, transient filter, spacing and chain benches are rows of signoff/pending until they are written.
+The hardening benches are `signoff` [[bench]] entries in signoff/vettedlatch.toml. `signoff run` runs each at both corners on the extracted netlists and judges the figures it prints against the rows of the locked specification. The pulse bench and the upset bench of ve_sehpl_x1 are written. The critical-charge, transient filter, spacing and chain benches, and the upset benches of the cells not yet drawn, are rows of signoff/pending until they are written.
 
 Pulse bench
 -----------
@@ -68,3 +68,112 @@ Tests
 ^^^^^
 
 tests/test_pulse_bench.py checks the measurement on waveforms of known width and skew, the pick of the greatest skew with the opening or the closing skew larger and the first or the last tap worse, margins at 1.19 and 1.21 times the least write and skews of 24.9 and 25.1 ps against the locked rows, and the failures above. The second source for width and skew is a separate simulation of the pulse generator's stages on the schematic at tt. The near-end width after a rising CK edge is compared with the CK to ckdb delay, and after a falling edge with the CK to ckd delay less the CK to ckb delay, within 10%, and the opening skew's sign and size with the difference of the two output paths within 3 ps.
+
+Upset bench
+-----------
+
+Design
+^^^^^^
+
+benches/seu.py hits every internal net of a latch with the specification's particle current and reads what the cell stores 3 ns later. `signoff run` runs it as seu_ve_sehpl_x1 at tt and ss on the extracted netlists of ve_sehpl_x1, ve_pulsegen_x1 and sg13g2_inv_1, which `signoff` extracts from the kit as well.
+
+A hit is the current I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) into one net, with I0 = Q / (tau_fall - tau_rise), so that it carries the charge Q. Q, tau_rise and tau_fall are the corner parameters qhit_fc, tau_rise_ps and tau_fall_ps of the locked specification, 100 fC, 5 ps and 50 ps at both corners. vettedlatch/hardening/hit.py writes the hit as one ngspice exponential source whose second delay equals its first, which gives exactly that difference of two exponentials. A hit draws charge out of a net at or above mid-rail and puts charge into a net below it, so it pushes the net away from its level at the moment of the hit.
+
+The nets are every net of the cell's subcircuit in the netlist that `signoff` hands the bench, less its ports (vettedlatch/hardening/netlist.py). ve_sehpl_x1 has 14 of them. A line inside the subcircuit that the reader does not know, a missing subcircuit and a missing .ends each stop the bench.
+
+.. list-table:: Deck of the upset bench
+   :header-rows: 1
+
+   * - part
+     - drive
+   * - D
+     - sg13g2_inv_1 through 100 um of signal wire in four pi sections, 207 ohm and 17.3 fF from the platform's setRC values
+   * - CLK and CLKB
+     - the far-end pulse of the pulse bench's rated load at that corner, replayed as PWL sources
+   * - Q_N
+     - 5 fF
+   * - start
+     - the opposite of the value that D writes, set by `.ic` on the storage nodes
+   * - hits
+     - one silent current source on every internal net, set for each run
+
+The bench runs the pulse bench's load of ve_pulsegen_x1 and sixteen ve_sehpl_x1 once per corner and replays the narrower of its two far-end pulses, after the rising and after the falling CK edge. Every run writes the opposite of the stored value with that pulse, so a hit before the closing edge falls during a write and the cell must end at the new value (design review R3). D comes from the weakest kit inverter through wire, so that a hit on a write node can drag D as it would in a block (R2).
+
+Each net is hit at four moments: 1 ns after the pulse has ended, with CLK and CLKB within 10% of their rails, and 200, 100 and 50 ps before the 50% closing edge of CLK. Every storage node and Q_N are read 3 ns after the hit.
+
+.. list-table:: Outcome of one hit
+   :header-rows: 1
+
+   * - outcome
+     - condition
+   * - upset
+     - Q_N on the wrong side of mid-rail at the read, or a static loss
+   * - static loss
+     - Q_N or the keeper node m on the wrong side of mid-rail after a steady 2 uA has pushed m away from its level for 5 ns from the read
+   * - latent
+     - Q_N right at the read, and a storage node more than 10% of the supply off its rail
+   * - transient
+     - Q_N crosses mid-rail away from its level after the hit and is right again at the read
+   * - held
+     - none of these
+
+The static check answers design review R1. While one loop is wrong the C-element leaves m undriven, and only the weak keeper holds it. The steady current of 2 uA is about a thousand times the leakage that moves a floating m at 125 C, and it moves a node of 10 fF held by charge alone across the whole supply within the 5 ns. The keeper holds m against at least 7.9 uA at ss (tests/test_seu.py, on the schematic), so a sound keeper passes the check with a margin of four. The check runs after every hit, not only after latent flips, and cells/NAME/NAME.toml names the keeper node.
+
+Before the hits, one unhit run of each stored value gives every net's level at each hit time, from which the sense of each hit is taken. That run must hold the old value before the pulse, the new value at every read and against the static current, or the bench stops.
+
+Pairs of storage nodes are hit together with the full charge, both nets at once, at every stored value and hit time. A pair counts as flipping the cell only where neither of its nodes flips the cell alone at the same value and time, since a single-node flip is already an upset. pair_flips counts the flipping pairs that cells/NAME/NAME.toml lists as redundant, and unlisted_pair_flips the flipping pairs it does not list, which keeps the list true.
+
+Every net is hit with the full charge, and the charges of 1/16, 1/8, 1/4 and 1/2 of it follow only for the single-net hits that did not hold at the full charge. This rests on the premise that a hit that holds at a charge holds at every smaller one. The bench tests it on every charge ladder that it runs, and a ladder that fails at one charge and holds at a larger one stops the bench. monotone_nets counts the nets whose ladders all pass that test. The bench counts its transient runs, the pulse bench's load and the unhit runs included, and stops before a stage that would take it past 600 at a corner. The runs go to a pool of one process per core, each with its own folder, its own libngspice and one thread.
+
+.. list-table:: Figures of the upset bench
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - row of the specification
+   * - upsets
+     - single-net hits, at any charge, moment and stored value, that end in an upset
+     - seu_sehpl_x1, at most 0
+   * - latent
+     - single-net hits that end in a latent flip
+     - latent_sehpl_x1, at most 0
+   * - transients, static_losses
+     - single-net hits that end in a transient, and the upsets that are static losses
+     -
+   * - pair_flips
+     - listed redundant pairs that flip the cell together
+     - pair_sehpl_x1, at least 1
+   * - unlisted_pair_flips
+     - pairs of storage nodes that flip the cell together and are not listed
+     - unlisted_pairs_sehpl_x1, at most 0
+   * - single_hits, pair_hits, runs, nets, monotone_nets
+     - counts of the run
+     -
+   * - pulse_width_ps
+     - 50% width of the replayed far-end pulse
+     -
+   * - write_margin_ps
+     - time from the keeper node's crossing to the closing edge in the unhit runs, the lesser of both values
+     -
+
+Each run writes every hit and its outcome to seu.json in its run folder.
+
+Results on ve_sehpl_x1
+^^^^^^^^^^^^^^^^^^^^^^
+
+The tables below come from `make upset-report` of 2026-12-20, which runs the bench at tt and ss through `signoff sim` on the extracted netlists, on a machine of 8 cores shared with other runs.
+
+.. include:: cells/ve_sehpl_x1_upsets.inc
+
+No single-net hit in hold changes the stored value of ve_sehpl_x1 at either corner, and m kept its level against the static current after every hit, with no static loss. The cell still misses both binding rows of its single-net hits, seu_sehpl_x1 and latent_sehpl_x1.
+
+Every upset falls during a write, 200, 100 or 50 ps before the closing edge. In the unhit runs the normal loop takes the new value early, but c2 follows only after TG2, the filter and the Schmitt trigger, and m takes the new value only 61 ps before the far-end pulse closes at tt and 164 ps before at ss (write_margin_ps). A hit on either loop in the last 200 ps of the pulse, or on the input inverter or feedback node of a loop, sets that loop back, and the pulse closes before the loop recovers. The C-element then sees the loops disagree and keeps the old value on m. So the far-end pulse of ve_pulsegen_x1 does not complete a write of ve_sehpl_x1 under a hit 200 ps before closing, which design review R3 requires. A wider pulse or a faster filtered path would remedy it, and both belong with the redesign of the cell's loops.
+
+The latent flips are those of design review H1. Each loop is closed only on itself, so a hit in hold of 12.5 fC on b1 at tt, and of 6.25 fC at ss, the least charge of the ladder, leaves that loop at the wrong level until the next write. They remain until the loops are restored from the cell's state.
+
+Twelve pairs of storage nodes flip the cell together at both corners where neither node alone flips it, and cells/ve_sehpl_x1/ve_sehpl_x1.toml lists all twelve, so unlisted_pair_flips is 0 and pair_flips is 12. The charge ladders rose monotonically on every net that had one, 13 nets at tt and 12 at ss.
+
+Tests
+^^^^^
+
+tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 14 nets of the schematic netlist, takes in a 15th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold leaves a latent flip that the keeper holds, the same hit on a copy without the keeper, made by the patch tests/cases/upset/keeper_removed.patch, ends in a static loss, and c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator.

@@ -40,7 +40,9 @@ D drives two input inverters. The first drives node d1, which TG1 passes onto no
      - 0
      - output inverter
 
-So Q_N is the complement of D, which the Liberty function IQN states, and the C-element only drives m when c1 and c2 agree. A hit that flips one loop leaves m held by the keeper, and that loop stays wrong until the next write. The upset benches count such a latent flip apart from upsets.
+So Q_N is the complement of D, which the Liberty function IQN states, and the C-element only drives m when c1 and c2 agree. A hit that flips one loop leaves m held by the keeper, and that loop stays wrong until the next write. The upset bench counts such a latent flip apart from upsets.
+
+The keeper on m is sized against the C-element. Its weak feedback inverter MPW, MNW is 0.3 um wide and 1 um long, against stacks of two 1.0 um PMOS and two 0.64 um NMOS of 0.13 um in the C-element, so the C-element overturns it in every write at tt and ss, as the logic check of `signoff run` and the characterised least write pulse show at both corners. While the C-element's inputs disagree the keeper alone holds m. It then holds a high m against a steady current of 11.6 uA at tt and 7.9 uA at ss, and a low m against 34.7 uA at tt and 18.0 uA at ss, from the current ramps of tests/test_seu.py on the schematic netlist. That is thousands of times the leakage of m at 125 C. The upset bench pushes m with 2 uA after every hit and counts a loss as an upset.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -137,7 +139,7 @@ Pins
      - supply
      - 1.2 V and ground
 
-The storage nodes b1, c1, b2, c2, m and mb are named in lower case in the schematic, so that benches find them in the extracted netlist. cells/ve_sehpl_x1/ve_sehpl_x1.toml lists them, and the redundant pairs b1 and b2, b1 and c2, c1 and b2, c1 and c2, whose hit together can flip both loops.
+The storage nodes b1, c1, b2, c2, m and mb are named in lower case in the schematic, so that benches find them in the extracted netlist. cells/ve_sehpl_x1/ve_sehpl_x1.toml lists them, the keeper node m, and the twelve redundant pairs that the upset bench finds flipping the cell together. Four of them, b1 or c1 with b2 or c2, flip both loops. The other eight pair one node of either loop with m or mb, because a loop that a hit has flipped leaves m to the keeper, which the second hit then overturns.
 
 Timing
 ------
