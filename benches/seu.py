@@ -27,10 +27,10 @@ WIRE_SEGMENTS = 4
 LOAD = 5e-15
 LEAD = 0.2e-9
 
-# A steady current that pushes the keeper node away from its level after the read. It is a
-# thousand times the leakage that moves a floating node at 125 C, a quarter of the least that
-# the keeper of ve_sehpl_x1 holds against at ss, and it moves a node of 10 fF held by its
-# capacitance alone by a full rail within the window.
+# A steady current that pushes the keeper node away from its level after the read. It is some
+# two thousand times the 1 nA of leakage that moves a floating m at 125 C, a quarter of the least
+# that the keeper of ve_sehpl_x1 holds against at ss, and within the window it moves a node of
+# up to 9 fF, held by charge alone, across the whole supply at ss.
 STATIC_AMPS = 2e-6
 STATIC_TIME = 5e-9
 STATIC_RAMP = 50e-12

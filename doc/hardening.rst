@@ -117,7 +117,7 @@ Each net is hit at four moments: 1 ns after the pulse has ended, with CLK and CL
    * - held
      - none of these
 
-The static check answers design review R1. While one loop is wrong the C-element leaves m undriven, and only the weak keeper holds it. The steady current of 2 uA is about a thousand times the leakage that moves a floating m at 125 C, and it moves a node of 10 fF held by charge alone across the whole supply within the 5 ns. The keeper holds m against at least 7.9 uA at ss (tests/test_seu.py, on the schematic), so a sound keeper passes the check with a margin of four. The check runs after every hit, not only after latent flips, and cells/NAME/NAME.toml names the keeper node.
+The static check answers design review R1. While one loop is wrong the C-element leaves m undriven, and only the weak keeper holds it. The steady current of 2 uA is some two thousand times the 1 nA of leakage that moves a floating m at 125 C, and within the 5 ns it moves a node of up to 9 fF, held by charge alone, across the whole supply at ss. The keeper holds m against at least 7.9 uA at ss (tests/test_seu.py, on the schematic), so a sound keeper passes the check with a margin of four. The check runs after every hit, not only after latent flips, and cells/NAME/NAME.toml names the keeper node.
 
 Before the hits, one unhit run of each stored value gives every net's level at each hit time, from which the sense of each hit is taken. That run must hold the old value before the pulse, the new value at every read and against the static current, or the bench stops.
 
