@@ -54,6 +54,11 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
      - vettedlatch.char.clocked and vettedlatch.views.sweep
      - doc/cells/ve_sehpl_x1_clock.inc, ve_sehpl_x1_clock.csv and ve_sehpl_x1_clock.svg
      - yes
+   * - upset report
+     - GDS and CDL of ve_sehpl_x1, ve_pulsegen_x1 and the kit's sg13g2_inv_1
+     - benches/seu.py through `signoff sim`, and vettedlatch.views.upsets, `make upset-report`
+     - doc/cells/ve_sehpl_x1_upsets.inc
+     - yes
    * - block
      - block/hk_regbank/, the GDS, LEF and Liberty just built
      - OpenROAD-flow-scripts on the ihp-sg13g2 platform, `make block`
@@ -71,7 +76,7 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
      - yes
    * - benches
      - extracted netlists and the platform's setRC.tcl
-     - benches/pulse.py, run by `signoff run`
+     - benches/pulse.py and benches/seu.py, run by `signoff run`
      - figures in build/signoff/vettedlatch/report.json
      - never
    * - sign-off

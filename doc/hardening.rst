@@ -77,7 +77,7 @@ Design
 
 benches/seu.py hits every internal net of a latch with the specification's particle current and reads what the cell stores 3 ns later. `signoff run` runs it as seu_ve_sehpl_x1 at tt and ss on the extracted netlists of ve_sehpl_x1, ve_pulsegen_x1 and sg13g2_inv_1, which `signoff` extracts from the kit as well.
 
-A hit is the current I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) into one net, with I0 = Q / (tau_fall - tau_rise), so that it carries the charge Q. Q, tau_rise and tau_fall are the corner parameters qhit_fc, tau_rise_ps and tau_fall_ps of the locked specification, 100 fC, 5 ps and 50 ps at both corners. vettedlatch/hardening/hit.py writes the hit as one ngspice exponential source whose second delay equals its first, which gives exactly that difference of two exponentials. A hit draws charge out of a net at or above mid-rail and puts charge into a net below it, so it pushes the net away from its level at the moment of the hit.
+A hit is the current I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) into one net, with I0 = Q / (tau_fall - tau_rise), so that it carries the charge Q. Q, tau_rise and tau_fall are the corner parameters qhit_fc, tau_rise_ps and tau_fall_ps of the locked specification, 100 fC, 5 ps and 50 ps at both corners. vettedlatch/hardening/hit.py writes the hit as one ngspice exponential source whose second delay equals its first, which gives exactly that difference of two exponentials. A hit draws charge out of a net at or above mid-rail and puts charge into a net below it, so it pushes the net away from its level at the moment of the hit. A net that rests between the rails, as the stack nodes sp and sn of the Schmitt trigger can, is pushed towards the farther rail only.
 
 The nets are every net of the cell's subcircuit in the netlist that `signoff` hands the bench, less its ports (vettedlatch/hardening/netlist.py). ve_sehpl_x1 has 14 of them. A line inside the subcircuit that the reader does not know, a missing subcircuit and a missing .ends each stop the bench.
 
