@@ -117,11 +117,15 @@ class Stimulus:
 
 
 class Load:
-    """ve_pulsegen_x1 into two equal RC ladders, CLK and CLKB, with one ve_sehpl_x1 at each tap."""
+    """ve_pulsegen_x1 into two equal RC ladders, CLK and CLKB, with one ve_sehpl_x1 at each tap.
 
-    def __init__(self, header, netlist, latch, rc, vdd):
+    stimulus gives the PWL points of CK and D and the value that the latches
+    start from, and extra lines go into the deck after the latches.
+    """
+
+    def __init__(self, header, netlist, latch, rc, vdd, stimulus=None, extra=()):
         self.latch, self.vdd = latch, vdd
-        self.stimulus = Stimulus(vdd)
+        self.stimulus = Stimulus(vdd) if stimulus is None else stimulus
         ohms, farads = rc
         self.segment_ohms = ohms * WIRE_UM / TAPS
         self.segment_farads = farads * WIRE_UM / TAPS
@@ -154,6 +158,7 @@ class Load:
             for node, level in self.levels(tap, self.stimulus.start_value).items():
                 if node != net("Q", tap):
                     lines.append(f".ic v({node})={vdd * level}")
+        lines += extra
         lines.append(".end")
         self.deck = "\n".join(lines) + "\n"
 

@@ -1,8 +1,6 @@
 import argparse
-import concurrent.futures
 import json
 import math
-import multiprocessing
 import os
 import sys
 import time
@@ -215,16 +213,6 @@ def chunks(base, cases, folder, count):
     return found
 
 
-def pool_run(jobs, processes):
-    context = multiprocessing.get_context("spawn")
-    outcomes, runs = [], 0
-    with concurrent.futures.ProcessPoolExecutor(processes, mp_context=context, max_tasks_per_child=1) as pool:
-        for found, count in pool.map(work, jobs):
-            outcomes += found
-            runs += count
-    return outcomes, runs
-
-
 def bench(name, environment, processes=None):
     start = time.monotonic()
     place = pulse.corner(environment)
@@ -263,15 +251,7 @@ def bench(name, environment, processes=None):
 
     # every net at the full charge, then the smaller charges where that did not simply hold
     first = upset.singles(nets, references, times, place.vdd) + upset.pairs(storage, references, times, place.vdd)
-    upset.within_budget(runs + len(first))
-    outcomes, count = pool_run(chunks(base, first, folder / "full", processes), processes)
-    runs += count
-    second = upset.ladder(outcomes)
-    upset.within_budget(runs + len(second))
-    if second:
-        more, count = pool_run(chunks(base, second, folder / "ladder", processes), processes)
-        outcomes += more
-        runs += count
+    outcomes, runs = upset.staged(first, runs, lambda cases, stage: upset.pooled(work, chunks(base, cases, folder / stage, processes), processes))
 
     good, broken = upset.monotone(outcomes)
     if broken:

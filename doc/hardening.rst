@@ -177,3 +177,41 @@ Tests
 ^^^^^
 
 tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 14 nets of the schematic netlist, takes in a 15th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold leaves a latent flip that the keeper holds, the same hit on a copy without the keeper, made by the patch tests/cases/upset/keeper_removed.patch, ends in a static loss, and c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator.
+
+Pulse generator hits
+--------------------
+
+Design
+^^^^^^
+
+benches/seu_pulsegen.py hits every internal net of ve_pulsegen_x1 while it drives its rated load, and counts the hits after which a latch holds a value that was never written. `signoff run` runs it as seu_ve_pulsegen_x1 at tt and ss on the extracted netlists of ve_pulsegen_x1 and ve_sehpl_x1, for the stretch row pulsegen_hits_stretch.
+
+The deck is the pulse bench's load, ve_pulsegen_x1 into two ladders of 550 um with sixteen ve_sehpl_x1, with CK and D held steady. All sixteen latches hold one value and D stands at the other, so any pulse that reaches a latch writes it. CK is held low or high, and the latches hold 0 or 1, which gives four settings. One unhit run of each setting must write nothing and move CLK and CLKB nowhere through mid-rail, and it gives the level of each net at the hit time. Each of the generator's 12 internal nets is hit alone with qhit_fc at 1 ns, away from its level, and every latch is read 3 ns later. A latch is written when its output or any of its storage nodes has left the 10% band of the held value.
+
+.. list-table:: Figures of the pulse generator bench
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - row of the specification
+   * - false_writes
+     - hits at the full charge that write at least one latch
+     - pulsegen_hits_stretch, at most 0, not binding
+   * - pulses_without_write
+     - hits at the full charge that move CLK or CLKB through mid-rail at some tap and write no latch
+     -
+   * - hits, runs, nets
+     - counts of the run
+     -
+
+The hits that write at the full charge are repeated at 1/16, 1/8, 1/4 and 1/2 of it, with the same test of the charge ladders as the upset bench, to find the least charge that writes. The bench stops before a stage that would take it past 300 transient runs at a corner, and writes every hit with the taps it wrote to seu_pulsegen.json in its run folder.
+
+Results on ve_pulsegen_x1
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+`signoff sim signoff/vettedlatch.toml seu_ve_pulsegen_x1` of 2026-12-20 found 29 of the 48 hits writing latches at tt and 33 at ss, in 168 and 184 transient runs. Hits on ckdb, n1, n2 and xn write in all four settings at both corners, mostly all sixteen latches, and 12.5 fC on ckdb with CK low is enough at both corners. A hit on xb at tt writes only the four latches nearest the generator. The generator has no hardening of its own, and a single hit on a node of its delay path or its XNOR makes a pulse at its outputs. This stays a stretch row until the generator is hardened.
+
+Tests
+^^^^^
+
+tests/test_seu_pulsegen.py judges false writes on waveforms made for the purpose, with a storage node or the output 1 mV past and inside the 10% band for both held values, one written latch among sixteen placed first and last, a pulse 10 mV either side of mid-rail and a missing vector. It checks the least writing charge of a ladder, the budget at 300 and 301 runs, and that a missing netlist and four garbled ones make the bench exit with an error. On the schematic netlists at tt it checks that the unhit run holds and that each hit points away from its net's level, and that a hit on xn pulses the generator's outputs while the next unhit run is clean. Its test that a hit on xn with CK low writes no latch is a listed miss, marked xfail, because that hit writes all sixteen latches.

@@ -371,3 +371,19 @@ def test_the_keeper_holds_m_well_past_the_static_current(tmp_path, corner_name, 
     amps = crossing / 20e-9 * 60e-6
     print(f"keeper of m holding {keeper} at {corner_name}: {amps * 1e6:.1f} uA")
     assert amps > 3 * seu.STATIC_AMPS
+
+
+def test_the_ladder_stage_is_refused_before_it_runs_past_the_budget():
+    calls = []
+
+    def run(cases, stage):
+        calls.append(stage)
+        return [upset.Outcome(each, False, False, each.nets == ("b1",), False) for each in cases], len(cases)
+
+    first = [case(("b1",)), case(("c1",))]
+    outcomes, runs = upset.staged(first, 594, run)
+    assert runs == 600 and calls == ["full", "ladder"] and len(outcomes) == 6
+    calls.clear()
+    with pytest.raises(upset.UpsetError, match="601"):
+        upset.staged(first, 595, run)
+    assert calls == ["full"]

@@ -1,4 +1,6 @@
+import concurrent.futures
 import itertools
+import multiprocessing
 from dataclasses import dataclass
 
 from vettedlatch.char.bench import levels, settled
@@ -106,6 +108,34 @@ def within_budget(runs, budget=BUDGET):
     if runs > budget:
         raise UpsetError(f"the bench needs {runs} transient runs, over its budget of {budget}")
     return runs
+
+
+def pooled(function, jobs, processes):
+    """Outcomes and transient runs of jobs that function runs in a spawn pool, each job in a fresh process."""
+    context = multiprocessing.get_context("spawn")
+    outcomes, runs = [], 0
+    with concurrent.futures.ProcessPoolExecutor(processes, mp_context=context, max_tasks_per_child=1) as pool:
+        for found, count in pool.map(function, jobs):
+            outcomes += found
+            runs += count
+    return outcomes, runs
+
+
+def staged(first, runs, run, budget=BUDGET):
+    """The full-charge cases, then the ladder of those that did not hold, each stage checked against the budget first.
+
+    run takes the cases and a stage name and returns their outcomes and transient runs.
+    """
+    within_budget(runs + len(first), budget)
+    outcomes, count = run(first, "full")
+    runs += count
+    second = ladder(outcomes)
+    within_budget(runs + len(second), budget)
+    if second:
+        more, count = run(second, "ladder")
+        outcomes += more
+        runs += count
+    return outcomes, runs
 
 
 def monotone(outcomes):
