@@ -213,8 +213,8 @@ def chunks(base, cases, folder, count):
     return found
 
 
-def bench(name, environment, processes=None):
-    start = time.monotonic()
+def inputs(environment):
+    """Corner, model header, netlist, run folder, wire and hit of a bench run that `signoff` starts."""
     place = pulse.corner(environment)
     header = Path(pulse.setting(environment, "SIGNOFF_HEADER"))
     netlist = Path(pulse.setting(environment, "SIGNOFF_NETLIST"))
@@ -224,6 +224,12 @@ def bench(name, environment, processes=None):
     for path in (header, netlist):
         if not path.is_file():
             raise UpsetBenchError(f"no file {path}")
+    return place, header, netlist, folder, rc, shape
+
+
+def bench(name, environment, processes=None):
+    start = time.monotonic()
+    place, header, netlist, folder, rc, shape = inputs(environment)
     cell_path = ROOT / "cells" / name / f"{name}.toml"
     cell = cells.load(cell_path)
     storage, listed, keeper = hardening(cell_path)

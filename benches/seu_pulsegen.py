@@ -9,7 +9,7 @@ from concurrent.futures.process import BrokenProcessPool
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from benches import pulse
+from benches import pulse, seu
 from vettedlatch.char import cell as cells
 from vettedlatch.char.bench import LARGEST_STEP, BenchError, levels, osdi, settled
 from vettedlatch.char.ngspice import Session, SimulationError
@@ -206,15 +206,7 @@ def pool_run(function, jobs, processes):
 
 
 def bench(environment, processes=None):
-    place = pulse.corner(environment)
-    header = Path(pulse.setting(environment, "SIGNOFF_HEADER"))
-    netlist = Path(pulse.setting(environment, "SIGNOFF_NETLIST"))
-    folder = Path(pulse.setting(environment, "SIGNOFF_DIR"))
-    rc = pulse.wire_rc(Path(pulse.setting(environment, "FLOW_HOME")) / pulse.SETRC)
-    shape = hits.from_environment(environment)
-    for path in (header, netlist):
-        if not path.is_file():
-            raise PulsegenBenchError(f"no file {path}")
+    place, header, netlist, folder, rc, shape = seu.inputs(environment)
     nets = internal_nets(netlist, pulse.GENERATOR)
     latch = cells.load(pulse.LATCH_CELL)
     missing = [node for node in latch.storage if node not in internal_nets(netlist, pulse.LATCH)]
@@ -267,7 +259,7 @@ def main(environment=None):
         for name, value in found.items():
             if not math.isfinite(value):
                 raise PulsegenBenchError(f"{name} is not a finite number: {value}")
-    except (PulsegenBenchError, upset.UpsetError, hits.HitError, NetlistError, pulse.PulseError, BenchError, SimulationError,
+    except (PulsegenBenchError, seu.UpsetBenchError, upset.UpsetError, hits.HitError, NetlistError, pulse.PulseError, BenchError, SimulationError,
             MeasureError, cells.CellError, BrokenProcessPool, OSError) as error:
         print(f"pulse generator upset bench failed: {error}", file=sys.stderr)
         return 1
