@@ -99,7 +99,7 @@ The nets are every net of the cell's subcircuit in the netlist that `signoff` ha
 
 The bench runs the pulse bench's load of ve_pulsegen_x1 and sixteen ve_sehpl_x1 once per corner and replays the narrower of its two far-end pulses, after the rising and after the falling CK edge. Every run writes the opposite of the stored value with that pulse, so a hit before the closing edge falls during a write and the cell must end at the new value (design review R3). D comes from the weakest kit inverter through wire, so that a hit on a write node can drag D as it would in a block (R2).
 
-Each net is hit at four moments: 1 ns after the pulse has ended, with CLK and CLKB within 10% of their rails, and 200, 100 and 50 ps before the 50% closing edge of CLK. Every storage node and Q_N are read 3 ns after the hit.
+Each net is hit at four moments: 1 ns after the pulse has ended, with CLK and CLKB within 10% of their rails, and 200, 100 and 50 ps before the closing edge of the pulse, the later of the 50% crossings of the falling CLK and the rising CLKB. Every storage node and Q_N are read 3 ns after the hit.
 
 .. list-table:: Outcome of one hit
    :header-rows: 1
