@@ -108,14 +108,16 @@ Budget
    * - Debian packages and tool check
      - 0
      - 120, with `make` less its characterisation and the block
-   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 208 s, and the flow of the routed block in about 130 s
-     - 373
+   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 251 s, and the flow of the routed block in about 140 s
+     - 428
      - 120 and 60 for extraction, 300 for characterisation, 300 for the block
-   * - `make check`, with 241 own tests and one listed miss in 74 s, `make block-report`, `make pin-access` with OpenROAD for 153 s on one thread, and `signoff run` with one fault, the pulse bench and the routed check
-     - 280
+   * - `make check`, with 327 own tests and two listed misses in 117 s, `make block-report`, `make pin-access` with OpenROAD for 146 s on one thread, and `signoff run` with one fault, the routed check and the pulse and upset benches in about 640 s
+     - 904
      - 540
 
 The characterisation of 2026-12-20 ran 1342 transients for the three cells at both corners, 691 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1.
+
+`signoff run` starts the benches of both corners at once, and each upset bench takes a pool of one process per core, so in that run they shared the eight cores. seu_ve_sehpl_x1 took 469 s at tt and 446 s at ss for 503 and 515 transients, seu_ve_pulsegen_x1 took 608 and 610 s for 168 and 184 transients of the sixteen-latch load, and the pulse bench 131 and 103 s. The spec check took 635 s in all. That is past the 480 s that the plan gives the whole of `signoff run` on 8 cores, and the whole .ci/run took 1332 s against the plan's 21 minutes. Most of the excess is the hits inside ve_pulsegen_x1, which serve a stretch row. The two-core run below was made before the upset benches existed.
 
 On two cores, a clean clone ran .ci/run under `taskset -c 0,1` (nproc 2) on 2026-12-20 in 1237 s, with `make` in 890 s, its characterisation in 617 s on two workers, and `make check` in 347 s, with the pin-access array's OpenROAD for 152 s. The flow of the routed block alone took 241 s under `taskset -c 0,1` with NUM_CORES=2.
 
