@@ -176,7 +176,7 @@ Twelve pairs of storage nodes flip the cell together at both corners where neith
 Tests
 ^^^^^
 
-tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 14 nets of the schematic netlist, takes in a 15th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold leaves a latent flip that the keeper holds, the same hit on a copy without the keeper, made by the patch tests/cases/upset/keeper_removed.patch, ends in a static loss, and c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator.
+tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 14 nets of the schematic netlist, takes in a 15th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold leaves a latent flip that the keeper holds, the same hit on a copy without the keeper, made by the patch tests/cases/upset/keeper_removed.patch, ends in a static loss, and c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator.
 
 Pulse generator hits
 --------------------

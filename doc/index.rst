@@ -19,4 +19,4 @@ vettedlatch is a library of single-event-upset and single-event-transient harden
 Status
 ------
 
-ve_latq_x1, ve_sehpl_x1 and ve_pulsegen_x1 are drawn and characterised, the pulse bench is the first hardening bench, and the routed block hk_regbank places, routes and times them among the kit's cells. The cells, benches and faults still to be built are the rows of signoff/pending, which CI prints on every run.
+ve_latq_x1, ve_sehpl_x1 and ve_pulsegen_x1 are drawn and characterised, the pulse bench and the upset benches of ve_sehpl_x1 and ve_pulsegen_x1 are the hardening benches so far, and the routed block hk_regbank places, routes and times them among the kit's cells. The cells, benches and faults still to be built are the rows of signoff/pending, which CI prints on every run.
