@@ -117,9 +117,9 @@ Budget
 
 The characterisation of 2026-12-20 ran 1342 transients for the three cells at both corners, 691 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1.
 
-`signoff run` starts the benches of both corners at once, and each upset bench takes a pool of one process per core, so in that run they shared the eight cores. seu_ve_sehpl_x1 took 469 s at tt and 446 s at ss for 503 and 515 transients, seu_ve_pulsegen_x1 took 608 and 610 s for 168 and 184 transients of the sixteen-latch load, and the pulse bench 131 and 103 s. The spec check took 635 s in all. That is past the 480 s that the plan gives the whole of `signoff run` on 8 cores, and the whole .ci/run took 1332 s against the plan's 21 minutes. Most of the excess is the hits inside ve_pulsegen_x1, which serve a stretch row. The two-core run below was made before the upset benches existed.
+`signoff run` starts the benches of both corners at once, and each upset bench takes a pool of one process per core, so in that run they shared the eight cores. seu_ve_sehpl_x1 took 469 s at tt and 446 s at ss for 503 and 515 transients, seu_ve_pulsegen_x1 took 608 and 610 s for 168 and 184 transients of the sixteen-latch load, and the pulse bench 131 and 103 s. The spec check took 635 s in all. That is past the 480 s that the plan gives the whole of `signoff run` on 8 cores, and the whole .ci/run took 1332 s against the plan's 21 minutes. Most of the excess is the hits inside ve_pulsegen_x1, which serve a stretch row.
 
-On two cores, a clean clone ran .ci/run under `taskset -c 0,1` (nproc 2) on 2026-12-20 in 1237 s, with `make` in 890 s, its characterisation in 617 s on two workers, and `make check` in 347 s, with the pin-access array's OpenROAD for 152 s. The flow of the routed block alone took 241 s under `taskset -c 0,1` with NUM_CORES=2.
+On two cores, a clean clone with the upset benches ran .ci/run under `taskset -c 0,1` (nproc 2) on 2026-12-20 in 3875 s, with `make` in 1181 s, its characterisation in 829 s on two workers, and `make check` in 2694 s. In `make check` the own tests took 141 s, the pin-access array's OpenROAD 197 s, and the spec check of `signoff run` 2347 s. There seu_ve_sehpl_x1 took 826 s at tt and 847 s at ss, and seu_ve_pulsegen_x1 1344 s and 1292 s, sharing the two cores with each other and with the drc and routed checks. That is 65 minutes against the plan's 58 minutes on two cores, within the 120 minutes that a CI run may take. The flow of the routed block alone took 241 s under `taskset -c 0,1` with NUM_CORES=2 in an earlier run.
 
 `make clock-report` is a design run outside CI. On 2026-12-20 it took 28 minutes for its 642 transients on two workers, while other runs shared the machine's cores.
 
