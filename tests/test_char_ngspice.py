@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -5,6 +7,7 @@ import pytest
 from vettedlatch.char.__main__ import main
 from vettedlatch.char.ngspice import Session, SimulationError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 VDD, LOAD = 1.2, 100e-15
 
@@ -28,6 +31,21 @@ def test_garbled_deck_fails(tmp_path):
     text = (CASES / "energy_load.spice").read_text().replace("c1 out 0 100f", "c1 out 0 100f 1 2 3 4 x")
     with pytest.raises(SimulationError):
         Session(text, tmp_path).transient(2e-9, 20e-12, ["out"])
+
+
+def test_an_osdi_model_after_the_first_circuit_is_refused(tmp_path):
+    script = (f"from pathlib import Path\n"
+              f"from vettedlatch.char.ngspice import Session, SimulationError\n"
+              f"from vettedlatch.char.bench import osdi\n"
+              f"deck = Path({str(CASES / 'energy_load.spice')!r}).read_text()\n"
+              f"Session(deck, {str(tmp_path / 'first')!r}).close()\n"
+              f"try:\n"
+              f"    Session(deck, {str(tmp_path / 'second')!r}, osdi())\n"
+              f"except SimulationError as error:\n"
+              f"    print(error)\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0
+    assert "comes after the first circuit of this process" in done.stdout
 
 
 def characterise(tmp_path, cell, extracted):

@@ -100,6 +100,10 @@ class Session:
         self.log = open(self.folder / "ngspice.log", "w")
         for model in osdi:
             if str(model) not in self.engine.models:
+                # libngspice crashes on an OSDI model loaded after a circuit
+                if self.engine.loaded:
+                    self.log.close()
+                    raise SimulationError(f"the OSDI model {model} comes after the first circuit of this process")
                 self.command(f"osdi {model}")
                 self.engine.models.add(str(model))
         path = self.folder / "deck.sp"
