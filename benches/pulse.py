@@ -306,14 +306,24 @@ def bench(environment):
     return found, rows
 
 
+def finite_figures(found):
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise PulseError(f"{name} is not a finite number: {value}")
+    return found
+
+
+def print_figures(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(environment=None):
     environment = os.environ if environment is None else environment
     start = time.monotonic()
     try:
         found, rows = bench(environment)
-        for name, value in found.items():
-            if not math.isfinite(value):
-                raise PulseError(f"{name} is not a finite number: {value}")
+        finite_figures(found)
     except (PulseError, BenchError, SimulationError, MeasureError, SearchError, cells.CellError, OSError) as error:
         print(f"pulse bench failed: {error}", file=sys.stderr)
         return 1
@@ -322,8 +332,7 @@ def main(environment=None):
             print(f"no skew figures: a pulse at tap {row['tap']} after the CK {row['ck_edge']} never crosses mid-rail", file=sys.stderr)
     if "least_write_ps" not in found:
         print("no least write search: a pulse never crosses mid-rail", file=sys.stderr)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     print(f"pulse bench took {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
 

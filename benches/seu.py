@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import os
 import sys
 import time
@@ -284,15 +283,12 @@ def main(argv=None, environment=None):
     start = time.monotonic()
     try:
         found = bench(arguments.cell, environment)
-        for name, value in found.items():
-            if not math.isfinite(value):
-                raise UpsetBenchError(f"{name} is not a finite number: {value}")
+        pulse.finite_figures(found)
     except (UpsetBenchError, upset.UpsetError, hits.HitError, NetlistError, pulse.PulseError, BenchError, SimulationError,
             MeasureError, cells.CellError, OSError) as error:
         print(f"upset bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    pulse.print_figures(found)
     print(f"upset bench took {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
 

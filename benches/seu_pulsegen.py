@@ -1,6 +1,5 @@
 import concurrent.futures
 import json
-import math
 import multiprocessing
 import os
 import sys
@@ -256,17 +255,14 @@ def main(environment=None):
     start = time.monotonic()
     try:
         found, least = bench(environment)
-        for name, value in found.items():
-            if not math.isfinite(value):
-                raise PulsegenBenchError(f"{name} is not a finite number: {value}")
+        pulse.finite_figures(found)
     except (PulsegenBenchError, seu.UpsetBenchError, upset.UpsetError, hits.HitError, NetlistError, pulse.PulseError, BenchError, SimulationError,
             MeasureError, cells.CellError, BrokenProcessPool, OSError) as error:
         print(f"pulse generator upset bench failed: {error}", file=sys.stderr)
         return 1
     for (net, stored, ck), fraction in sorted(least.items()):
         print(f"a hit on {net} with {ck} writes latches holding {stored} from {fraction:g} of qhit_fc", file=sys.stderr)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    pulse.print_figures(found)
     print(f"pulse generator upset bench took {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
 
