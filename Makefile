@@ -20,7 +20,7 @@ CORNERS := tt ss
 SWEPT := ve_latq_x1 ve_sehpl_x1
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/vettedlatch_$(corner).lib)
 
-.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report upset-report commit-views check test signoff sizing clean \
+.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report upset-report loops-study commit-views check test signoff sizing clean \
 	block block-report block-picture pin-access
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -93,7 +93,43 @@ UPSET_RUN := build/signoff/vettedlatch.sim.seu_ve_sehpl_x1/spec/seu_ve_sehpl_x1
 # signoff sim exits 1 on a missed row, and the report refuses a corner whose bench left no record
 upset-report: gds cdl | $(INSTALLED)
 	-signoff sim signoff/vettedlatch.toml seu_ve_sehpl_x1
-	$(PYTHON) -m vettedlatch.views.upsets $(UPSET_RUN) doc/cells/ve_sehpl_x1_upsets.inc
+	$(PYTHON) -m vettedlatch.views.upsets $(UPSET_RUN) doc/cells/ve_sehpl_x1_upsets.inc doc/cells/ve_sehpl_x1_recovery.inc
+
+# loop schemes of ve_sehpl_x1, each in a copy of the working tree with its patch on the schematic alone
+LOOPS := build/loops
+LOOP_SCHEMATIC := cells/ve_sehpl_x1/ve_sehpl_x1.sch
+
+# git apply takes only the schematic's hunks, and the ceiling keeps it from taking the project for the copy's repository
+define loop_copy
+	rm -rf $(LOOPS)/$(1)
+	@mkdir -p $(LOOPS)/$(1)/build
+	git ls-files -z --cached --others --exclude-standard > $(LOOPS)/$(1).files
+	tar -c -f - --null --verbatim-files-from -T $(LOOPS)/$(1).files --ignore-failed-read | tar -x -f - -C $(LOOPS)/$(1)
+	$(if $(2),GIT_CEILING_DIRECTORIES=$(CURDIR)/$(LOOPS) git -C $(LOOPS)/$(1) apply --include=$(LOOP_SCHEMATIC) $(CURDIR)/$(2))
+	$(if $(2),! cmp -s $(LOOP_SCHEMATIC) $(LOOPS)/$(1)/$(LOOP_SCHEMATIC) || { echo "$(2) leaves the schematic unchanged"; exit 1; })
+	ln -s $(CURDIR)/$(VENV) $(LOOPS)/$(1)/$(VENV)
+	$(MAKE) -C $(LOOPS)/$(1) build/cdl/ve_sehpl_x1.cdl build/cdl/ve_pulsegen_x1.cdl
+
+endef
+
+define loop_run
+	-cd $(LOOPS)/$(1) && signoff sim signoff/vettedlatch.toml seu_ve_sehpl_x1 --schematic
+	@for corner in $(CORNERS); do test -s $(LOOPS)/$(1)/$(UPSET_RUN)/$$corner/seu.json \
+		|| grep -q '^upset bench failed:' $(LOOPS)/$(1)/$(UPSET_RUN)/$$corner/command.log \
+		|| { echo "seu_ve_sehpl_x1 left no record and no reason for $(1) at $$corner"; exit 1; }; done
+	$(PYTHON) -m benches.loops_ve_sehpl_x1 $(LOOPS)/$(1)/build/cdl/ve_sehpl_x1.cdl $(LOOPS)/$(1)/build/timing --corners $(CORNERS)
+
+endef
+
+# every copy is taken before the first bench, so that all schemes meet the same bench, and the benches run
+# one after another, since each takes a pool of every core
+loops-study: | $(INSTALLED)
+	$(call loop_copy,guard,)
+	$(call loop_copy,self_closed,tests/faults/sehpl_loops_self_closed.patch)
+	$(call loop_copy,m_fed,cells/ve_sehpl_x1/schemes/m_fed.patch)
+	$(call loop_copy,clocked_guard,cells/ve_sehpl_x1/schemes/clocked_guard.patch)
+	$(foreach scheme,guard self_closed m_fed clocked_guard,$(call loop_run,$(scheme)))
+	$(PYTHON) -m vettedlatch.views.loops $(LOOPS) doc/cells/ve_sehpl_x1_loops.inc
 
 commit-views: views
 	@mkdir -p views/cdl views/lef views/verilog $(CORNERS:%=views/lib/%)

@@ -212,6 +212,10 @@ def chunks(base, cases, folder, count):
     return found
 
 
+def picoseconds(seconds):
+    return None if seconds is None else seconds * 1e12
+
+
 def inputs(environment):
     """Corner, model header, netlist, run folder, wire and hit of a bench run that `signoff` starts."""
     place = pulse.corner(environment)
@@ -264,13 +268,15 @@ def bench(name, environment, processes=None):
         raise UpsetBenchError(f"{len(broken)} charge ladders fail below a charge that holds ({shown}), "
                               "so a net that holds at the full charge may not hold below it")
     found = upset.tally(outcomes, listed)
-    found |= {"runs": runs, "nets": len(nets), "monotone_nets": len(good), "pulse_width_ps": played["width"] * 1e12}
+    found |= {"runs": runs, "nets": len(nets), "monotone_nets": len(good), "pulse_width_ps": played["width"] * 1e12,
+              "recovery_ps": upset.slowest_recovery(outcomes) * 1e12}
     if keeper:
         found["write_margin_ps"] = (played["closing"] - max(writes[stored][keeper] for stored in writes)) * 1e12
     record = {"cell": name, "corner": place.name, "netlist": str(netlist), "nets": nets, "listed_pairs": listed, "keeper": keeper,
               "times": times, "closing": played["closing"], "written": writes, "ck_edge": played["ck_edge"], "charge_fc": shape.charge * 1e15, "figures": found,
               "seconds": round(time.monotonic() - start, 1), "processes": processes,
-              "outcomes": [asdict(outcome.case) | {"kind": outcome.kind(), "wrong": list(outcome.wrong)} for outcome in outcomes]}
+              "outcomes": [asdict(outcome.case) | {"kind": outcome.kind(), "wrong": list(outcome.wrong), "recovery_ps": picoseconds(outcome.recovery)}
+                           for outcome in outcomes]}
     (folder / "seu.json").write_text(json.dumps(record, indent=1) + "\n")
     return found
 

@@ -93,36 +93,36 @@ A stage launches at the opening edge and must not reach the next stage before th
      - 0.629
      - pulse_width of ve_pulsegen_x1 CLK, views/lib/tt/vettedlatch_tt.lib
    * - hold time h
-     - -0.111
+     - -0.259
      - the greatest entry of the hold tables of ve_sehpl_x1 D
    * - near-to-far skew s
-     - 0.011
+     - 0.007
      - closing skew of pulse_clk over the sixteen CLK pins, OpenSTA on the routed block
    * - clock uncertainty u
      - 0.100
      - constraint.sdc
    * - need, 1.2 (W + h + s + u)
-     - 0.755
+     - 0.572
      -
    * - least CLK to Q_N delay q
-     - 0.451
+     - 0.437
      - the least entry of the CLK to Q_N tables of ve_sehpl_x1
    * - hold cell delay d, least in the block
      - 0.370
      - sg13g2_dlygate4sd3_1 in the OpenSTA paths of the routed block
 
-One sg13g2_dlygate4sd3_1 gives q + d = 0.821 ns, 30% over W + h + s + u. sg13g2_dlygate4sd2_1, the next shorter delay cell, gives about 0.22 ns at the same load and falls short of the need, so the chain uses one sg13g2_dlygate4sd3_1 between stages.
+One sg13g2_dlygate4sd3_1 gives q + d = 0.807 ns, 69% over W + h + s + u. sg13g2_dlygate4sd2_1, the next shorter delay cell, gives about 0.22 ns at the same load and falls short of the need, so the chain uses one sg13g2_dlygate4sd3_1 between stages.
 
-The chain input launches from the source's flip-flop at the rising CK edge, and must reach the first stage after the closing edge of the pulse that the same edge starts, 0.897 ns after CK at the first index of the generator's closing arc. The need is 1.2 (0.897 - 0.111 + 0.011 + 0.100) = 1.077 ns. The flip-flop and its output inverter give about 0.23 ns, so two hold cells (0.97 ns in all) fall short and three (1.34 ns) meet it with 49%.
+The chain input launches from the source's flip-flop at the rising CK edge, and must reach the first stage after the closing edge of the pulse that the same edge starts, 0.897 ns after CK at the first index of the generator's closing arc. The need is 1.2 (0.897 - 0.259 + 0.007 + 0.100) = 0.894 ns. The flip-flop and its output inverter give about 0.23 ns, so two hold cells (0.97 ns in all) would meet it with 30% over the sum, and the three of the block (1.34 ns) meet it with 80%. The third was needed while ve_sehpl_x1's loops were closed on themselves and its hold was -0.111 ns.
 
-OpenSTA checks the same race on the routed block with its own delays, and gives 0.266 ns of hold slack on the worst stage at tt, against 0.19 ns from the budget's least delays (q + d less W + h + s + u).
+OpenSTA checks the same race on the routed block with its own delays, and gives 0.410 ns of hold slack on the worst stage at tt, against 0.33 ns from the budget's least delays (q + d less W + h + s + u).
 
 Timing
 ------
 
 `make block-report` runs OpenSTA on 6_final.v with 6_final.sdc and the flow's SPEF, the platform's kit Liberty and the project's Liberty of the same corner. Both corners read the SPEF that the flow extracted at its typical corner, so the ss figures carry typical wire parasitics. The report also counts the hold cells of the routed netlist against the block's netlist and runs the gate-level simulation.
 
-.. list-table:: OpenSTA on the routed block, from `make block-report` of 2026-12-20 (ns)
+.. list-table:: OpenSTA on the routed block, from `make block-report` of 2026-12-21 (ns)
    :header-rows: 1
 
    * - corner
@@ -133,21 +133,21 @@ Timing
      - closing skew of pulse_clk
      - least pulse at a latch
    * - tt
-     - 6.754
+     - 6.723
      - 0.096
-     - 0.266
-     - 0.011
-     - 0.011
-     - 0.628
+     - 0.410
+     - 0.007
+     - 0.007
+     - 0.629
    * - ss
-     - 6.080
-     - 0.208
-     - 0.504
-     - 0.011
-     - 0.011
-     - 1.005
+     - 6.017
+     - 0.207
+     - 0.726
+     - 0.007
+     - 0.007
+     - 1.007
 
-The worst hold slack of the whole block is between two flip-flops of the source. pulse_clk carries 20.9 fF of wire in the flow's SPEF, about 121 um at the platform's setRC capacitance of 0.173 fF/um, far less than the 550 um that the pulse bench assumes. An Elmore estimate of its skew, 250 Ohm of that wire times half its capacitance and half of the sixteen pins' 102 fF, gives about 15 ps against the 11 ps of OpenSTA.
+The worst hold slack of the whole block is between two flip-flops of the source. pulse_clk carries 23.8 fF of wire in the flow's SPEF of 2026-12-21, about 138 um at the platform's setRC capacitance of 0.173 fF/um, far less than the 550 um that the pulse bench assumes. An Elmore estimate of the delay to its far end, 285 Ohm of that wire times half its capacitance and half of the sixteen pins' 96 fF, gives about 17 ps. That bounds the near-to-far skew from above, since the nearest pins see part of that delay too, and OpenSTA gives 7 ps.
 
 Gate-level simulation
 ---------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture sorts its findings into three kinds of failure: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second review of the plan added five cases (R1 to R5). This table gives each finding, the fix in the design, and the test or run that covers it. Where that part is not built yet the row says so and names its row in signoff/pending.
+The design review of the architecture sorts its findings into three kinds of failure: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second review of the plan added five cases (R1 to R5), and a review after the block landed six more (H1 to H6), of which this chapter lists the one answered so far. This table gives each finding, the fix in the design, and the test or run that covers it. Where that part is not built yet the row says so and names its row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -39,7 +39,7 @@ Findings of the first review
      - No limit judged the chain, the pulse width or the skew.
      - high
      - The locked specification holds the rows chain, pulse_margin, pulse_skew and unlisted_pairs.
-     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 34.8% at tt and 57.2% at ss, and pulse_skew with 15.5 ps at tt and 24.4 ps at ss, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
+     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 34.3% at tt and 51.3% at ss, and pulse_skew with 21.9 ps at tt and 24.1 ps at ss in `signoff sim` of 2026-12-21, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
    * - L2
      - Hits on nets outside a hand-written list, and hits just before a closing edge, flip ve_dicedfrbp_x1 unseen.
      - high
@@ -69,7 +69,7 @@ Findings of the first review
      - An x1 output turns the rated pulse into a runt at ss through sixteen pulse pins and the routed wire.
      - high
      - The generator's output stages are sized for a far-end slew of 0.3 ns at ss.
-     - The output stages are 9.6 um PMOS and 5.44 um NMOS. The pulse bench gives a far-end slew of 236 ps at tt and 275 ps at ss.
+     - The output stages are 9.6 um PMOS and 5.44 um NMOS. The pulse bench gives a far-end slew of 221 ps at tt and 273 ps at ss in `signoff sim` of 2026-12-21.
    * - B3
      - The pulse and chain benches saw only cell netlists, and the hold budget had no term for the pulse net's skew.
      - medium
@@ -95,7 +95,7 @@ Cases of the second review
    * - R1
      - After one hit flips a loop of ve_sehpl_x1, node m holds only by charge while the C-element's inputs disagree, and leakage loses the value long after the bench reads it at 3 ns.
      - Node m gets a weak static keeper that the C-element overpowers at both corners. After every latent flip the bench checks that m is held statically, and counts a loss as an upset.
-     - The keeper on m is in ve_sehpl_x1. The upset bench pushes m away from its level with 2 uA for 5 ns after every hit and counts a loss as an upset. `make upset-report` of 2026-12-20 found no static loss at tt or ss, and tests/test_seu.py shows the loss on a copy of the cell without the keeper.
+     - The keeper on m is in ve_sehpl_x1. The upset bench pushes m away from its level with 2 uA for 5 ns after every hit and counts a loss as an upset. `make upset-report` of 2026-12-21 found no static loss at tt or ss, and tests/test_seu.py shows the loss on a copy of the cell without the keeper and with its loops closed on themselves. Since the guard gates heal a flipped loop, the C-element drives m again within the read, and the keeper holds m alone only while a loop heals.
    * - R2
      - A hit on one write node of a DICE or of ve_sehpl_x1 drags the shared D net through its open transmission gate, and the other write path then writes the wrong value into the partner node.
      - Each redundant write path has its own input inverter inside the cell. Every upset bench drives D from the weakest permitted kit gate through routed wire, never from an ideal source.
@@ -103,12 +103,31 @@ Cases of the second review
    * - R3
      - A glitch on D or a hit during the pulse leaves too little of the pulse to write ve_sehpl_x1, and a filter bench that only asks for an unchanged output counts the missed write as filtered.
      - The pulse covers a write despite a 100 ps glitch or a hit 200 ps before closing. The filter and upset benches use the generator's far-end pulse, write the opposite of the stored value and require the new value.
-     - The upset bench writes the opposite value with the far-end pulse and requires the new value. It finds the write of ve_sehpl_x1 blocked by single hits 200, 100 and 50 ps before closing, 97 at tt and 43 at ss in `make upset-report` of 2026-12-20, pending as vettedlatch:spec:seu_sehpl_x1. The transient filter bench is not written yet. Both stand as review:case3:write_under_glitch.
+     - The upset bench writes the opposite value with the far-end pulse and requires the new value. It finds the write of ve_sehpl_x1 blocked by single hits 200, 100 and 50 ps before closing, 79 at tt and 55 at ss in `make upset-report` of 2026-12-21, pending as vettedlatch:spec:seu_sehpl_x1. The transient filter bench is not written yet. Both stand as review:case3:write_under_glitch.
    * - R4
      - A hold time judged at the output accepts a capture in which the fast loop of ve_sehpl_x1 takes the new value and the filtered loop keeps the old one.
      - A capture is correct only when every storage node (b1, c1, b2, c2 and m) has settled at the written value, for setup, hold and pulse width, and the chain bench checks the same nodes.
-     - The characteriser judges setup, hold and pulse width on the output and every storage node that the cell's TOML file lists. tests/test_char_capture.py runs a hold race on ve_sehpl_x1 at tt in which Q_N holds and the normal loop has taken the new value, and requires the characteriser to refuse it. `signoff run` judges a hold at the output alone, so its arcs check finds the hold of a falling D at a 516 ps D slew larger than needed, which stands as the tool row vettedlatch:arcs:ve_sehpl_x1/*/hold/CLK-D/fall. The chain bench waits for the routed block.
+     - The characteriser judges setup, hold and pulse width on the output and every storage node that the cell's TOML file lists. tests/test_char_capture.py runs a hold race at tt on a copy of ve_sehpl_x1 whose loops are closed on themselves, in which Q_N holds and the normal loop has taken the new value, and requires the characteriser to refuse it. In the drawn cell the guard gate X3 drives the normal loop back to the value held, so every storage node agrees with Q_N after such a race, which the same test file shows. `signoff run` judges a hold at the output alone, and its arcs check now passes on the hold of ve_sehpl_x1 at every D slew. The chain bench waits for the routed block.
    * - R5
      - Skew measured only at the opening edge lets the PMOS of an input gate stay on after CLK closes, so a late D overwrites the stored value.
      - skew_ps is the greatest of the opening skew (CLK rise against CLKB fall) and the closing skew (CLK fall against CLKB rise), over both CK edges and all pulse pins.
-     - The pulse bench's skew_ps is the greater of the two over both CK edges and all sixteen pulse pins. The closing skew is the greater at ss, 24.4 ps.
+     - The pulse bench's skew_ps is the greater of the two over both CK edges and all sixteen pulse pins. The closing skew is the greater at both corners, 21.9 ps at tt and 24.1 ps at ss in `signoff sim` of 2026-12-21. It changes sign with the value written, and the cell's mb, which swings just after the pulse closes, must not run beside CLKB (doc/cells/ve_sehpl_x1.rst, Layout).
+
+Cases of the review after the block landed
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - id
+     - case
+     - rule for the design
+     - status
+   * - H1
+     - Each loop of ve_sehpl_x1 is closed only on itself, so a small hit on one loop leaves it wrong until the next write, and a second hit on m then flips the cell.
+     - Each loop is restored from the cell's state by a scheme that does not carry a hit on m into both loops. The latent rows are gated at zero for ve_sehpl_x1, ve_sehpl_x2 and the DICE cells.
+     - Each loop of ve_sehpl_x1 is closed through a guard gate fed by the other loop and mb, chosen over three other schemes on the schematic (doc/cells/ve_sehpl_x1.rst, Loop schemes). `make upset-report` of 2026-12-21 finds no latent flip at tt or ss, and latent_sehpl_x1 passes. The fault tests/faults/sehpl_loops_self_closed.patch gates each guard stack by its own loop and must fail latent_sehpl_x1 in every `signoff run`. ve_sehpl_x2 and the DICE cells are not built yet.
+
+The other cases of that review, on the characteriser's constraints and the block's timing, are not answered yet.
+

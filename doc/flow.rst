@@ -57,7 +57,12 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
    * - upset report
      - GDS and CDL of ve_sehpl_x1, ve_pulsegen_x1 and the kit's sg13g2_inv_1
      - benches/seu.py through `signoff sim`, and vettedlatch.views.upsets, `make upset-report`
-     - doc/cells/ve_sehpl_x1_upsets.inc
+     - doc/cells/ve_sehpl_x1_upsets.inc and ve_sehpl_x1_recovery.inc
+     - yes
+   * - loop study
+     - the schematic of ve_sehpl_x1 and the patches of its loop schemes
+     - a copy of the project for each scheme under build/loops, benches/seu.py through `signoff sim --schematic`, benches/loops_ve_sehpl_x1.py and vettedlatch.views.loops, `make loops-study`
+     - doc/cells/ve_sehpl_x1_loops.inc
      - yes
    * - block
      - block/hk_regbank/, the GDS, LEF and Liberty just built
@@ -121,6 +126,6 @@ The characterisation of 2026-12-20 ran 1342 transients for the three cells at bo
 
 On two cores, a clean clone with the upset benches ran .ci/run under `taskset -c 0,1` (nproc 2) on 2026-12-20 in 3875 s, with `make` in 1181 s, its characterisation in 829 s on two workers, and `make check` in 2694 s. In `make check` the own tests took 141 s, the pin-access array's OpenROAD 197 s, and the spec check of `signoff run` 2347 s. There seu_ve_sehpl_x1 took 826 s at tt and 847 s at ss, and seu_ve_pulsegen_x1 1344 s and 1292 s, sharing the two cores with each other and with the drc and routed checks. That is 65 minutes against the plan's 58 minutes on two cores, within the 120 minutes that a CI run may take. The flow of the routed block alone took 241 s under `taskset -c 0,1` with NUM_CORES=2 in an earlier run.
 
-`make clock-report` is a design run outside CI. On 2026-12-20 it took 28 minutes for its 642 transients on two workers, while other runs shared the machine's cores.
+`make clock-report` is a design run outside CI. On 2026-12-20 it took 28 minutes for its 642 transients on two workers, while other runs shared the machine's cores. `make loops-study` is one too. On 2026-12-21 it took about 20 minutes for four schemes at both corners on eight cores, while a characterisation and an upset bench shared them.
 
 `make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.

@@ -79,7 +79,7 @@ benches/seu.py hits every internal net of a latch with the specification's parti
 
 A hit is the current I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) into one net, with I0 = Q / (tau_fall - tau_rise), so that it carries the charge Q. Q, tau_rise and tau_fall are the corner parameters qhit_fc, tau_rise_ps and tau_fall_ps of the locked specification, 100 fC, 5 ps and 50 ps at both corners. vettedlatch/hardening/hit.py writes the hit as one ngspice exponential source whose second delay equals its first, which gives exactly that difference of two exponentials. A hit draws charge out of a net at or above mid-rail and puts charge into a net below it, so it pushes the net away from its level at the moment of the hit. A net that rests between the rails, as the stack nodes sp and sn of the Schmitt trigger can, is pushed towards the farther rail only.
 
-The nets are every net of the cell's subcircuit in the netlist that `signoff` hands the bench, less its ports (vettedlatch/hardening/netlist.py). ve_sehpl_x1 has 14 of them. A line inside the subcircuit that the reader does not know, a missing subcircuit and a missing .ends each stop the bench.
+The nets are every net of the cell's subcircuit in the netlist that `signoff` hands the bench, less its ports (vettedlatch/hardening/netlist.py). ve_sehpl_x1 has 18 of them. A line inside the subcircuit that the reader does not know, a missing subcircuit and a missing .ends each stop the bench.
 
 .. list-table:: Deck of the upset bench
    :header-rows: 1
@@ -117,7 +117,7 @@ Each net is hit at four moments: 1 ns after the pulse has ended, with CLK and CL
    * - held
      - none of these
 
-The static check answers design review R1. While one loop is wrong the C-element leaves m undriven, and only the weak keeper holds it. The steady current of 2 uA is some two thousand times the 1 nA of leakage that moves a floating m at 125 C, and within the 5 ns it moves a node of up to 9 fF, held by charge alone, across the whole supply at ss. The keeper holds m against at least 7.9 uA at ss (tests/test_seu.py, on the schematic), so a sound keeper passes the check with a margin of four. The check runs after every hit, not only after latent flips, and cells/NAME/NAME.toml names the keeper node.
+The static check answers design review R1. While one loop is wrong the C-element leaves m undriven, and only the weak keeper holds it. In ve_sehpl_x1 the guard gates heal a flipped loop within the read, so the check mostly guards against a cell whose loops stay apart. The steady current of 2 uA is some two thousand times the 1 nA of leakage that moves a floating m at 125 C, and within the 5 ns it moves a node of up to 9 fF, held by charge alone, across the whole supply at ss. The keeper holds m against at least 7.4 uA at ss (tests/test_seu.py, on the schematic), so a sound keeper passes the check with a margin of three. The check runs after every hit, not only after latent flips, and cells/NAME/NAME.toml names the keeper node.
 
 Before the hits, one unhit run of each stored value gives every net's level at each hit time, from which the sense of each hit is taken. That run must hold the old value before the pulse, the new value at every read and against the static current, or the bench stops.
 
@@ -155,28 +155,35 @@ Every net is hit with the full charge, and the charges of 1/16, 1/8, 1/4 and 1/2
    * - write_margin_ps
      - time from the keeper node's crossing to the closing edge in the unhit runs, the lesser of both values
      -
+   * - recovery_ps
+     - greatest recovery time over the single-net hits in hold
+     -
+
+The recovery time of a hit is the time from the hit to the last moment at which a storage node or Q_N comes back within 10% of the supply of its level, searched up to the read and interpolated between samples. It is zero where nothing left its band. A hit that ends in an upset, a static loss or a latent flip has none. A hit in hold that leaves Q_N on the right side of mid-rail but outside its band at the read is neither, and it stops the bench, as does a run in which no hit in hold recovered.
 
 Each run writes every hit and its outcome to seu.json in its run folder.
 
 Results on ve_sehpl_x1
 ^^^^^^^^^^^^^^^^^^^^^^
 
-The tables below come from `make upset-report` of 2026-12-20, which runs the bench at tt and ss through `signoff sim` on the extracted netlists, on a machine of 8 cores shared with other runs.
+The tables below come from `make upset-report` of 2026-12-21, which runs the bench at tt and ss through `signoff sim` on the extracted netlists, on a machine of 8 cores shared with other runs.
 
 .. include:: cells/ve_sehpl_x1_upsets.inc
 
-No single-net hit in hold changes the stored value of ve_sehpl_x1 at either corner, and m kept its level against the static current after every hit, with no static loss. The cell still misses both binding rows of its single-net hits, seu_sehpl_x1 and latent_sehpl_x1.
+The table below gives, for each net, the slowest recovery over its hits in hold, at every charge of its ladder and both stored values. A hit on b2 or its feedback node f2 takes longest, because X4 drives b2 back through the 0.3 um TG4 against the capacitance of the filter node, and the Schmitt trigger then waits for b2 to pass its threshold.
 
-Every upset falls during a write, 200, 100 or 50 ps before the closing edge. In the unhit runs the normal loop takes the new value early, but c2 follows only after TG2, the filter and the Schmitt trigger, and m takes the new value only 61 ps before the far-end pulse closes at tt and 164 ps before at ss (write_margin_ps). A hit on either loop in the last 200 ps of the pulse, or on the input inverter or feedback node of a loop, sets that loop back, and the pulse closes before the loop recovers. The C-element then sees the loops disagree and keeps the old value on m. So the far-end pulse of ve_pulsegen_x1 does not complete a write of ve_sehpl_x1 under a hit 200 ps before closing, which design review R3 requires. A wider pulse or a faster filtered path would remedy it, and both belong with the redesign of the cell's loops.
+.. include:: cells/ve_sehpl_x1_recovery.inc
 
-The latent flips are those of design review H1. Each loop is closed only on itself, so a hit in hold of 12.5 fC on b1 at tt, and of 6.25 fC at ss, the least charge of the ladder, leaves that loop at the wrong level until the next write. They remain until the loops are restored from the cell's state.
+No single-net hit in hold changes the stored value of ve_sehpl_x1 at either corner, every such hit heals within the read, and m kept its level against the static current after every hit, with no static loss. The cell meets latent_sehpl_x1 with no latent flip at either corner. It still misses seu_sehpl_x1.
 
-Twelve pairs of storage nodes flip the cell together at both corners where neither node alone flips it, and cells/ve_sehpl_x1/ve_sehpl_x1.toml lists all twelve, so unlisted_pair_flips is 0 and pair_flips is 12. The charge ladders rose monotonically on every net that had one, 13 nets at tt and 12 at ss.
+Every upset falls during a write, 200, 100 or 50 ps before the closing edge. In the unhit runs the normal loop takes the new value early, but c2 follows only after TG2, the filter and the Schmitt trigger. At tt c2 crosses 109 ps and m 19 ps before the far-end pulse closes, and mb only after it. A hit in the last 200 ps of the pulse that sets one loop back leaves it at the old value when the pulse closes, with m still old. The guard gate of the other loop then sees that loop and mb agree on the old value and drives its loop there too, so the cell keeps the old value. So the far-end pulse of ve_pulsegen_x1 does not complete a write of ve_sehpl_x1 under a hit 200 ps before closing, which design review R3 requires. A pulse longer than the write by some 250 ps, or a faster filtered path, would remedy it.
+
+Thirteen pairs of storage nodes flip the cell together where neither node alone flips it, twelve at each corner, and cells/ve_sehpl_x1/ve_sehpl_x1.toml lists all thirteen, so unlisted_pair_flips is 0. c1 and m flip it only at tt. b1 and c1, both of loop 1, flip it only at ss and only when both are hit 200 ps before the closing edge, which holds loop 1 at the old value longer than either hit alone. The charge ladders rose monotonically on every net that had one, 11 nets at tt and 10 at ss.
 
 Tests
 ^^^^^
 
-tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 14 nets of the schematic netlist, takes in a 15th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold leaves a latent flip that the keeper holds, the same hit on a copy without the keeper, made by the patch tests/cases/upset/keeper_removed.patch, ends in a static loss, and c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator.
+tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 18 nets of the schematic netlist, takes in a 19th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold heals with a recovery time, and the same hit leaves a latent flip that the keeper holds on a copy whose guard gates are gated by their own loop, made by the patch tests/cases/upset/loops_self_closed.patch. On that copy without the keeper as well, made by tests/cases/upset/keeper_removed.patch, the hit ends in a static loss. c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss, on the copy with its loops closed on themselves, where loop 1 stays flipped. The recovery time is checked on waveforms made for the purpose, with a node coming back just after a given time, a node 1 mV either side of its band at the read, and the later of two nodes taken in both orders. The figure takes the greatest recovery in hold with unequal values in both orders, and a run with no recovery in hold fails. As its second source, the recovery of a hit on m of the schematic netlist in hold at tt from the bench's own deck and judge agrees within 10% with a plain ngspice deck whose .meas lines find the last return of each node into its band. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator, and that a record without its recovery times fails.
 
 Pulse generator hits
 --------------------
@@ -209,7 +216,7 @@ The hits that write at the full charge are repeated at 1/16, 1/8, 1/4 and 1/2 of
 Results on ve_pulsegen_x1
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
-`signoff sim signoff/vettedlatch.toml seu_ve_pulsegen_x1` of 2026-12-20 found 29 of the 48 hits writing latches at tt and 33 at ss, in 168 and 184 transient runs. Hits on ckdb, n1, n2 and xn write in all four settings at both corners, mostly all sixteen latches, and 12.5 fC on ckdb with CK low is enough at both corners. A hit on xb at tt writes only the four latches nearest the generator. The generator has no hardening of its own, and a single hit on a node of its delay path or its XNOR makes a pulse at its outputs. This stays a stretch row until the generator is hardened.
+`signoff run` of 2026-12-21 found 20 of the 48 hits writing latches at tt and 16 at ss, in 132 and 116 transient runs. Hits on ckdb, n1 and n2 write in all four settings at both corners, mostly all sixteen latches, and 12.5 fC on ckdb with CK low is enough at both corners. A hit on xn writes in all four settings at tt, three latches where they hold 1, and at ss only where they hold 0. The generator has no hardening of its own, and a single hit on a node of its delay path or its XNOR makes a pulse at its outputs. With the first drawing of ve_sehpl_x1 the bench found 29 and 33. That fewer pulses now write fits the guard gates undoing a short pulse that reaches only the normal loop, but no run has separated that cause. This stays a stretch row until the generator is hardened.
 
 Tests
 ^^^^^

@@ -29,8 +29,24 @@ def test_device_just_under_the_least_contacted_width_is_refused():
 
 
 def test_device_under_the_least_activ_width_is_refused():
-    with pytest.raises(LayoutError, match="least contacted width"):
+    with pytest.raises(LayoutError, match="least Activ width"):
         strip(RULES["Act_a"] - 0.005)
+
+
+def between(width):
+    cell = RowCell("ve_test", 4 * SITE, RULES)
+    items = [Node("A"), Gate("G", 0.42), Node("B"), Gate("W", width), Node("C"), Gate("H", 0.42), Node("D")]
+    return Strip(cell, "n", 0.12, 0.48, items)
+
+
+def test_a_narrow_device_between_wider_ones_takes_their_contacts():
+    drawn = between(RULES["Act_a"]).draw()
+    assert drawn.contact_rows(2) == drawn.contact_rows(4) == [pytest.approx(0.48 + 0.21)]
+
+
+def test_a_narrow_device_between_wider_ones_keeps_the_least_activ_width():
+    with pytest.raises(LayoutError, match="least Activ width"):
+        between(RULES["Act_a"] - 0.005)
 
 
 def test_device_at_the_least_contacted_width_is_taken():

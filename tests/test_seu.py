@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -77,7 +78,7 @@ def test_the_corner_hit_is_read_in_its_units():
 
 def test_the_nets_are_read_from_the_netlist():
     nets = internal_nets(LATCH, "ve_sehpl_x1")
-    assert sorted(nets) == sorted(["d1", "b1", "c1", "f1", "d2", "b2", "sp", "sn", "c2", "f2", "pm", "nm", "m", "mb"])
+    assert sorted(nets) == sorted(["d1", "b1", "c1", "f1", "x3n", "x3p", "d2", "b2", "sp", "sn", "c2", "f2", "x4n", "x4p", "pm", "nm", "m", "mb"])
 
 
 def test_one_more_internal_net_is_hit_too(tmp_path):
@@ -86,7 +87,7 @@ def test_one_more_internal_net_is_hit_too(tmp_path):
     path = tmp_path / "split.spice"
     path.write_text(text)
     nets = internal_nets(path, "ve_sehpl_x1")
-    assert "split" in nets and len(nets) == 15
+    assert "split" in nets and len(nets) == 19
 
 
 @pytest.mark.parametrize("change, message", [
@@ -160,6 +161,26 @@ def test_an_output_that_was_switching_towards_its_level_is_no_glitch():
     assert judged(output=[0.0, 0.1, VDD, VDD, VDD]).kind() == "held"
 
 
+def test_a_node_back_in_its_band_gives_the_time_of_its_return():
+    assert judged().recovery == 0.0
+    assert judged(storage={"b2": [VDD, VDD, 1.079, VDD, VDD]}).recovery == pytest.approx(1e-9 + 2e-9 * 0.001 / 0.121)
+    assert judged(storage={"c1": [0, 0, 0.6, 0, 0]}).recovery == pytest.approx(2.6e-9)
+    assert judged(storage={"c1": [0, 0, 0.6, 0, 0], "b2": [VDD, VDD, 1.079, VDD, VDD]}).recovery == pytest.approx(2.6e-9)
+    found = judged(output=[VDD, VDD, 0.2, VDD, VDD])
+    assert found.kind() == "transient" and found.recovery == pytest.approx(2.76e-9)
+
+
+def test_a_node_just_outside_its_band_at_the_read_did_not_recover():
+    found = judged(storage={"c1": [0, 0, 0.6, 0.121, 0]})
+    assert found.kind() == "latent" and found.recovery is None
+    assert judged(storage={"c1": [0, 0, 0.6, 0.119, 0]}).recovery == pytest.approx(1e-9 + 2e-9 * 0.48 / 0.481)
+    assert judged(output=[VDD, VDD, 0.5, 0.59, 0.59]).recovery is None
+    slow = judged(output=[VDD, VDD, 0.6, 1.079, VDD])
+    assert slow.kind() == "transient" and slow.recovery is None
+    with pytest.raises(upset.UpsetError, match="not decided"):
+        upset.slowest_recovery([slow])
+
+
 def test_a_keeper_node_lost_to_the_static_current_is_an_upset():
     assert judged(keeper=[VDD, VDD, VDD, VDD, 0.59]).kind() == "static loss"
     assert judged(keeper=[VDD, VDD, VDD, VDD, 0.61]).flipped is False
@@ -222,6 +243,22 @@ def test_single_figures_keep_upsets_apart_from_latent_flips_and_transients():
     figures = upset.tally(found, [])
     assert {key: figures[key] for key in ("upsets", "static_losses", "latent", "transients", "single_hits")} == \
         {"upsets": 2, "static_losses": 1, "latent": 2, "transients": 2, "single_hits": 6}
+
+
+def recovered(seconds, nets=("b1",), moment="hold"):
+    return upset.Outcome(case(nets, moment=moment), False, False, False, False, (), seconds)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_recovery_figure_is_the_slowest_single_hit_in_hold(order):
+    found = [recovered(210e-12, ("c1",)), recovered(480e-12), recovered(900e-12, moment="close-50"),
+             recovered(950e-12, ("b1", "b2")), outcome("latent")]
+    assert upset.slowest_recovery(found[::order]) == pytest.approx(480e-12)
+
+
+def test_a_bench_with_no_recovery_in_hold_fails():
+    with pytest.raises(upset.UpsetError, match="none of the 2 single-net hits in hold recovered"):
+        upset.slowest_recovery([outcome("latent"), outcome("upset", ("c1",)), recovered(300e-12, moment="close-100")])
 
 
 # the bench's description and pulse
@@ -290,17 +327,29 @@ def job(tmp_path, netlist, stored, cases):
             "folder": str(tmp_path / f"run_{stored}")}
 
 
-def test_a_latent_flip_keeps_the_cell_and_the_keeper_holds_m(tmp_path):
+def patched(tmp_path, *names):
+    """A copy of the schematic netlist with the named test bugs of tests/cases/upset applied."""
+    copy = tmp_path / "copy"
+    copy.mkdir(exist_ok=True)
+    shutil.copy(LATCH, copy / "ve_sehpl_x1.spice")
+    for name in names:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / "upset" / f"{name}.patch")], cwd=copy, check=True)
+    return copy / "ve_sehpl_x1.spice"
+
+
+def test_the_guard_gate_heals_a_flipped_loop(tmp_path):
     found, runs = seu.work(job(tmp_path, LATCH, 0, [case(("b1",))]))
-    assert runs == 1 and found[0].kind() == "latent" and "b1" in found[0].wrong
+    assert runs == 1 and found[0].kind() in ("held", "transient") and found[0].recovery is not None
+
+
+def test_a_loop_closed_on_itself_stays_flipped_and_the_keeper_holds_m(tmp_path):
+    found, runs = seu.work(job(tmp_path, patched(tmp_path, "loops_self_closed"), 0, [case(("b1",))]))
+    assert runs == 1 and found[0].kind() == "latent" and "b1" in found[0].wrong and found[0].recovery is None
 
 
 def test_without_the_keeper_the_static_current_takes_m(tmp_path):
-    copy = tmp_path / "copy"
-    copy.mkdir()
-    shutil.copy(LATCH, copy / "ve_sehpl_x1.spice")
-    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / "upset" / "keeper_removed.patch")], cwd=copy, check=True)
-    found, _ = seu.work(job(tmp_path, copy / "ve_sehpl_x1.spice", 0, [case(("b1",))]))
+    netlist = patched(tmp_path, "loops_self_closed", "keeper_removed")
+    found, _ = seu.work(job(tmp_path, netlist, 0, [case(("b1",))]))
     assert found[0].static_loss and found[0].flipped
 
 
@@ -311,6 +360,68 @@ def test_a_pair_that_flips_only_together_is_counted(tmp_path):
     assert [outcome.flipped for outcome in found] == [False, False, True]
     assert upset.tally(found, [("c1", "c2")])["pair_flips"] == 1
     assert upset.tally(found, [])["unlisted_pair_flips"] == 1
+
+
+def recovery_by_ngspice(tmp_path, work, net):
+    """Recovery after the hit on net in hold, from the ngspice program and its .meas lines on the job's netlist, drive and hit."""
+    cell = cells.load(CELL)
+    vdd, stored, hit = work["vdd"], work["stored"], work["times"]["hold"]
+    read = hit + upset.READ_AFTER
+    ohms, farads = (value * 100 / 4 for value in work["rc"])
+    wire = ["w0", "w1", "w2", "w3", "D"]
+    nodes = {cell.timing.output.lower(): stored ^ cell.timing.output_inverted}
+    nodes |= {f"xdut.{node}": stored ^ (node in cell.inverted) for node in cell.storage}
+    lines = [
+        "* recovery after one hit",
+        f".include {work['header']}",
+        f".include {work['netlist']}",
+        f".option {seu.OPTIONS}",
+        f"vvdd VDD 0 {vdd}",
+        "vvss VSS 0 0",
+        f"vdin din 0 {vdd * (1 - stored)}",
+        "xdrive w0 din VDD VSS sg13g2_inv_1",
+        *(f"rwire{index} {wire[index - 1]} {wire[index]} {ohms}" for index in range(1, 5)),
+        *(f"cwire{index} {wire[index]} 0 {farads * (0.5 if index in (0, 4) else 1)}" for index in range(5)),
+        *(f"v{pin.lower()} {pin} 0 pwl({' '.join(f'{time} {volts}' for time, volts in work['replay']['points'][pin])})" for pin in ("CLK", "CLKB")),
+        "xdut D CLK CLKB Q_N VDD VSS ve_sehpl_x1",
+        "cload Q_N 0 5f",
+        f"ihit xdut.{net} 0 exp(0 {SHAPE.charge / (SHAPE.fall - SHAPE.rise)} {hit} {SHAPE.rise} {hit} {SHAPE.fall})",
+        ".ic " + " ".join(f"v(xdut.{node})={vdd * ((1 - stored) ^ (node in cell.inverted))}" for node in cell.storage),
+        ".control",
+        *(f"pre_osdi {model}" for model in seu.osdi()),
+        f"tran 1p {read} 0 5p",
+    ]
+    for index, (node, level) in enumerate(nodes.items()):
+        edge, sense, extreme = (0.9 * vdd, "rise", "min") if level else (0.1 * vdd, "fall", "max")
+        lines += [f"meas tran back{index} when v({node})={edge} {sense}=last td={hit}",
+                  f"meas tran extreme{index} {extreme} v({node}) from={hit} to={read}"]
+    lines += [".endc", ".end"]
+    deck = tmp_path / "second.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.MULTILINE)}
+    log = done.stdout[-2000:] + done.stderr[-2000:]
+
+    # the last return of every node that left its band
+    last = hit
+    for index, (node, level) in enumerate(nodes.items()):
+        assert f"extreme{index}" in found, log
+        extreme = found[f"extreme{index}"]
+        if (extreme < 0.9 * vdd) if level else (extreme > 0.1 * vdd):
+            assert f"back{index}" in found, f"{node} left its band and did not come back\n{log}"
+            last = max(last, found[f"back{index}"])
+    return last - hit
+
+
+# m lies outside both loops and drives Q_N through mb, so the hit glitches the output and heals whichever loops are drawn.
+def test_the_recovery_agrees_with_a_second_simulation(tmp_path):
+    work = job(tmp_path, LATCH, 0, [case(("m",))])
+    found, _ = seu.work(work)
+    assert found[0].kind() in ("held", "transient") and found[0].recovery is not None
+    second = recovery_by_ngspice(tmp_path, work, "m")
+    print(f"recovery after a hit on m in hold at tt: {found[0].recovery * 1e12:.0f} ps in the bench, {second * 1e12:.0f} ps in ngspice")
+    assert second > 0
+    assert found[0].recovery == pytest.approx(second, rel=0.1)
 
 
 def environment(tmp_path, netlist):
@@ -339,13 +450,18 @@ def test_the_bench_fails_on_a_netlist_that_ngspice_refuses(tmp_path):
     assert result.returncode == 1 and "upset bench failed" in result.stderr and " = " not in result.stdout
 
 
-def keeper_current(corner_name, stored):
-    """Steady current at which m of the schematic ve_sehpl_x1 crosses mid-rail with loop 1 flipped, from a 20 ns ramp to 60 uA."""
+def keeper_current(netlist, corner_name, stored):
+    """Steady current at which m crosses mid-rail with loop 1 flipped, from a 20 ns ramp to 60 uA.
+
+    The guard gates would heal loop 1 and let the C-element drive m, so the
+    netlist is the schematic with its loops closed on themselves, which leaves
+    m to the keeper alone.
+    """
     corner = cells.corners()[corner_name]
     cell = cells.load(CELL)
     held = levels_with_loop_one_flipped(cell, stored)
     keeper = held["m"]
-    lines = [f".lib {kit()}/models/cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp}", f".include {LATCH}",
+    lines = [f".lib {kit()}/models/cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp}", f".include {netlist}",
              f".option {seu.OPTIONS}", f"vvdd VDD 0 {corner.vdd}", "vvss VSS 0 0", f"vd D 0 {corner.vdd * stored}", "vclk CLK 0 0",
              f"vclkb CLKB 0 {corner.vdd}", "xdut D CLK CLKB Q_N VDD VSS ve_sehpl_x1",
              f"iramp xdut.m 0 pwl(0 0 20n {60e-6 if keeper else -60e-6})",
@@ -362,7 +478,7 @@ def levels_with_loop_one_flipped(cell, stored):
 @pytest.mark.parametrize("corner_name", ["tt", "ss"])
 @pytest.mark.parametrize("stored", [0, 1])
 def test_the_keeper_holds_m_well_past_the_static_current(tmp_path, corner_name, stored):
-    lines, corner, keeper = keeper_current(corner_name, stored)
+    lines, corner, keeper = keeper_current(patched(tmp_path, "loops_self_closed"), corner_name, stored)
     session = Session("* keeper strength\n" + "\n".join(lines) + "\n", tmp_path, seu.osdi())
     waves = session.transient(20e-9, 20e-12, ["xdut.m", "xdut.c1", "xdut.c2"])
     session.close()

@@ -34,16 +34,26 @@ C {lab_pin.sym} 500 200 0 0 {name=l21 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 540 200 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 170 0 1 {name=l23 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 540 230 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPX3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 0 0 0 {name=l25 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 800 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 -30 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 30 0 1 {name=l28 sig_type=std_logic lab=f1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MNX3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 200 0 0 {name=l29 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 800 200 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 170 0 1 {name=l31 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 800 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MPX3C l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -200 0 0 {name=l1030 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 800 -200 0 1 {name=l1031 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 -230 0 1 {name=l1032 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 -170 0 1 {name=l1033 sig_type=std_logic lab=x3p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPX3M l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 0 0 0 {name=l1034 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 800 0 0 1 {name=l1035 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 -30 0 1 {name=l1036 sig_type=std_logic lab=x3p}
+C {lab_pin.sym} 800 30 0 1 {name=l1037 sig_type=std_logic lab=f1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MNX3M l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 200 0 0 {name=l1130 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 800 200 0 1 {name=l1131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 170 0 1 {name=l1132 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 800 230 0 1 {name=l1133 sig_type=std_logic lab=x3n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MNX3C l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 400 0 0 {name=l1134 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 800 400 0 1 {name=l1135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 370 0 1 {name=l1136 sig_type=std_logic lab=x3n}
+C {lab_pin.sym} 800 430 0 1 {name=l1137 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 0 {name=l33 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1060 0 0 1 {name=l34 sig_type=std_logic lab=VDD}
@@ -104,16 +114,26 @@ C {lab_pin.sym} 2320 200 0 0 {name=l77 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 2360 200 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 170 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2360 230 0 1 {name=l80 sig_type=std_logic lab=sn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPX4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 0 0 0 {name=l81 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2620 0 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 -30 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 30 0 1 {name=l84 sig_type=std_logic lab=f2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MNX4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 200 0 0 {name=l85 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2620 200 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2620 170 0 1 {name=l87 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 2620 230 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=MPX4C l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -200 0 0 {name=l1040 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2620 -200 0 1 {name=l1041 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 -230 0 1 {name=l1042 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 -170 0 1 {name=l1043 sig_type=std_logic lab=x4p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPX4M l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 0 0 0 {name=l1044 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 2620 0 0 1 {name=l1045 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 -30 0 1 {name=l1046 sig_type=std_logic lab=x4p}
+C {lab_pin.sym} 2620 30 0 1 {name=l1047 sig_type=std_logic lab=f2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MNX4M l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 200 0 0 {name=l1140 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 2620 200 0 1 {name=l1141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 170 0 1 {name=l1142 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 2620 230 0 1 {name=l1143 sig_type=std_logic lab=x4n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MNX4C l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 400 0 0 {name=l1144 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2620 400 0 1 {name=l1145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 370 0 1 {name=l1146 sig_type=std_logic lab=x4n}
+C {lab_pin.sym} 2620 430 0 1 {name=l1147 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 0 0 0 {name=MPT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2840 0 0 0 {name=l89 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2880 0 0 1 {name=l90 sig_type=std_logic lab=VDD}
@@ -154,12 +174,12 @@ C {lab_pin.sym} 3620 200 0 0 {name=l117 sig_type=std_logic lab=m}
 C {lab_pin.sym} 3660 200 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3660 170 0 1 {name=l119 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 3660 230 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 0 0 0 {name=MPW l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 0 0 0 {name=MPW l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3880 0 0 0 {name=l121 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 3920 0 0 1 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3920 -30 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3920 30 0 1 {name=l124 sig_type=std_logic lab=m}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=MNW l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=MNW l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3880 200 0 0 {name=l125 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 3920 200 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3920 170 0 1 {name=l127 sig_type=std_logic lab=m}
@@ -182,18 +202,19 @@ C {iopin.sym} 5820 60 0 0 {name=p141 lab=VDD}
 C {iopin.sym} 5820 100 0 0 {name=p142 lab=VSS}
 T {Reconstruction of Section 3 of Low-Power Soft Error Hardened Latch. Each write path has its own input inverter.
 Normal path TG1, b1, X1, c1, closed in hold by X3 and TG3. Filtered path TG2, b2, Schmitt X2 (MP1, MP2, MN1, MN2, hysteresis MP3 and MN3), c2, closed by X4 and TG4.
-C-element MP4, MP5, MN4, MN5 on c1 and c2 drives m, the weak keeper MPW and MNW (1 um long) holds m through mb, and the output inverter gives Q_N.
+X3 is a guard gate, an inverting C-element of c2 and mb, and X4 one of c1 and mb, so each loop is restored from the other loop and the cell's state.
+C-element MP4, MP5, MN4, MN5 on c1 and c2 drives m, the weak keeper MPW and MNW (0.5 um long) holds m through mb, and the output inverter gives Q_N.
 All devices are 0.13 um long except the keeper feedback. Sizes were chosen from ngspice runs of this schematic at tt and ss.} -300 300 0 0 0.3 0.3 {}
 T {input 1} 0 -80 0 0 0.3 0.3 {}
 T {TG1} 260 -80 0 0 0.3 0.3 {}
 T {X1} 520 -80 0 0 0.3 0.3 {}
-T {X3} 780 -80 0 0 0.3 0.3 {}
+T {X3 guard} 740 -300 0 0 0.3 0.3 {}
 T {TG3} 1040 -80 0 0 0.3 0.3 {}
 T {input 2} 1300 -80 0 0 0.3 0.3 {}
 T {TG2} 1560 -80 0 0 0.3 0.3 {}
 T {X2 Schmitt} 1820 -80 0 0 0.3 0.3 {}
 T {MP3 MN3} 2340 -80 0 0 0.3 0.3 {}
-T {X4} 2600 -80 0 0 0.3 0.3 {}
+T {X4 guard} 2560 -300 0 0 0.3 0.3 {}
 T {TG4} 2860 -80 0 0 0.3 0.3 {}
 T {C-element} 3120 -80 0 0 0.3 0.3 {}
 T {keeper on m} 3640 -80 0 0 0.3 0.3 {}

@@ -116,7 +116,7 @@ Pulse bench
 
 The pulse bench, described in the chapter on hardening benches, drives sixteen extracted ve_sehpl_x1 through 550 um of wire on each output.
 
-.. list-table:: Pulse bench in `signoff run` of 2026-12-20
+.. list-table:: Pulse bench in `signoff sim` of 2026-12-21
    :header-rows: 1
 
    * - figure
@@ -124,39 +124,39 @@ The pulse bench, described in the chapter on hardening benches, drives sixteen e
      - ss
      - limit
    * - least pulse width over all taps (ps)
-     - 499.8
-     - 838.3
+     - 506.3
+     - 846.8
      -
    * - far-end slew of CLK (ps)
-     - 236.4
-     - 275.2
+     - 221.0
+     - 273.0
      - 300, the max_transition of the latches' pulse pins
    * - least write pulse of ve_sehpl_x1 at that slew (ps)
-     - 371
-     - 533
+     - 377
+     - 559.5
      -
    * - margin_pct (%)
-     - 34.8
-     - 57.2
+     - 34.3
+     - 51.3
      - at least 20
    * - opening skew (ps)
-     - 9.6
-     - 11.8
+     - 13.2
+     - 8.1
      -
    * - closing skew (ps)
-     - 15.5
-     - 24.4
+     - 21.9
+     - 24.1
      -
    * - skew_ps (ps)
-     - 15.5
-     - 24.4
+     - 21.9
+     - 24.1
      - at most 25
    * - writes that stored the new value
      - 32 of 32
      - 32 of 32
      -
 
-The far-end pulse at ss closes about 1.6 ns after its CK edge, so a bench or a block that writes through this cell reads the latches later than that. The closing skew at ss is within 0.6 ps of its limit. It grew from 22.4 ps when ve_sehpl_x1 was redrawn with longer pin bars, whose pulse pins now load the wire a little more.
+The far-end pulse at ss closes about 1.6 ns after its CK edge, so a bench or a block that writes through this cell reads the latches later than that. The closing skew at ss is within 0.9 ps of its limit. It depends on the value that the latches write, with CLK closing late after a rising CK edge and early after a falling one at the far taps, because ve_sehpl_x1's own nodes that swing at the closing edge couple into its pulse pins. When ve_sehpl_x1 gained its guard gates, its mb ran on the Metal2 track beside CLKB and took the closing skew to 28.0 ps at tt and 33.4 ps at ss, and the cell was redrawn with CLKB under the VDD rail.
 
 Layout
 ------

@@ -1,19 +1,21 @@
 ve_sehpl_x1
 ===========
 
-ve_sehpl_x1 is the hardened pulsed latch of the paper "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010), Section 3, re-sized for SG13G2 at 1.2 V. It is written by the short pulse that ve_pulsegen_x1 makes after every CK edge. Two local loops hold the stored value, one of them behind a low-pass filter and a Schmitt trigger, and a C-element changes the cell's state only when both loops agree. A hit on one storage node therefore leaves the stored value unchanged, and a data glitch shorter than the filter's delay is not captured.
+ve_sehpl_x1 is the hardened pulsed latch of the paper "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010), Section 3, re-sized for SG13G2 at 1.2 V. It is written by the short pulse that ve_pulsegen_x1 makes after every CK edge. Two local loops hold the stored value, one of them behind a low-pass filter and a Schmitt trigger, and a C-element changes the cell's state only when both loops agree. Each loop is closed through a guard gate fed by the other loop and by the cell's state, so a loop that a hit has flipped is driven back. A hit on one storage node therefore leaves the stored value unchanged and heals, and a data glitch shorter than the filter's delay is not captured.
 
 Reconstruction
 --------------
 
-The paper's Figure 3 is not in the available copy, so the circuit is rebuilt from the text of Section 3. The text names the transmission gates TG1 and TG2 of the normal and the filtered data path, the feedback pairs X3 with TG3 and X4 with TG4, the hysteresis devices MP3 and MN3 of the Schmitt trigger, the C-element MP4, MP5, MN4 and MN5, and the sensitive nodes B1, C1, B2 and C2. The design review of the plan found that a Schmitt stage placed straight in front of the C-element inverts the filtered path against the normal one, so that the C-element inputs never agree (finding O1). It also found that a Schmitt input fed by TG2 and left floating in hold loses its value to a small hit or to hot leakage (finding L3). The reconstruction therefore closes each path into its own loop and takes the C-element inputs from the same point of both loops.
+The paper's Figure 3 is not in the available copy, so the circuit is rebuilt from the text of Section 3. The text names the transmission gates TG1 and TG2 of the normal and the filtered data path, the feedback pairs X3 with TG3 and X4 with TG4, the hysteresis devices MP3 and MN3 of the Schmitt trigger, the C-element MP4, MP5, MN4 and MN5, and the sensitive nodes B1, C1, B2 and C2. The design review of the plan found that a Schmitt stage placed straight in front of the C-element inverts the filtered path against the normal one, so that the C-element inputs never agree (finding O1). It also found that a Schmitt input fed by TG2 and left floating in hold loses its value to a small hit or to hot leakage (finding L3). The reconstruction therefore closes each path into a loop and takes the C-element inputs from the same point of both loops.
+
+Section 3 also says that the dual feedback loop connection and the C-element remove the effect of a single hit. A loop closed only on itself does not do that. In the first drawing, whose loops were, a hit that flipped a loop left it wrong until the next write, which the upset bench counts as a latent flip (design review H1). Here the feedback gate of each loop is a guard gate, an inverting C-element whose inputs are the other loop's output and mb. X3 takes c2 and mb and drives f1, and X4 takes c1 and mb and drives f2. In hold, after a hit flips loop 1, c2 and mb still agree on the stored value, so X3 drives f1 and, through TG3, b1 back to its level. A hit on loop 2 heals the same way through X4. A hit on m or mb makes the inputs of both guard gates disagree, so both leave f1 and f2 undriven and the loops keep their charge while the C-element, whose inputs still agree, restores m. No single node drives both loops, which is what the feedback from m through inverters of their own did wrong (see Loop schemes below).
 
 Section 4 of the paper notes that the output polarity is inverted and that an inverter is added at the inputs where needed. Here each path has its own input inverter inside the cell, because a hit on one write node during the pulse would otherwise drag a shared D net and write the partner path through its own gate.
 
 Circuit
 -------
 
-D drives two input inverters. The first drives node d1, which TG1 passes onto node b1 while CLK is high and CLKB low. The inverter X1 drives c1 from b1. In hold, X3 drives f1 from c1 and TG3 closes the loop from f1 onto b1. The second input inverter drives d2, which TG2 passes onto b2. TG2 is of the least width, and its on-resistance with the capacitance of b2 forms the low-pass filter. The Schmitt-trigger inverter X2 (MP1, MP2, MN1, MN2) drives c2 from b2, with its hysteresis from MP3 and MN3. In hold, X4 drives f2 from c2 and TG4 closes the loop onto b2, so the Schmitt input is always driven. TG2 and the Schmitt trigger are meant to hold back a D pulse of the specification's 100 ps from c2. No run of the cell as drawn has measured that yet. The transient filter bench that measures the widest such pulse is pending as vettedlatch:spec:set_sehpl_x1. The C-element takes c1 and c2 and drives node m. The keeper inverter MPK, MNK drives mb from m, and the weak feedback inverter MPW, MNW, 1 um long, holds m from mb while the C-element inputs disagree. The output inverter drives Q_N from mb.
+D drives two input inverters. The first drives node d1, which TG1 passes onto node b1 while CLK is high and CLKB low. The inverter X1 drives c1 from b1. In hold, the guard gate X3 drives f1 from c2 and mb, and TG3 closes the loop from f1 onto b1. The second input inverter drives d2, which TG2 passes onto b2. TG2 is of the least width, and its on-resistance with the capacitance of b2 forms the low-pass filter. The Schmitt-trigger inverter X2 (MP1, MP2, MN1, MN2) drives c2 from b2, with its hysteresis from MP3 and MN3. In hold, the guard gate X4 drives f2 from c1 and mb, and TG4 closes the loop onto b2. The Schmitt input is driven in hold whenever the guard's inputs agree, and holds its charge for the few hundred picoseconds that a hit on c1, m or mb keeps them apart. TG2 and the Schmitt trigger are meant to hold back a D pulse of the specification's 100 ps from c2. No run of the cell as drawn has measured that yet. The transient filter bench that measures the widest such pulse is pending as vettedlatch:spec:set_sehpl_x1. The C-element takes c1 and c2 and drives node m. The keeper inverter MPK, MNK drives mb from m, and the weak feedback inverter MPW, MNW, 0.15 um wide and 0.5 um long, holds m from mb while the C-element inputs disagree. mb also feeds both guard gates. The output inverter drives Q_N from mb.
 
 .. list-table:: Polarity, with D at 1
    :header-rows: 1
@@ -26,10 +28,10 @@ D drives two input inverters. The first drives node d1, which TG1 passes onto no
      - input inverters
    * - b1, c1
      - 0, 1
-     - loop X1, X3, TG3
+     - loop X1, X3, TG3, X3 fed from c2 and mb
    * - b2, c2
      - 0, 1
-     - loop X2, X4, TG4
+     - loop X2, X4, TG4, X4 fed from c1 and mb
    * - m
      - 0
      - C-element, both inputs at 1
@@ -40,9 +42,9 @@ D drives two input inverters. The first drives node d1, which TG1 passes onto no
      - 0
      - output inverter
 
-So Q_N is the complement of D, which the Liberty function IQN states, and the C-element only drives m when c1 and c2 agree. A hit that flips one loop leaves m held by the keeper, and that loop stays wrong until the next write. The upset bench counts such a latent flip apart from upsets.
+So Q_N is the complement of D, which the Liberty function IQN states, and the C-element only drives m when c1 and c2 agree. A hit that flips one loop leaves m held by the keeper until the loop's guard gate has driven it back. The upset bench counts a storage node still wrong 3 ns after a hit as a latent flip, apart from upsets, and the specification allows none.
 
-The keeper on m is sized against the C-element. Its weak feedback inverter MPW, MNW is 0.3 um wide and 1 um long, against stacks of two 1.0 um PMOS and two 0.64 um NMOS of 0.13 um in the C-element, so the C-element overturns it in every write at tt and ss, as the logic check of `signoff run` and the characterised least write pulse show at both corners. While the C-element's inputs disagree the keeper alone holds m. It then holds a high m against a steady current of 11.6 uA at tt and 7.9 uA at ss, and a low m against 34.7 uA at tt and 18.0 uA at ss, from the current ramps of tests/test_seu.py on the schematic netlist. That is thousands of times the leakage of m at 125 C. The upset bench pushes m with 2 uA after every hit and counts a loss as an upset.
+The keeper on m is sized against the C-element. Its weak feedback inverter MPW, MNW is 0.15 um wide and 0.5 um long, against stacks of two 1.0 um PMOS and two 0.64 um NMOS of 0.13 um in the C-element, so the C-element overturns it in every write at tt and ss, as the logic check of `signoff run` and the characterised least write pulse show at both corners. It has a quarter of the gate area of a 0.3 um by 1 um pair of the same strength, which keeps the load on mb low, and mb feeds the guard gates as well as the output inverter. While the C-element's inputs disagree the keeper alone holds m. It then holds a high m against a steady current of 11.6 uA at tt and 7.4 uA at ss, and a low m against 31.0 uA at tt and 16.5 uA at ss, from the current ramps of tests/test_seu.py on the schematic netlist with its loops closed on themselves, so that loop 1 stays flipped. That is thousands of times the leakage of m at 125 C. The upset bench pushes m with 2 uA after every hit and counts a loss as an upset.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -63,8 +65,8 @@ The keeper on m is sized against the C-element. Its weak feedback inverter MPW, 
      - X1, b1 to c1
      - 0.42
      - 0.64
-   * - MNX3, MPX3
-     - X3, c1 to f1
+   * - MNX3C, MNX3M, MPX3C, MPX3M
+     - X3, guard gate, c2 and mb to f1, the devices on c2 at the supply
      - 0.30
      - 0.30
    * - MNT3, MPT3
@@ -87,8 +89,8 @@ The keeper on m is sized against the C-element. Its weak feedback inverter MPW, 
      - hysteresis of X2, from c2 onto the stack nodes sn and sp
      - 0.30
      - 0.30
-   * - MNX4, MPX4
-     - X4, c2 to f2
+   * - MNX4C, MNX4M, MPX4C, MPX4M
+     - X4, guard gate, c1 and mb to f2, the devices on c1 at the supply
      - 0.30
      - 0.30
    * - MNT4, MPT4
@@ -104,15 +106,24 @@ The keeper on m is sized against the C-element. Its weak feedback inverter MPW, 
      - 0.42
      - 0.64
    * - MNW, MPW
-     - weak feedback, mb to m, 1 um long
-     - 0.30
-     - 0.30
+     - weak feedback, mb to m, 0.5 um long
+     - 0.15
+     - 0.15
    * - MNO, MPO
      - output inverter, mb to Q_N
      - 0.74
      - 1.12
 
-All devices are sg13_lv_nmos and sg13_lv_pmos, 0.13 um long except MNW and MPW. The sizes are recorded in the schematic cells/ve_sehpl_x1/ve_sehpl_x1.sch. They were chosen from ngspice runs of the schematic at tt and ss that are not kept in the project. The figures below come from the characterisation of the extracted netlist, which supersedes them.
+All devices are sg13_lv_nmos and sg13_lv_pmos, 0.13 um long except MNW and MPW. The sizes are recorded in the schematic cells/ve_sehpl_x1/ve_sehpl_x1.sch. The guard gates are of the least contacted width. The keeper's size was chosen from the write times of unhit reference runs of the upset bench on the schematic, and the other sizes from ngspice runs of the schematic at tt and ss. Those runs are not kept in the project. The figures below come from the characterisation of the extracted netlist, which supersedes them.
+
+Loop schemes
+------------
+
+Three ways of closing the loops were compared with the choice on the schematic, each made from it by a patch and run through the upset bench at tt and ss with `signoff sim --schematic`, and through the characteriser at the first index point, by `make loops-study`. The guard gates are the scheme drawn. self_closed is the deliberate test bug tests/faults/sehpl_loops_self_closed.patch, in which both devices of each guard stack are gated by the loop's own c node, so that each loop is closed on itself as in the first drawing. m_fed (cells/ve_sehpl_x1/schemes/m_fed.patch) feeds X3 and X4 from m through an inverter of their own each. clocked_guard (cells/ve_sehpl_x1/schemes/clocked_guard.patch) puts CLK and CLKB into the guard stacks at the supply end and drops TG3 and TG4, so no f node is left to float. All four share the keeper of 0.15 by 0.5 um. The schematic has no wiring capacitance, so its delays are shorter than the extracted cell's and its pulse at the far end is narrower. Where the bench stopped, the table gives its reason in place of the figures.
+
+.. include:: ve_sehpl_x1_loops.inc
+
+The loops closed on themselves leave a latent flip after most hits in hold, and at ss the ladders of their latent flips take the bench past its budget. Feeding both loops from m heals every loop, but a hit on m or on the C-element's stack node pm then reaches both loops before the C-element has restored m, and flips the cell at ss, in hold from 25 fC on m. At tt the same scheme gives a charge ladder on m, hit 100 ps before closing, that fails below a charge that holds, which the bench refuses. The clocked guard heals every loop as the guard gates do, but its stacks load b1 and b2, which slows the write, so more hits before the closing edge upset it and D to Q_N is 7% longer. The guard gates heal every loop with the fewest upsets and the same 38 devices, so they are drawn. Their upsets, like those of the clocked guard, are all hits in the last 200 ps of a write.
 
 Pins
 ----
@@ -139,14 +150,14 @@ Pins
      - supply
      - 1.2 V and ground
 
-The storage nodes b1, c1, b2, c2, m and mb are named in lower case in the schematic, so that benches find them in the extracted netlist. cells/ve_sehpl_x1/ve_sehpl_x1.toml lists them, the keeper node m, and the twelve redundant pairs that the upset bench finds flipping the cell together. Four of them, b1 or c1 with b2 or c2, flip both loops. The other eight pair one node of either loop with m or mb, because a loop that a hit has flipped leaves m to the keeper, which the second hit then overturns.
+The storage nodes b1, c1, b2, c2, m and mb are named in lower case in the schematic, so that benches find them in the extracted netlist. cells/ve_sehpl_x1/ve_sehpl_x1.toml lists them, the keeper node m, and the thirteen redundant pairs that the upset bench finds flipping the cell together. Four of them, b1 or c1 with b2 or c2, flip both loops. Eight pair one node of either loop with m or mb. The flipped loop and the flipped state then agree at the guard gate of the other loop, which drives that loop to their value too. The thirteenth, b1 with c1, lies within loop 1 and flips the cell only when both are hit late in a write at ss, so the spacing between the nodes of one loop counts as well as that between the loops.
 
 Timing
 ------
 
 The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_ss.lib hold the full tables, which `signoff run` simulates again in its logic and arcs checks. The latch is transparent while CLK is high, Q_N follows the complement of D, and Q_N holds from the falling edge of CLK. Setup and hold are stated against that falling edge, and a capture counts only when all six storage nodes have settled. The table below gives the first index point of each table, a slew of 18.6 ps and a load of 1 fF, with the kit's sg13g2_dlhq_1 at the same point of its typical Liberty file.
 
-.. list-table:: ve_sehpl_x1 from `make liberty` of 2026-12-20, against sg13g2_dlhq_1 in sg13g2_stdcell_typ_1p20V_25C
+.. list-table:: ve_sehpl_x1 from `make liberty` of 2026-12-21, against sg13g2_dlhq_1 in sg13g2_stdcell_typ_1p20V_25C
    :header-rows: 1
 
    * - figure
@@ -154,39 +165,39 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - ve_sehpl_x1 at ss
      - sg13g2_dlhq_1 at typical
    * - D to output, rise and fall (ps)
-     - 551.3, 461.1
-     - 875.4, 744.0
+     - 587.7, 493.4
+     - 945.5, 804.3
      - 176.5, 156.2
    * - CLK to output, rise and fall (ps)
-     - 517.5, 451.4
-     - 820.4, 727.4
+     - 558.3, 436.6
+     - 898.7, 706.2
      - 150.5, 160.6
    * - setup of a rising and a falling D (ps)
-     - 170.8, 278.6
-     - 278.6, 453.6
+     - 267.6, 298.9
+     - 462.9, 486.4
      - 102.7, 46.5
    * - hold of a rising and a falling D (ps)
-     - -110.5, -112.1
-     - -183.9, -179.2
+     - -258.9, -293.3
+     - -393.3, -471.4
      - -95.4, -36.7
    * - least CLK pulse at CLK slews of 18.6, 174 and 329 ps (ps)
-     - 245.8, 326.5, 442.2
-     - 400.8, 470.2, 571.0
+     - 269.5, 342.8, 463.5
+     - 438.3, 492.8, 601.0
      - 79.8
    * - capacitance of D, CLK and CLKB (fF)
-     - 4.77, 6.37, 6.50
-     - 4.67, 6.33, 6.45
+     - 3.33, 6.01, 5.79
+     - 3.24, 5.96, 5.74
      - 2.28, 2.28 on GATE
    * - mean leakage (pW)
-     - 500
-     - 2177
+     - 376
+     - 1783
      - 369
    * - area (um2)
-     - 58.06
-     - 58.06
+     - 59.88
+     - 59.88
      - 30.84
 
-The output is Q_N, so a rising D gives a falling output. The delay from D holds the filtered path, whose TG2 and Schmitt trigger add their delay on purpose, so that a data glitch shorter than that delay never reaches the C-element. The setup of a falling D is the longer one, because b2 then has to rise through TG2 past the Schmitt trigger's upper threshold. The least write pulse grows with the CLK slew, since a slow edge leaves the transmission gates fully on for less of the pulse. ve_pulsegen_x1 is sized so that its far-end pulse exceeds that least pulse, and the pulse bench states by how much.
+The output is Q_N, so a rising D gives a falling output. Against the first drawing, whose loops were closed on themselves, the guard gates and their wiring add 6.6% and 7.0% to the delay from D at tt, which was 551.3 and 461.1 ps. The delay from D holds the filtered path, whose TG2 and Schmitt trigger add their delay on purpose, so that a data glitch shorter than that delay never reaches the C-element. Setup and hold both cover the filtered path up to c2. When the pulse closes, a loop whose guard gate sees the other loop and mb agree is driven to their value, so a D that has reached b1 but not yet c2 is driven back out of loop 1 after the closing edge. The setup therefore lasts until c2 has taken the new value, some 100 ps longer for a rising D than with the loops closed on themselves. For the same reason a D that changes again a little before the closing edge is still captured from the filtered path, and the hold is negative by about as much. The least write pulse grows with the CLK slew, since a slow edge leaves the transmission gates fully on for less of the pulse. ve_pulsegen_x1 is sized so that its far-end pulse exceeds that least pulse, and the pulse bench states by how much.
 
 .. include:: ve_sehpl_x1_setup.inc
 
@@ -205,14 +216,14 @@ In a block the latch is written by ve_pulsegen_x1, so what a user times is the a
 
    D to output delay of ve_sehpl_x1 driven by ve_pulsegen_x1, against the arrival of D after the CK edge, at tt and ss. A curve ends at the last arrival that still writes the value.
 
-D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge. The latest arrival agrees with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point within 9 ps, and vettedlatch.views.sweep refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
+D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge. The latest arrival agrees with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point within 14 ps in `make clock-report` of 2026-12-21, and vettedlatch.views.sweep refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
 
 Layout
 ------
 
-The cell is 15.36 um wide, thirty-two sites, and 58.06 um2, which is 1.88 times sg13g2_dlhq_1 (figure sehpl_x1_per_dlhq_1 of `signoff run`). The normal path is at the left, then the C-element with the keeper and its weak feedback, then the filtered path with MP3 and MN3, and the output inverter in two fingers at the right end. D, CLK, CLKB, c2 and mb cross the cell on Metal2. mb runs above CLKB until CLKB ends in the filtered path and then on the CLKB track to the output inverter. The least distance between the diffusion of b1 or c1 and that of b2 or c2 is 4.78 um, from the drain of X1 on c1 to the source and drain of TG2 on b2, measured on the layout script's placement. The spacing bench will measure it from the drawn geometry.
+The cell is 15.84 um wide, thirty-three sites, and 59.88 um2, which is 1.94 times sg13g2_dlhq_1 (figure sehpl_x1_per_dlhq_1 of `signoff run`). Both input inverters share a supply contact at the left end, under the input bars, and d2 leaves them on the lowest Metal2 track for the filtered path. The normal path follows with TG1, TG3, the guard gate X3 and X1, then the C-element with the keeper and its weak feedback, then the filtered path with TG2, TG4, the guard gate X4 and the Schmitt trigger, MP3 and MN3, and the output inverter in two fingers at the right end. The normal path's pair of transmission gates takes CLKB on a poly step and CLK from its Metal2 track, and the filtered path's pair takes CLK on a poly step and CLKB from its track, so that CLK and CLKB carry about the same wire and the straps of b1 and b2 run from their NMOS to their PMOS on Metal1. Six Metal2 tracks cross the cell. From the bottom they carry d2, then b1 into X1 and c1 on to X4, then CLK and after it b2 into the Schmitt trigger, then c2 and mb, and CLKB just under the VDD rail. mb swings in the opposite sense on each write just after the pulse closes, and on the next track up it coupled 1.5 fF into CLKB, which moved the closing edge by the written value and took the pulse bench's skew to 28 ps at tt and 33 ps at ss. With CLKB under the rail the coupling is 0.6 fF. Each guard gate takes its two inputs on contacts offset towards its inner node, which is contacted but not strapped. The least distance between the diffusion of b1 or c1 and that of b2 or c2 is 3.77 um, from the drain of X1 on c1 to the drain and source of TG2 on b2, measured on the layout script's placement. That is 1.01 um less than in the first drawing, because the input inverter of the filtered path moved to the left end. The spacing bench will measure it from the drawn geometry.
 
-Each signal pin lies where no Metal2 of the cell crosses it, so the router can take a pin on a Metal2 track and leave it up or down on that track. The bars of D, CLK and CLKB are stacked at the left end. Each bar is long enough for two Metal2 pitches of track positions ahead of the Metal2 space to the cell's own via at its right end, so that stacked pins can take different tracks. Q_N is a bar at the right end, right of the mb via of the output inverter.
+Each signal pin lies where no Metal2 of the cell crosses it, so the router can take a pin on a Metal2 track and leave it up or down on that track. The bars of D, CLK and CLKB are stacked at the left end, right of the d2 strap. The D bar joins the gates of both input inverters on Metal1. Each bar is long enough for two Metal2 pitches of track positions ahead of the Metal2 space to the cell's own via at its right end, so that stacked pins can take different tracks. Q_N is a bar at the right end, right of the mb via of the output inverter.
 
 .. list-table:: Pin bars, Metal1, 0.21 um high
    :header-rows: 1
@@ -221,17 +232,17 @@ Each signal pin lies where no Metal2 of the cell crosses it, so the router can t
      - x (um)
      - y centre (um)
    * - D
-     - 0.245 to 1.730
+     - 0.665 to 2.150
      - 1.120
    * - CLK
-     - 0.245 to 1.730
-     - 1.535
+     - 0.665 to 2.150
+     - 1.560
    * - CLKB
-     - 0.245 to 1.730
+     - 0.665 to 2.150
      - 2.440
    * - Q_N
-     - 14.405 to 15.115
-     - 1.125
+     - 14.800 to 15.510
+     - 1.150
 
 vettedlatch.layout.access reaches every pin at all seven offsets with one via each. The router's own pin access on the test array of the routed block chapter is the judge of all pins together.
 

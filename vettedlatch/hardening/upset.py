@@ -3,6 +3,8 @@ import itertools
 import multiprocessing
 from dataclasses import dataclass
 
+import numpy
+
 from vettedlatch.char.bench import levels, settled
 from vettedlatch.char.trial import THRESHOLD
 from vettedlatch.char.waves import MeasureError
@@ -12,6 +14,7 @@ BEFORE_CLOSING = (200e-12, 100e-12, 50e-12)
 HOLD_AFTER = 1e-9
 READ_AFTER = 3e-9
 BUDGET = 600
+BAND = 0.1
 
 
 class UpsetError(Exception):
@@ -41,6 +44,7 @@ class Outcome:
     latent: bool
     glitch: bool
     wrong: tuple = ()
+    recovery: float | None = None
 
     @property
     def flipped(self):
@@ -172,6 +176,8 @@ def judge(case, waves, vdd, cell, hit, stop, keeper=None):
     latent flip leaves a storage node off its rail while the output is right.
     A static loss is the output or the keeper node on the wrong side at stop,
     after a steady current has pushed the keeper node away from its level.
+    The recovery time is None for an upset or a static loss, and wherever a
+    storage node or the output stands outside its band at the read.
     """
     output = cell.timing.output.lower()
     read = hit + READ_AFTER
@@ -191,7 +197,45 @@ def judge(case, waves, vdd, cell, hit, stop, keeper=None):
     wrong = tuple(sorted(name.removeprefix("xdut.") for name, level in stored.items()
                          if not settled(waves, read, {name: level}, vdd)))
     static_loss = wrong_side(output, stop) or (keeper is not None and wrong_side(f"xdut.{keeper}", stop))
-    return Outcome(case, upset, static_loss, bool(wrong) and not upset, glitch, wrong)
+    recovery = None if upset or static_loss else recovery_time(waves, expected, vdd, hit, read)
+    return Outcome(case, upset, static_loss, bool(wrong) and not upset, glitch, wrong, recovery)
+
+
+def recovery_time(waves, expected, vdd, hit, read):
+    """Time from hit until every named vector last comes back within 10% of the rail of its level, searched up to read.
+
+    It is zero where nothing left its band, and None where a vector is still
+    outside its band at read.
+    """
+    if not settled(waves, read, expected, vdd):
+        return None
+    last = hit
+    for name, level in expected.items():
+        edge = (1 - BAND) * vdd if level else BAND * vdd
+        start = hit
+        while True:
+            try:
+                entry = waves.crossing(name, edge, bool(level), start, read)
+            except MeasureError:
+                break
+            last = max(last, entry)
+            start = numpy.nextafter(entry, numpy.inf)
+    return last - hit
+
+
+def slowest_recovery(outcomes):
+    """The greatest recovery time over the single-net hits in hold."""
+    hold = [outcome for outcome in outcomes if not outcome.case.pair and outcome.case.moment == "hold"]
+    undecided = [outcome for outcome in hold if outcome.recovery is None and not (outcome.flipped or outcome.latent)]
+    if undecided:
+        shown = ", ".join(f"{outcome.case.nets[0]} holding {outcome.case.stored} at {outcome.case.fraction:g} of the charge"
+                          for outcome in undecided[:4])
+        raise UpsetError(f"{len(undecided)} hits in hold leave the output right but outside its band at the read, "
+                         f"so their recovery is not decided ({shown})")
+    found = [outcome.recovery for outcome in hold if outcome.recovery is not None]
+    if not found:
+        raise UpsetError(f"none of the {len(hold)} single-net hits in hold recovered, so there is no recovery time")
+    return max(found)
 
 
 def pair_flips(outcomes):

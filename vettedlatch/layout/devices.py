@@ -56,7 +56,9 @@ class Strip:
                 length = item.length or self.least_length
                 if item.length and item.length < self.least_length - 1e-9:
                     raise LayoutError(f"gate {item.net} length {item.length} is under {self.least_length}")
-                if item.width < self.least_contacted - 1e-9:
+                if item.width < rules["Act_a"] - 1e-9:
+                    raise LayoutError(f"gate {item.net} width {item.width} is under the least Activ width {rules['Act_a']}")
+                if item.width < self.least_contacted - 1e-9 and not self.enclosed(index):
                     raise LayoutError(
                         f"gate {item.net} width {item.width} is under the least contacted width {self.least_contacted}"
                     )
@@ -66,6 +68,14 @@ class Strip:
                 x += length / 2
         self.left = snap(x0)
         self.right = snap(self.x[-1] + self.contact / 2 + self.enclosure)
+
+    def enclosed(self, index):
+        """Whether both nodes of a narrow gate take their contacts from a wider gate on their other side."""
+        for node in (index - 1, index + 1):
+            other = node - (index - node)
+            if not 0 < other < len(self.items) or self.items[other].width < self.least_contacted - 1e-9:
+                return False
+        return True
 
     def span(self, width):
         if self.kind == "n":

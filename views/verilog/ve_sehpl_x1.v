@@ -15,10 +15,10 @@ module ve_sehpl_x1 (D, CLK, CLKB, Q_N);
     not (Q_N, state);
 
     specify
-        (D => Q_N) = (0.551307, 0.461113);
-        (posedge CLK => (Q_N -: D)) = (0.51754, 0.451376);
-        $setuphold (negedge CLK, posedge D, 0.17075, -0.1105, notifier);
-        $setuphold (negedge CLK, negedge D, 0.278562, -0.112062, notifier);
-        $width (posedge CLK, 0.24575);
+        (D => Q_N) = (0.587678, 0.49343);
+        (posedge CLK => (Q_N -: D)) = (0.558332, 0.436565);
+        $setuphold (negedge CLK, posedge D, 0.267625, -0.258937, notifier);
+        $setuphold (negedge CLK, negedge D, 0.298875, -0.293312, notifier);
+        $width (posedge CLK, 0.2695);
     endspecify
 endmodule
