@@ -167,7 +167,7 @@ Vertical Metal2 tracks every 0.42 um against the 0.48 um site give seven offsets
 
 A pin counts as missed when the router finds no access point for it, when its cell finds no access pattern with the pin in it, or when no routed segment or via of its net touches the pin after detailed routing. The run fails on any miss or remaining router violation, and cannot pass when OpenROAD is missing, crashes or prints a line that the parser does not know.
 
-.. list-table:: `make pin-access` of 2026-12-20, OpenROAD for 151 s on one thread
+.. list-table:: `make pin-access` in .ci/run of 2026-12-21, OpenROAD for 199 s on one thread
    :header-rows: 1
 
    * - cell
@@ -188,7 +188,7 @@ A pin counts as missed when the router finds no access point for it, when its ce
 
 The detailed router left no violation. tests/test_block_pin_access.py adds two made-up cells, one with its pin under a Metal2 obstruction and one with two pins too close to be reached together, and requires the run to name both at every offset.
 
-The first block run found no access pattern for ve_sehpl_x1 at five of the seven offsets, because its D and CLK bars each offered one track before the cell's own Metal2, and Q_N lay under the cell's Metal2 straps. The cell was redrawn at 15.36 um with two tracks on each input bar and Q_N at its right end (doc/cells/ve_sehpl_x1.rst).
+The first block run found no access pattern for ve_sehpl_x1 at five of the seven offsets, because its D and CLK bars each offered one track before the cell's own Metal2, and Q_N lay under the cell's Metal2 straps. The cell was redrawn at 15.36 um with two tracks on each input bar and Q_N at its right end, and keeps both in its drawing at 15.84 um with guard gates (doc/cells/ve_sehpl_x1.rst).
 
 The array places each cell in one row orientation and unmirrored. The flow's detailed placement may mirror a cell, and the horizontal track alignment shifts from row to row because the row is not a whole number of Metal3 pitches. Neither is covered by the array, and the routed block covers the placements that it happens to use.
 
