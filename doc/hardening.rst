@@ -178,7 +178,7 @@ No single-net hit in hold changes the stored value of ve_sehpl_x1 at either corn
 
 Every upset falls during a write, 200, 100 or 50 ps before the closing edge. In the unhit runs the normal loop takes the new value early, but c2 follows only after TG2, the filter and the Schmitt trigger. At tt c2 crosses 109 ps and m 19 ps before the far-end pulse closes, and mb only after it. A hit in the last 200 ps of the pulse that sets one loop back leaves it at the old value when the pulse closes, with m still old. The guard gate of the other loop then sees that loop and mb agree on the old value and drives its loop there too, so the cell keeps the old value. So the far-end pulse of ve_pulsegen_x1 does not complete a write of ve_sehpl_x1 under a hit 200 ps before closing, which design review R3 requires. A pulse longer than the write by some 250 ps, or a faster filtered path, would remedy it.
 
-Thirteen pairs of storage nodes flip the cell together where neither node alone flips it, twelve at each corner, and cells/ve_sehpl_x1/ve_sehpl_x1.toml lists all thirteen, so unlisted_pair_flips is 0. c1 and m flip it only at tt. b1 and c1, both of loop 1, flip it only at ss and only when both are hit 200 ps before the closing edge, which holds loop 1 at the old value longer than either hit alone. The charge ladders rose monotonically on every net that had one, 11 nets at tt and 10 at ss.
+Thirteen pairs of storage nodes flip the cell together where neither node alone flips it, twelve at each corner, and cells/ve_sehpl_x1/ve_sehpl_x1.toml lists all thirteen, so unlisted_pair_flips is 0. c1 and m flip it only at tt. b1 and c1, both of loop 1, flip it only at ss and only when both are hit 200 ps before the closing edge. The charge ladders rose monotonically on every net that had one, 11 nets at tt and 10 at ss.
 
 Tests
 ^^^^^
