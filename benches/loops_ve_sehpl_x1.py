@@ -10,21 +10,15 @@ from vettedlatch.char import cell as cells
 from vettedlatch.char.bench import Bench
 from vettedlatch.char.latch import Latch
 from vettedlatch.char.run import DEFAULT_PULSE_GUESS, workers
-from vettedlatch.hardening.netlist import NetlistError, body
+from vettedlatch.hardening.netlist import NetlistError, body, instanced
 
 ROOT = Path(__file__).resolve().parents[1]
 NAME = "ve_sehpl_x1"
 CELL = ROOT / "cells" / NAME / f"{NAME}.toml"
-KINDS = ("data", "pulse")
 
 
 class StudyError(Exception):
     pass
-
-
-def instanced(text):
-    """The netlist with every M line of an xschem CDL made an X instance, as the kit's PSP models need."""
-    return "".join(("X" + line if line[:1] in "Mm" else line) + "\n" for line in text.splitlines())
 
 
 def devices(text):
@@ -37,22 +31,18 @@ def devices(text):
 
 
 def measure(job):
-    """The first point of the D to Q_N table, or the least CLK pulse at the first pulse slew, in one libngspice."""
+    """The first point of the D to Q_N table and the least CLK pulse at the first pulse slew, in one libngspice."""
     cell = cells.load(CELL)
     timing = cell.timing
     corner = cells.corners()[job["corner"]]
     bench = Bench(cell, corner, job["netlist"], job["folder"])
     latch = Latch(bench)
     try:
-        if job["kind"] == "data":
-            arc = latch.data_arc(timing.data_slews[0], timing.loads[0])
-            found = {"rise": arc["rise"], "fall": arc["fall"]}
-        else:
-            width, _ = latch.pulse_width(timing.pulse_slews[0], DEFAULT_PULSE_GUESS)
-            found = {"pulse": width}
+        arc = latch.data_arc(timing.data_slews[0], timing.loads[0])
+        width, _ = latch.pulse_width(timing.pulse_slews[0], DEFAULT_PULSE_GUESS)
     finally:
         bench.session.close()
-    return found | {"runs": bench.runs}
+    return {"rise": arc["rise"], "fall": arc["fall"], "pulse": width, "runs": bench.runs}
 
 
 def finite(value, what):
@@ -77,8 +67,7 @@ def study(netlist, folder, corner_names, processes=None):
     folder.mkdir(parents=True, exist_ok=True)
     simulated = folder / f"{NAME}.spice"
     simulated.write_text(instanced(text))
-    jobs = [{"corner": corner, "kind": kind, "netlist": str(simulated), "folder": str(folder / corner / kind)}
-            for corner in corner_names for kind in KINDS]
+    jobs = [{"corner": corner, "netlist": str(simulated), "folder": str(folder / corner)} for corner in corner_names]
 
     results = {}
     context = multiprocessing.get_context("spawn")
@@ -87,14 +76,14 @@ def study(netlist, folder, corner_names, processes=None):
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
             try:
-                results[(job["corner"], job["kind"])] = future.result()
+                results[job["corner"]] = future.result()
             except Exception as error:
                 pool.shutdown(wait=True, cancel_futures=True)
-                raise StudyError(f"{job['kind']} run at {job['corner']} failed, see {job['folder']}: {error}") from error
+                raise StudyError(f"the run at {job['corner']} failed, see {job['folder']}: {error}") from error
 
     records = {}
     for corner in corner_names:
-        data, pulse = results[(corner, "data")], results[(corner, "pulse")]
+        found = results[corner]
         record = {
             "cell": NAME,
             "corner": corner,
@@ -103,10 +92,10 @@ def study(netlist, folder, corner_names, processes=None):
             "data_slew_ps": round(timing.data_slews[0] * 1e12, 3),
             "load_ff": round(timing.loads[0] * 1e15, 3),
             "pulse_slew_ps": round(timing.pulse_slews[0] * 1e12, 3),
-            "d_to_q_n_rise_ps": finite(data["rise"], f"the D to Q_N rise at {corner}") * 1e12,
-            "d_to_q_n_fall_ps": finite(data["fall"], f"the D to Q_N fall at {corner}") * 1e12,
-            "least_pulse_ps": finite(pulse["pulse"], f"the least CLK pulse at {corner}") * 1e12,
-            "runs": data["runs"] + pulse["runs"],
+            "d_to_q_n_rise_ps": finite(found["rise"], f"the D to Q_N rise at {corner}") * 1e12,
+            "d_to_q_n_fall_ps": finite(found["fall"], f"the D to Q_N fall at {corner}") * 1e12,
+            "least_pulse_ps": finite(found["pulse"], f"the least CLK pulse at {corner}") * 1e12,
+            "runs": found["runs"],
         }
         (folder / f"{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
         records[corner] = record

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from vettedlatch.hardening.netlist import instanced
+
 CORNERS = {"tt": (1.2, 25), "ss": (1.08, 125)}
 WIDTHS_PS = [20, 30, 40, 50, 60, 80, 100, 150, 200, 300]
 EDGE_PS = 50
@@ -11,10 +13,7 @@ LOAD_FF = 5
 
 
 def netlist(cdl):
-    lines = []
-    for line in Path(cdl).read_text().splitlines():
-        lines.append("X" + line if line[:1] in "Mm" else line)
-    return "\n".join(lines) + "\n"
+    return instanced(Path(cdl).read_text())
 
 
 def deck(corner, cdl_text):

@@ -8,6 +8,11 @@ class NetlistError(Exception):
     pass
 
 
+def instanced(text):
+    """The netlist with every M line of an xschem CDL made an X instance, as the kit's PSP models need."""
+    return "".join(("X" + line if line[:1] in "Mm" else line) + "\n" for line in text.splitlines())
+
+
 def logical_lines(text):
     """Lines with their continuations joined, comments and blank lines dropped."""
     lines = []
