@@ -93,8 +93,8 @@ A stage launches at the opening edge and must not reach the next stage before th
      - 0.629
      - pulse_width of ve_pulsegen_x1 CLK, views/lib/tt/vettedlatch_tt.lib
    * - hold time h
-     - -0.259
-     - the greatest entry of the hold tables of ve_sehpl_x1 D
+     - 0.219
+     - the greatest entry of the hold tables of ve_sehpl_x1 D, at a D slew of 2.5 ns
    * - near-to-far skew s
      - 0.007
      - closing skew of pulse_clk over the sixteen CLK pins, OpenSTA on the routed block
@@ -102,7 +102,7 @@ A stage launches at the opening edge and must not reach the next stage before th
      - 0.100
      - constraint.sdc
    * - need, 1.2 (W + h + s + u)
-     - 0.572
+     - 1.146
      -
    * - least CLK to Q_N delay q
      - 0.437
@@ -111,11 +111,11 @@ A stage launches at the opening edge and must not reach the next stage before th
      - 0.370
      - sg13g2_dlygate4sd3_1 in the OpenSTA paths of the routed block
 
-One sg13g2_dlygate4sd3_1 gives q + d = 0.807 ns, 69% over W + h + s + u. sg13g2_dlygate4sd2_1, the next shorter delay cell, gives about 0.22 ns at the same load and falls short of the need, so the chain uses one sg13g2_dlygate4sd3_1 between stages.
+One sg13g2_dlygate4sd3_1 gives q + d = 0.807 ns. That met the need while the hold tables were taken on a right capture alone, and their greatest entry was -0.259 ns. Under the hold definition of the characterisation chapter, where a change of D may move no storage node by 10% of the swing, the greatest entry is a slow D's, and q + d falls short of W + h + s + u = 0.955 ns. At the chain's own D slew OpenSTA takes a hold time of -0.037 ns from the same tables, which gives a sum of 0.699 ns, and one delay cell is 15% over it, short of the 20% that the budget asks. The budget stands open in signoff/pending. sg13g2_dlygate4sd2_1, the next shorter delay cell, gives about 0.22 ns at the same load, so the chain uses one sg13g2_dlygate4sd3_1 between stages.
 
-The chain input launches from the source's flip-flop at the rising CK edge, and must reach the first stage after the closing edge of the pulse that the same edge starts, 0.897 ns after CK at the first index of the generator's closing arc. The need is 1.2 (0.897 - 0.259 + 0.007 + 0.100) = 0.894 ns. The flip-flop and its output inverter give about 0.23 ns, so two hold cells (0.97 ns in all) would meet it with 30% over the sum, and the three of the block (1.34 ns) meet it with 80%. The third was needed while ve_sehpl_x1's loops were closed on themselves and its hold was -0.111 ns.
+The chain input launches from the source's flip-flop at the rising CK edge, and must reach the first stage after the closing edge of the pulse that the same edge starts, 0.897 ns after CK at the first index of the generator's closing arc. At the greatest hold entry the need is 1.2 (0.897 + 0.219 + 0.007 + 0.100) = 1.468 ns. In OpenSTA's path at tt in `make block-report` of 2026-12-21 the flip-flop and its output inverter give 0.279 ns and the three hold cells of the block 1.146 ns, 1.425 ns in all, 3% short of that need and 17% over the sum of 1.223 ns.
 
-OpenSTA checks the same race on the routed block with its own delays, and gives 0.410 ns of hold slack on the worst stage at tt, against 0.33 ns from the budget's least delays (q + d less W + h + s + u).
+OpenSTA checks the same race on the routed block with its own delays, and gives 0.143 ns of hold slack on the worst stage at tt and 0.316 ns at ss, in `make block-report` of 2026-12-21.
 
 Timing
 ------
@@ -134,15 +134,15 @@ Timing
      - least pulse at a latch
    * - tt
      - 6.723
-     - 0.096
-     - 0.410
+     - 0.092
+     - 0.143
      - 0.007
      - 0.007
      - 0.629
    * - ss
      - 6.017
      - 0.207
-     - 0.726
+     - 0.316
      - 0.007
      - 0.007
      - 1.007

@@ -65,21 +65,37 @@ One D to Q run makes a rising and a falling edge, and one CLK to Q run writes a 
 Setup, hold and pulse width
 ---------------------------
 
-Each constraint is the least value of a bisection on a correct capture. One transient holds four races, the setup and the hold of a rising and of a falling D, and each race first opens the latch with the old value, so its start does not depend on the race before. The four searches move in lockstep, each on its own bracket. A search starts from the value of the neighbouring table point with a bracket of 10 ps, widens the bracket by doubling until one end fails and the other passes, and halves it to 2 ps. The table holds the passing end plus one further step of 2 ps. A search whose bracket reaches 3 ns without a failing and a passing end is undecided and fails the run.
+.. list-table:: Definitions of the constraints
+   :header-rows: 1
 
-The least pulse is found the same way, with a write of a 1 and a write of a 0 in each transient, and the table holds the greater of the two.
+   * - constraint
+     - definition
+   * - setup
+     - the latest arrival of D before the closing CLK edge at which the capture is right and the delay from D to the output is at most 10% over its value with the data well ahead
+   * - hold
+     - the earliest change of D after the closing CLK edge at which the capture is right and no storage node and not the output moves by more than 10% of the swing
+   * - least pulse
+     - the least CLK pulse that writes a 1 and a 0, among pulses that reach within 5% of the rail at the table's CLK slew
+
+A capture that is right 1 ns after the last edge is not enough for a setup. Near that boundary the latch resolves late, so a timer that adds the table's delay to a path that just meets the setup would be optimistic. The setup is therefore taken where the delay has grown by the stated push-out of 10%, which is how library characterisation usually states it. The delay with the data well ahead is measured once for each table point, in a transient of its own before the search, with D changing half its ramp, half the CLK ramp and the cell's settling time ahead of the closing edge, so that the output has settled before CLK starts to close. At the first table point that delay must agree with the D to output arc at the same slew and load within 2% or 2 ps, or the run fails, since with the data that far ahead the latch is simply transparent.
+
+A change of D that moves a storage node and then lets it recover is not a hold either. The moved node has less margin against a hit while it recovers, and an output that moves can upset the next stage. The hold race therefore watches the output and every storage node from the start of its first edge, of D or of CLK, to its check. The closing edge alone couples into the storage nodes through the transmission gates. Where that alone moved a node by 10% of the swing no hold would pass, and the search fails the run.
+
+Each constraint is the least value of a bisection on these verdicts. One transient holds four races, the setup and the hold of a rising and of a falling D. Each race first opens the latch with the old value and waits the cell's settling time, so that its start does not depend on the race before, and a race whose output and storage nodes have not settled at the old value when its first edge starts fails the run. The four searches move in lockstep, each on its own bracket. A search starts from the value of the neighbouring table point with a bracket of 10 ps, widens the bracket by doubling until one end fails and the other passes, and halves it to 2 ps. The table holds the passing end plus one further step of 2 ps. A search whose bracket reaches 3 ns without a failing and a passing end is undecided and fails the run.
+
+The least pulse is found with a write of a 1 and a write of a 0 in each transient, and the table holds the greater of the two. Each pulse is made of two straight edges of the table's slew. When their 50% crossings are closer than one full ramp, the slew over 0.6, the edges overlap and the pulse peaks short of the rail, at the width over the ramp. Such a pulse is not a pulse of that slew, and a real driver cannot be relied on to make it. The search therefore starts at 0.95 of the ramp, the least width that reaches within 5% of the rail, and that width is the table entry where it writes both values. Otherwise the search widens upward from there and halves to 2 ps as above. A candidate pulse that peaks short of 95% of the swing is refused as a point and fails the run. The same search gives the pulse bench its least write pulse.
 
 A capture is judged on every storage node because a pulsed latch with two loops can show the right output while its loops disagree. In ve_sehpl_x1 at tt, D falling 160 ps before CLK closes is taken by the normal loop and not by the filtered one. The C-element holds, and Q_N shows the old value, which a judge of the output alone would count as a hold. tests/test_char_capture.py runs this race on the cell and requires the characteriser to refuse it.
 
 Setup sweep
 -----------
 
-At the first table point, where D and CLK both have a slew of 18.6 ps, the characteriser also sweeps the setup gap in steps of 5 ps and records whether each value is written and the D to Q delay. This is the curve of Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2. The least swept gap of the passing range must lie within one step of the bisected setup at the same point, or the run fails. This is the second measurement of the setup. `make setup-report` writes the sweep's data to doc/cells/CELL_setup.csv, and its summary table and plot into the cell's page.
+At the first table point, where D and CLK both have a slew of 18.6 ps, the characteriser also sweeps the setup gap in steps of 5 ps and records whether each value is written and the D to Q delay. This is the curve of Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2. The sweep is read by the same definition as the bisection. Its delay with the data well ahead is the least delay of its flat part, where at least four neighbouring rows lie within 1% of that least delay, and a sweep without such a part fails the run. That delay too must agree with the D to output arc within 2% or 2 ps. Its setup is the least gap whose write, and that of every greater gap, is right and within the 10% push-out of that delay. It must lie within one step of the bisected setup at the same point, or the run fails. This is the second measurement of the setup. `make setup-report` writes the sweep's data to doc/cells/CELL_setup.csv, and its summary table and plot into the cell's page.
 
 Setup against CK
 ----------------
 
-`make clock-report` repeats the data-arrival sweep with ve_pulsegen_x1 driving the pulse pins of one ve_sehpl_x1, both extracted, so that the arrival of D is taken against the CK edge and not against the pulse. The sweep runs in 5 ps steps with D and CK at a slew of 18.6 ps and 1 fF on Q_N. Each point is one transient of three pulses. The first, after a rising CK edge, stores a 0, the second, after the falling edge, writes a 1, and the third, after the next rising edge, writes a 0, each with D crossing 50% at the swept arrival after its CK edge. A write counts when every storage node has settled at the new value before the next CK edge. vettedlatch.char.clocked writes build/char/CORNER/ve_sehpl_x1_clocked.json, and vettedlatch.views.sweep writes its data, table and plot to doc/cells/ve_sehpl_x1_clock.{csv,inc,svg}. The run is not part of `make`, because its 321 transients a corner take several minutes.
+`make clock-report` repeats the data-arrival sweep with ve_pulsegen_x1 driving the pulse pins of one ve_sehpl_x1, both extracted, so that the arrival of D is taken against the CK edge and not against the pulse. The sweep runs in 5 ps steps with D and CK at a slew of 18.6 ps and 1 fF on Q_N. Each point is one transient of three pulses. The first, after a rising CK edge, stores a 0, the second, after the falling edge, writes a 1, and the third, after the next rising edge, writes a 0, each with D crossing 50% at the swept arrival after its CK edge. A write counts when every storage node has settled at the new value before the next CK edge. The latest arrival is read at the 10% push-out as in the setup sweep. Where D arrives before the pulse opens, the output waits for the pulse, so the delay from D falls as D arrives later until it reaches its flat part. The latest arrival is the last one after the flat part whose write, and that of every arrival from the flat part up to it, is within the push-out of the flat part's delay, with every earlier arrival writing too. vettedlatch.char.clocked writes build/char/CORNER/ve_sehpl_x1_clocked.json, and vettedlatch.views.sweep writes its data, table and plot to doc/cells/ve_sehpl_x1_clock.{csv,inc,svg}. The run is not part of `make`, because its 321 transients a corner take several minutes.
 
 Pulse generators
 ----------------
@@ -115,7 +131,7 @@ Budget
 
 Each job counts its transients, and a cell whose count passes 500 at a corner fails the run. The count includes the setup sweep.
 
-.. list-table:: Transient runs in `make liberty` of 2026-12-20, nproc 8
+.. list-table:: Transient runs in `make liberty` of 2026-12-21, nproc 8
    :header-rows: 1
 
    * - cell
@@ -123,22 +139,22 @@ Each job counts its transients, and a cell whose count passes 500 at a corner fa
      - ss
    * - ve_latq_x1
      - 293
-     - 288
+     - 294
    * - ve_sehpl_x1
-     - 343
-     - 348
+     - 398
+     - 418
    * - ve_pulsegen_x1
      - 35
      - 35
 
-The sweep of ve_sehpl_x1 covers 0 to 600 ps of setup, 121 transients of its count, because its setup of a falling D at ss is 454 ps. The wall times are in the flow chapter.
+Each table point of setup and hold adds one transient for the delay with the data well ahead. The sweep of ve_sehpl_x1 covers 200 to 1000 ps of setup, 161 transients of its count. Its setup of a falling D at ss is 550 ps, and its flat part lies where D arrives more than the D to Q_N delay of 946 ps ahead of the closing edge. The wall times are in the flow chapter.
 
 Failures
 --------
 
-Any ngspice error, a transient that stops early, a value that is not finite, a vector that the netlist lacks, an output edge that does not cross its thresholds, a state that does not settle, an undecided search, a sweep that disagrees with the bisection and a run count over the budget each fail the run. The Liberty files of the run are removed before it starts, so a failed run leaves no table behind.
+Any ngspice error, a transient that stops early, a value that is not finite, a vector that the netlist lacks, an output edge that does not cross its thresholds, a state that does not settle, a race that starts before the latch has settled, a candidate pulse that stops short of the rail, an undecided search, a sweep with no flat part, a delay with the data well ahead that disagrees with the D to output arc, a sweep that disagrees with the bisection and a run count over the budget each fail the run. The Liberty files of the run are removed before it starts, so a failed run leaves no table behind.
 
 Tests
 -----
 
-tests/test_char_search.py, test_char_waves.py, test_char_tables.py, test_char_liberty.py, test_char_ngspice.py, test_char_pulse.py, test_char_clocked.py and test_char_capture.py test the characteriser. They cover a search boundary just inside and just outside its window, the pick of the least and the greatest in both orders, the 10% settling bar and the run budget just past their limits, a missing netlist, a missing vector, an output that never switches and a garbled deck or Liberty file, each of which must fail and leave no table. The Verilog model's specify values are compared with the Liberty entries they name. The supply energy of a 100 fF capacitor charged through a switch, with a standing leak beside it, is compared with C V\ :sup:`2` within 2%. The pulse generator's delays and pulse width at one table point are compared with the same point simulated by the ngspice program with its own measure lines, within 2% or 3 ps, on a netlist made from the cell's schematic, because `signoff` does not simulate the generator's tables again. The delays and widths of the two CK edges are taken in both orders, so that the greater delay and the narrower width are picked either way.
+tests/test_char_search.py, test_char_waves.py, test_char_tables.py, test_char_criteria.py, test_char_liberty.py, test_char_ngspice.py, test_char_pulse.py, test_char_clocked.py and test_char_capture.py test the characteriser. They cover a search boundary just inside and just outside its window, the pick of the least and the greatest in both orders, a push-out of 9.9% and of 10.1%, a node that moves by 9.9% and by 10.1% of the swing, a pulse that peaks at 94% and at 96% of VDD, the latest arrival of a sweep with its rows in both orders, a sweep with no flat part and a sweep with a garbled delay, a delay with the data well ahead just past 2% of the D to output arc in both orders, a setup race judged against the unequal delays of both values, a race that starts before the latch has settled, the 10% settling bar and the run budget just past their limits, a missing netlist, a missing vector, an output that never switches and a garbled deck or Liberty file, each of which must fail and leave no table. The Verilog model's specify values are compared with the Liberty entries they name. The supply energy of a 100 fF capacitor charged through a switch, with a standing leak beside it, is compared with C V\ :sup:`2` within 2%. The pulse generator's delays and pulse width at one table point are compared with the same point simulated by the ngspice program with its own measure lines, within 2% or 3 ps, on a netlist made from the cell's schematic, because `signoff` does not simulate the generator's tables again. The delays and widths of the two CK edges are taken in both orders, so that the greater delay and the narrower width are picked either way.

@@ -39,7 +39,7 @@ Findings of the first review
      - No limit judged the chain, the pulse width or the skew.
      - high
      - The locked specification holds the rows chain, pulse_margin, pulse_skew and unlisted_pairs.
-     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 34.3% at tt and 51.3% at ss, and pulse_skew with 21.9 ps at tt and 24.1 ps at ss in `signoff sim` of 2026-12-21, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
+     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 34.3% at tt and 51.7% at ss, and pulse_skew with 21.9 ps at tt and 24.1 ps at ss in the `signoff run` of `make check` of 2026-12-21, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
    * - L2
      - Hits on nets outside a hand-written list, and hits just before a closing edge, flip ve_dicedfrbp_x1 unseen.
      - high
@@ -128,6 +128,14 @@ Cases of the review after the block landed
      - Each loop of ve_sehpl_x1 is closed only on itself, so a small hit on one loop leaves it wrong until the next write, and a second hit on m then flips the cell.
      - Each loop is restored from the cell's state by a scheme that does not carry a hit on m into both loops. The latent rows are gated at zero for ve_sehpl_x1, ve_sehpl_x2 and the DICE cells.
      - Each loop of ve_sehpl_x1 is closed through a guard gate fed by the other loop and mb, chosen over three other schemes on the schematic (doc/cells/ve_sehpl_x1.rst, Loop schemes). `make upset-report` of 2026-12-21 finds no latent flip at tt or ss, and latent_sehpl_x1 passes. The fault tests/faults/sehpl_loops_self_closed.patch gates each guard stack by its own loop and must fail latent_sehpl_x1 in every `signoff run`. ve_sehpl_x2 and the DICE cells are not built yet.
+   * - H2
+     - A setup taken at the last arrival that still captures right 1 ns after the edge lets a timer add the table's delay to a path whose latch resolves late. At review the characteriser gave a setup below a published table at every point of a 4 by 4 grid, by up to 143 ps at a 2.5 ns enable slew.
+     - Setup is the latest arrival with a right capture on every storage node and a delay from D at most 10% over its value with the data well ahead. Hold is the earliest change of D after the closing edge that moves no storage node and not the output by more than 10% of the swing.
+     - The characteriser takes both definitions (doc/characterisation.rst, Setup, hold and pulse width), and the setup sweep read at the same push-out agrees with the bisection within one step at tt and ss in `make liberty` of 2026-12-21. The new hold tables lie above the shortest hold at which `signoff` finds the cell working with no glitch, and its arcs items on hold stand open in signoff/pending. The chain of hk_regbank no longer meets its hold budget at the greatest hold entry, which stands open as library:block:hold_budget.
+   * - H3
+     - The narrowest passing pulse of min_pulse_width and of the pulse bench's least write search is made of two overlapping ramps that never reach the rail at slow slews, so it is not a pulse of its stated slew.
+     - Every candidate pulse reaches within 5% of the rail at its stated slew. The search starts at the least width that does, and a pulse short of that is refused.
+     - The least pulse search starts at 0.95 of the edge's full ramp and refuses a shorter pulse. At a CLK slew of 329 ps the least pulse of ve_latq_x1 at both corners and of ve_sehpl_x1 at tt is that width, 521.6 ps, in `make liberty` of 2026-12-21.
 
-The other cases of that review, on the characteriser's constraints and the block's timing, are not answered yet.
+The cases of that review on the block's timing are not answered yet.
 

@@ -42,7 +42,7 @@ The bench then finds the least CLK pulse that writes ve_sehpl_x1 at that corner,
      - 20 to 80% time of the slower edge of the far-end CLK pulse, over both CK edges
      -
    * - least_write_ps
-     - least CLK pulse that writes both values into ve_sehpl_x1 at far_slew_ps, with every storage node settled
+     - least CLK pulse that writes both values into ve_sehpl_x1 at far_slew_ps, with every storage node settled, among pulses that reach within 5% of the rail at that slew
      -
    * - margin_pct
      - 100 (width_ps / least_write_ps - 1)

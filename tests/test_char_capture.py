@@ -23,7 +23,7 @@ def race(tmp_path, netlist):
     latch = Latch(bench)
     verdicts, waves, marks = latch.probe([("hold", latch.racer(("hold", 0), GAP, DATA_SLEW, CLOCK_SLEW))])
     bench.session.close()
-    check, kept, _ = marks["hold"]
+    check, kept = marks["hold"].check, marks["hold"].expected
     return bench, verdicts, waves, check, bench.expected(kept), kept
 
 

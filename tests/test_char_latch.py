@@ -1,6 +1,13 @@
+from types import SimpleNamespace
+
+import numpy
 import pytest
 
-from vettedlatch.char.latch import RESOLUTION, Latch
+from vettedlatch.char.bench import BenchError, settled
+from vettedlatch.char.criteria import full_width
+from vettedlatch.char.latch import RESOLUTION, Latch, Mark
+from vettedlatch.char.trial import ramp
+from vettedlatch.char.waves import Waves
 
 
 class Stub(Latch):
@@ -16,9 +23,13 @@ class Stub(Latch):
     def racer(self, key, gap, data_slew, clock_slew):
         return key, gap
 
-    def probe(self, blocks):
+    def probe(self, blocks, judge=None):
         self.transients += 1
         return {key: built[1] >= self.boundaries[key] for key, built in blocks}, None, None
+
+    def ahead(self, data_slew, clock_slew):
+        self.transients += 1
+        return {1: 100e-12, 0: 110e-12}
 
 
 @pytest.mark.parametrize("boundaries", [{1: 61e-12, 0: 44e-12}, {1: 44e-12, 0: 61e-12}])
@@ -31,15 +42,89 @@ def test_pulse_width_is_the_greater_of_both_writes_plus_a_step(boundaries):
 def test_constraints_hold_each_least_passing_value_plus_a_step():
     boundaries = {("setup", 1): 52e-12, ("setup", 0): 54e-12, ("hold", 1): -46e-12, ("hold", 0): -48e-12}
     stub = Stub(boundaries)
-    values, calls = stub.constraints(18.6e-12, 18.6e-12, {})
+    values, ahead, calls = stub.constraints(18.6e-12, 18.6e-12, {})
     for key, boundary in boundaries.items():
         assert boundary + RESOLUTION <= values[key] <= boundary + 2 * RESOLUTION
+    assert ahead == {1: 100e-12, 0: 110e-12}
     assert calls == stub.transients
 
 
 def test_a_seed_from_the_neighbour_costs_fewer_transients():
     boundaries = {("setup", 1): 152e-12, ("setup", 0): 154e-12, ("hold", 1): -146e-12, ("hold", 0): -148e-12}
-    _, cold = Stub(boundaries).constraints(0.5e-9, 18.6e-12, {})
+    _, _, cold = Stub(boundaries).constraints(0.5e-9, 18.6e-12, {})
     seeds = {key: value + 3e-12 for key, value in boundaries.items()}
-    _, warm = Stub(boundaries).constraints(0.5e-9, 18.6e-12, seeds)
+    _, _, warm = Stub(boundaries).constraints(0.5e-9, 18.6e-12, seeds)
     assert warm < cold
+
+
+@pytest.mark.parametrize("boundaries", [{1: 400e-12, 0: 300e-12}, {1: 300e-12, 0: 400e-12}])
+def test_a_write_below_the_least_full_width_takes_that_width_and_no_step(boundaries):
+    slew = 0.3294e-9
+    width, calls = Stub(boundaries).pulse_width(slew, 100e-12)
+    assert width == full_width(ramp(slew))
+    assert calls == 1
+
+
+@pytest.mark.parametrize("boundaries", [{1: 531e-12, 0: 300e-12}, {1: 300e-12, 0: 531e-12}])
+def test_a_write_just_above_the_least_full_width_is_bisected(boundaries):
+    width, _ = Stub(boundaries).pulse_width(0.3294e-9, 100e-12)
+    assert 531e-12 + RESOLUTION <= width <= 531e-12 + 2 * RESOLUTION
+
+
+VDD = 1.2
+
+
+class Waved(Latch):
+    """A latch whose transient is a given set of waves, judged by the characteriser's own code."""
+
+    def __init__(self, waves):
+        self.waves = waves
+        self.output = "q"
+        self.light = 1e-15
+        self.bench = SimpleNamespace(vdd=VDD, nodes=["xdut.b"], cell=SimpleNamespace(name="case", timing=SimpleNamespace(output_inverted=False)))
+        self.bench.holds = lambda waves, time, stored: settled(waves, time, {"q": stored, "xdut.b": stored}, VDD)
+
+    def probe(self, blocks, judge=None):
+        return Latch.probe(self, blocks, judge)
+
+    def start(self, data, open_):
+        return None
+
+
+def rising_at(time, points=401, stop=2e-9):
+    """Output and node b rising together at time, from 0 to VDD within 10 ps."""
+    grid = numpy.linspace(0, stop, points)
+    level = numpy.clip((grid - time) / 10e-12 + 0.5, 0, 1) * VDD
+    return Waves(grid, {"q": level, "xdut.b": level})
+
+
+def run_of(latch, waves):
+    latch.bench.run = lambda trial, load, stop: waves
+    return latch
+
+
+@pytest.mark.parametrize("value, references, passes", [(1, {1: 100e-12, 0: 200e-12}, False), (1, {1: 200e-12, 0: 100e-12}, True)])
+def test_a_setup_race_is_judged_against_the_delay_of_its_own_value(value, references, passes):
+    waves = rising_at(0.65e-9)
+    latch = run_of(Waved(waves), waves)
+    mark = Mark(1.8e-9, value, 0.5e-9, 0.4e-9, 0)
+    assert latch.judge(waves, ("setup", value), mark, references, 18.6e-12) is passes
+
+
+@pytest.mark.parametrize("bump, passes", [(0.099, True), (0.101, False)])
+def test_a_hold_race_fails_on_a_node_that_moves_past_the_bar_and_recovers(bump, passes):
+    grid = numpy.linspace(0, 2e-9, 401)
+    node = numpy.where(numpy.abs(grid - 1e-9) < 20e-12, bump * VDD, 0.0)
+    waves = Waves(grid, {"q": numpy.zeros_like(grid), "xdut.b": node})
+    latch = run_of(Waved(waves), waves)
+    assert latch.judge(waves, ("hold", 0), Mark(1.8e-9, 0, 0.9e-9, 0.8e-9, 0), {}, 18.6e-12) is passes
+
+
+def test_a_race_that_starts_before_the_latch_has_settled_fails():
+    waves = rising_at(0.65e-9)
+    latch = run_of(Waved(waves), waves)
+    settled_start = Mark(1.8e-9, 1, 0.7e-9, 0.6e-9, 0)
+    assert latch.probe([("setup", lambda trial, time: settled_start)])[0] == {"setup": True}
+    early = settled_start._replace(start=0.65e-9)
+    with pytest.raises(BenchError, match="had not settled"):
+        latch.probe([("setup", lambda trial, time: early)])

@@ -1,6 +1,6 @@
 import pytest
 
-from vettedlatch.char.search import SearchError, drive, least_passing
+from vettedlatch.char.search import SearchError, drive, least_passing, least_passing_from
 
 RESOLUTION = 2e-12
 
@@ -57,3 +57,21 @@ def test_a_probe_that_drops_a_verdict_fails():
 def test_guess_outside_the_window_is_refused():
     with pytest.raises(SearchError):
         run(0.0, guess=2e-9)
+
+
+def floor_run(search, boundary):
+    return drive({"only": search}, lambda asked: {key: value >= boundary for key, value in asked.items()})[0]["only"]
+
+
+@pytest.mark.parametrize("boundary", [10e-12, 10.5e-12, 37e-12, 200e-12])
+def test_search_from_the_floor_returns_the_floor_or_a_passing_value_within_resolution(boundary):
+    found = floor_run(least_passing_from(10e-12, 30e-12, 20e-12, RESOLUTION, 3e-9), boundary)
+    if boundary <= 10e-12:
+        assert found == 10e-12
+    else:
+        assert boundary <= found <= boundary + 2e-12
+
+
+def test_search_from_the_floor_with_nothing_passing_is_undecided():
+    with pytest.raises(SearchError, match="nothing passes"):
+        floor_run(least_passing_from(10e-12, 30e-12, 20e-12, RESOLUTION, 1e-9), 1.1e-9)

@@ -2,34 +2,65 @@ import pytest
 
 from vettedlatch.char.bench import settled
 from vettedlatch.char.run import CharacterisationError, within_budget
-from vettedlatch.char.tables import check_sweep, kinds_mean, lef_area, swept_setup
+from vettedlatch.char.tables import check_ahead, check_sweep, kinds_mean, lef_area, swept_setup
 from vettedlatch.char.waves import Waves
 
 VDD = 1.2
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
-def rows(boundary, first=-20e-12, last=60e-12, step=5e-12):
+def rows(boundary, first=-20e-12, last=60e-12, step=5e-12, delay=100e-12):
     count = round((last - first) / step)
-    return [{"gap": first + k * step, "written_1": first + k * step >= boundary, "written_0": first + k * step >= boundary} for k in range(count + 1)]
+    found = []
+    for k in range(count + 1):
+        gap = first + k * step
+        written = gap >= boundary
+        found.append({"gap": gap, "written_1": written, "written_0": written,
+                      "delay_1": delay if written else None, "delay_0": delay if written else None})
+    return found
 
 
 def test_swept_setup_is_the_least_gap_of_the_passing_tail():
-    assert swept_setup(rows(12e-12), 1) == pytest.approx(15e-12)
-    assert swept_setup(list(reversed(rows(12e-12))), 1) == pytest.approx(15e-12)
+    assert swept_setup(rows(12e-12), 1) == (pytest.approx(15e-12), pytest.approx(100e-12))
+    assert swept_setup(list(reversed(rows(12e-12))), 1) == (pytest.approx(15e-12), pytest.approx(100e-12))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("push, setup", [(1.099, 15e-12), (1.101, 20e-12)])
+def test_swept_setup_leaves_out_a_write_pushed_out_past_the_bar(order, push, setup):
+    found = rows(12e-12)
+    found[7]["delay_1"] = push * 100e-12
+    assert swept_setup(found[::order], 1)[0] == pytest.approx(setup)
 
 
 def test_a_lone_pass_below_a_failure_is_not_the_setup():
     found = rows(30e-12)
-    found[2]["written_1"] = True
-    assert swept_setup(found, 1) == pytest.approx(30e-12)
+    found[2]["written_1"], found[2]["delay_1"] = True, 100e-12
+    assert swept_setup(found, 1)[0] == pytest.approx(30e-12)
 
 
 def test_sweep_that_never_writes_or_always_writes_fails():
-    with pytest.raises(CharacterisationError, match="never writes"):
+    with pytest.raises(CharacterisationError, match="does not write at its earliest arrival"):
         swept_setup(rows(1e-9), 0)
-    with pytest.raises(CharacterisationError, match="already at its least gap"):
+    with pytest.raises(CharacterisationError, match="brackets nothing"):
         swept_setup(rows(-1e-9), 0)
+
+
+def test_sweep_with_no_flat_part_fails():
+    found = rows(12e-12)
+    for index, row in enumerate(found):
+        if row["written_0"]:
+            row["delay_0"] = 200e-12 - index * 5e-12
+    with pytest.raises(CharacterisationError, match="no flat part"):
+        swept_setup(found, 0)
+
+
+@pytest.mark.parametrize("garbled", [None, "100e-12", float("nan")])
+def test_sweep_with_a_garbled_delay_fails(garbled):
+    found = rows(12e-12)
+    found[9]["delay_0"] = garbled
+    with pytest.raises(CharacterisationError, match="no finite delay"):
+        swept_setup(found, 0)
 
 
 def test_sweep_row_without_a_verdict_fails():
@@ -86,3 +117,14 @@ def test_lef_without_a_size_fails(tmp_path):
         lef_area(tmp_path / "absent.lef")
     path.write_text("MACRO cell\n  SIZE 4.8 BY 3.78 ;\nEND cell\n")
     assert lef_area(path) == pytest.approx(18.144)
+
+
+@pytest.mark.parametrize("ahead, transparent", [(100e-12, 102e-12), (102e-12, 100e-12), (500e-12, 510e-12), (510e-12, 500e-12)])
+def test_delay_with_the_data_well_ahead_agrees_with_the_arc_within_the_bar(ahead, transparent):
+    check_ahead(ahead, transparent, "case")
+
+
+@pytest.mark.parametrize("ahead, transparent", [(100e-12, 102.1e-12), (102.1e-12, 100e-12), (500e-12, 510.3e-12), (510.3e-12, 500e-12)])
+def test_delay_with_the_data_well_ahead_just_past_the_bar_fails(ahead, transparent):
+    with pytest.raises(CharacterisationError, match="differ by more than"):
+        check_ahead(ahead, transparent, "case")

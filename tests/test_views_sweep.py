@@ -15,6 +15,7 @@ def result(boundary):
     return {
         "sweep": rows,
         "swept_setup": {"1": boundary, "0": boundary},
+        "swept_flat": {"1": 1e-10, "0": 1.1e-10},
         "constraints": {"setup_1": [[boundary + 2e-12]], "setup_0": [[boundary + 3e-12]]},
         "pulse_slews": [18.6e-12],
         "constraint_slews": [18.6e-12],
@@ -61,7 +62,7 @@ def clocked_result(latest):
         written = arrival <= latest
         delay = 4e-10 if written else None
         rows.append({"arrival": arrival, "written_1": written, "delay_1": delay, "clock_1": delay, "written_0": written, "delay_0": delay, "clock_0": delay})
-    return {"rows": rows, "latest": {"1": latest, "0": latest}, "generator": "ve_pulsegen_x1"}
+    return {"rows": rows, "latest": {"1": latest, "0": latest}, "flat": {"1": 4e-10, "0": 4e-10}, "generator": "ve_pulsegen_x1"}
 
 
 def clocked_folder(tmp_path, latest, closing):

@@ -109,7 +109,7 @@ Timing
 
 The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_ss.lib hold the full tables, which `signoff run` simulates again in its logic and arcs checks. The latch is transparent while CLK is high, Q follows D, and Q holds from the falling edge of CLK. Setup and hold are stated against that falling edge. The table below compares the first index point of each table, a slew of 18.6 ps and a load of 1 fF, with the kit's sg13g2_dlhq_1 at the same point of its typical Liberty file.
 
-.. list-table:: ve_latq_x1 from `make liberty` of 2026-12-19, against sg13g2_dlhq_1 in sg13g2_stdcell_typ_1p20V_25C
+.. list-table:: ve_latq_x1 from `make liberty` of 2026-12-21, against sg13g2_dlhq_1 in sg13g2_stdcell_typ_1p20V_25C
    :header-rows: 1
 
    * - figure
@@ -125,16 +125,16 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - 159.1, 153.8
      - 150.5, 160.6
    * - setup of a rising and a falling D (ps)
-     - 52.0, 53.6
-     - 78.6, 81.7
+     - 64.5, 67.6
+     - 106.7, 108.2
      - 102.7, 46.5
    * - hold of a rising and a falling D (ps)
-     - -46.4, -48.0
-     - -73.0, -76.1
+     - 0.4, -2.7
+     - -2.7, -7.4
      - -95.4, -36.7
-   * - least CLK pulse (ps)
-     - 58.3
-     - 87.0
+   * - least CLK pulse at CLK slews of 18.6, 174 and 329 ps (ps)
+     - 58.3, 275.5, 521.6
+     - 87.0, 275.5, 521.6
      - 79.8
    * - capacitance of D, CLK and CLKB (fF)
      - 3.75, 1.75, 2.04
@@ -151,11 +151,13 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
 
 ve_latq_x1 takes CLKB from outside, where sg13g2_dlhq_1 makes its own clock complement, so it has fewer devices and a shorter clock path. D sees the whole of node b while the latch is open, which is why its capacitance is larger.
 
+Setup, hold and the least pulse follow the definitions of the characterisation chapter. In the setup sweep of `make liberty` of 2026-12-21 at tt, a rising D that arrives 50 ps before the closing edge is still stored, but Q then rises 212 ps after D, against 93 ps with the data well ahead. The delay stays within 10% of that from 65 ps, which is the setup. D reaches node b through TG1 alone, so b follows any change of D while CLK is high, and the hold is the time after the closing edge from which a change of D no longer moves b by 10% of the swing. It is near zero at a fast D. A slow D starts to move half its ramp before its 50% crossing, so the hold grows with the D slew, to 1.67 ns at a D slew of 2.5 ns at tt. In sg13g2_dlhq_1 D passes an inverter and a clocked inverter of the kit's netlist before it reaches the storage node, and its Liberty states a negative hold. At CLK slews of 174 and 329 ps the least pulse is the least width that reaches within 5% of the rail, 0.95 of the edge's full ramp, and every such pulse writes the latch.
+
 .. include:: ve_latq_x1_setup.inc
 
 .. figure:: ve_latq_x1_setup.svg
 
-   D to Q delay of ve_latq_x1 against the arrival of D before the falling edge of CLK, at tt and ss, from the setup sweep of `make liberty`. A curve ends at the last arrival that still writes the value.
+   D to Q delay of ve_latq_x1 against the arrival of D before the falling edge of CLK, at tt and ss, from the setup sweep of `make liberty` of 2026-12-21. A curve ends at the last arrival that still writes the value.
 
 Layout
 ------

@@ -116,7 +116,7 @@ Pulse bench
 
 The pulse bench, described in the chapter on hardening benches, drives sixteen extracted ve_sehpl_x1 through 550 um of wire on each output.
 
-.. list-table:: Pulse bench in `signoff sim` of 2026-12-21
+.. list-table:: Pulse bench in the `signoff run` of `make check` of 2026-12-21
    :header-rows: 1
 
    * - figure
@@ -132,12 +132,12 @@ The pulse bench, described in the chapter on hardening benches, drives sixteen e
      - 273.0
      - 300, the max_transition of the latches' pulse pins
    * - least write pulse of ve_sehpl_x1 at that slew (ps)
-     - 377
-     - 559.5
+     - 377.0
+     - 558.1
      -
    * - margin_pct (%)
      - 34.3
-     - 51.3
+     - 51.7
      - at least 20
    * - opening skew (ps)
      - 13.2

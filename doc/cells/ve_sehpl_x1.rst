@@ -173,16 +173,16 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - 898.7, 706.2
      - 150.5, 160.6
    * - setup of a rising and a falling D (ps)
-     - 267.6, 298.9
-     - 462.9, 486.4
+     - 328.6, 337.9
+     - 544.2, 550.4
      - 102.7, 46.5
    * - hold of a rising and a falling D (ps)
-     - -258.9, -293.3
-     - -393.3, -471.4
+     - -4.2, -26.1
+     - 14.5, -35.5
      - -95.4, -36.7
    * - least CLK pulse at CLK slews of 18.6, 174 and 329 ps (ps)
-     - 269.5, 342.8, 463.5
-     - 438.3, 492.8, 601.0
+     - 269.5, 342.5, 521.6
+     - 435.8, 492.8, 601.1
      - 79.8
    * - capacitance of D, CLK and CLKB (fF)
      - 3.33, 6.01, 5.79
@@ -190,20 +190,20 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - 2.28, 2.28 on GATE
    * - mean leakage (pW)
      - 376
-     - 1783
+     - 1782
      - 369
    * - area (um2)
      - 59.88
      - 59.88
      - 30.84
 
-The output is Q_N, so a rising D gives a falling output. Against the first drawing, whose loops were closed on themselves, the guard gates and their wiring add 6.6% and 7.0% to the delay from D at tt, which was 551.3 and 461.1 ps. The delay from D holds the filtered path, whose TG2 and Schmitt trigger add their delay on purpose, so that a data glitch shorter than that delay never reaches the C-element. Setup and hold both cover the filtered path up to c2. When the pulse closes, a loop whose guard gate sees the other loop and mb agree is driven to their value, so a D that has reached b1 but not yet c2 is driven back out of loop 1 after the closing edge. The setup therefore lasts until c2 has taken the new value, some 100 ps longer for a rising D than with the loops closed on themselves. For the same reason a D that changes again a little before the closing edge is still captured from the filtered path, and the hold is negative by about as much. The least write pulse grows with the CLK slew, since a slow edge leaves the transmission gates fully on for less of the pulse. ve_pulsegen_x1 is sized so that its far-end pulse exceeds that least pulse, and the pulse bench states by how much.
+The output is Q_N, so a rising D gives a falling output. Against the first drawing, whose loops were closed on themselves, the guard gates and their wiring add 6.6% and 7.0% to the delay from D at tt, which was 551.3 and 461.1 ps. The delay from D holds the filtered path, whose TG2 and Schmitt trigger add their delay on purpose, so that a data glitch shorter than that delay never reaches the C-element. Setup and hold follow the definitions of the characterisation chapter. The setup covers the filtered path up to c2. When the pulse closes, a loop whose guard gate sees the other loop and mb agree is driven to their value, so a D that has reached b1 but not yet c2 is driven back out of loop 1 after the closing edge. In the setup sweep of `make liberty` of 2026-12-21 at tt, a rising D that arrives 265 ps before the closing edge is still stored, but Q_N then falls 1176 ps after D, against 492 ps with the data well ahead. The delay stays within 10% of that from 330 ps, which is the setup. The hold is set by the normal path. TG1 passes a change of D onto b1 well ahead of the filtered path, so a D that changes before the closing edge moves b1 by more than 10% of the swing, even where the filtered path has not taken the change and the stored value stays. The hold is therefore near zero at a fast D, and grows with the D slew as the change starts earlier. The least write pulse grows with the CLK slew, since a slow edge leaves the transmission gates fully on for less of the pulse. At a CLK slew of 329 ps and tt it is the least width that reaches within 5% of the rail, 0.95 of the edge's full ramp. ve_pulsegen_x1 is sized so that its far-end pulse exceeds that least pulse, and the pulse bench states by how much.
 
 .. include:: ve_sehpl_x1_setup.inc
 
 .. figure:: ve_sehpl_x1_setup.svg
 
-   D to output delay of ve_sehpl_x1 against the arrival of D before the falling edge of CLK, at tt and ss, from the setup sweep of `make liberty`. A curve ends at the last arrival that still writes the value.
+   D to output delay of ve_sehpl_x1 against the arrival of D before the falling edge of CLK, at tt and ss, from the setup sweep of `make liberty` of 2026-12-21. A curve ends at the last arrival that still writes the value.
 
 Setup against CK
 ----------------
@@ -214,9 +214,9 @@ In a block the latch is written by ve_pulsegen_x1, so what a user times is the a
 
 .. figure:: ve_sehpl_x1_clock.svg
 
-   D to output delay of ve_sehpl_x1 driven by ve_pulsegen_x1, against the arrival of D after the CK edge, at tt and ss. A curve ends at the last arrival that still writes the value.
+   D to output delay of ve_sehpl_x1 driven by ve_pulsegen_x1, against the arrival of D after the CK edge, at tt and ss, from `make clock-report` of 2026-12-21. A curve ends at the last arrival that still writes the value.
 
-D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge. The latest arrival agrees with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point within 14 ps in `make clock-report` of 2026-12-21, and vettedlatch.views.sweep refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
+D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge, and the latest arrival is the last one whose delay stays within 10% of the flat part's, the setup definition of the characterisation chapter. It agrees with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point within 17 ps in `make clock-report` of 2026-12-21, and vettedlatch.views.sweep refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
 
 Layout
 ------

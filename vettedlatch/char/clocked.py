@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cell as cells
+from . import criteria
 from .bench import BenchError, header, levels, ports, settled, source, window
 from .ngspice import Session
 from .run import CharacterisationError, save
@@ -73,21 +74,18 @@ class Pair:
 
 
 def latest_arrival(rows, value):
-    """Latest arrival of the sweep at which the value is written, at it and at every earlier arrival."""
-    ordered = sorted(rows, key=lambda row: row["arrival"])
-    key = f"written_{value}"
-    if not ordered or any(key not in row for row in ordered):
-        raise CharacterisationError(f"a row of the clocked sweep lacks {key}")
-    if not ordered[0][key]:
-        raise CharacterisationError(f"the clocked sweep does not write a {value} at its earliest arrival")
-    if ordered[-1][key]:
-        raise CharacterisationError(f"the clocked sweep writes a {value} at its latest arrival, so it brackets no setup")
-    latest = ordered[0]["arrival"]
-    for row in ordered:
-        if not row[key]:
-            break
-        latest = row["arrival"]
-    return latest
+    """Latest arrival of the sweep that writes the value within the push-out of the D to output delay in its flat part,
+    with every earlier arrival writing too. Returns the arrival and that delay."""
+    keys = (f"written_{value}", f"delay_{value}")
+    points = []
+    for row in rows:
+        if any(key not in row for key in (*keys, "arrival")):
+            raise CharacterisationError(f"a row of the clocked sweep lacks {' or '.join(key for key in (*keys, 'arrival') if key not in row)}")
+        points.append((row["arrival"], row[keys[0]], row[keys[1]]))
+    try:
+        return criteria.latest_arrival(points)
+    except criteria.CriterionError as error:
+        raise CharacterisationError(f"the clocked sweep of a {value}: {error}") from None
 
 
 def sweep(job):
@@ -100,7 +98,9 @@ def sweep(job):
     rows = [pair.point(job["first"] + index * STEP, slew) for index in range(count + 1)]
     runs = pair.session.runs
     pair.session.close()
-    return {"rows": rows, "runs": runs, "slew": slew, "latest": {str(value): latest_arrival(rows, value) for value in (1, 0)}}
+    found = {value: latest_arrival(rows, value) for value in (1, 0)}
+    return {"rows": rows, "runs": runs, "slew": slew, "latest": {str(value): latest for value, (latest, _) in found.items()},
+            "flat": {str(value): flat for value, (_, flat) in found.items()}}
 
 
 def main(argv=None):

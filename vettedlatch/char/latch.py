@@ -1,6 +1,9 @@
+from typing import NamedTuple
+
 from .bench import BenchError, window
-from .search import drive, least_passing
-from .trial import Trial
+from .criteria import CriterionError, full_width, moved, pushed_out, reaches_rail
+from .search import drive, least_passing, least_passing_from
+from .trial import Trial, ramp
 from .waves import MeasureError
 
 QUICK = 50e-12
@@ -8,6 +11,17 @@ GAP = 0.5e-9
 LEAD = 0.1e-9
 CHECK = 1.0e-9
 RESOLUTION = 2e-12
+
+
+class Mark(NamedTuple):
+    """Where a race or a pulse is judged: its check time and the value stored then, D's 50% time, and the start of
+    its first edge with the value stored before it."""
+
+    check: float
+    expected: int
+    data_time: float
+    start: float
+    before: int
 
 
 class Latch:
@@ -117,16 +131,16 @@ class Latch:
         return edges
 
     def reopen(self, trial, time, data):
-        """Opens the latch with D at data, so that it stores data whatever came before."""
+        """Opens the latch with D at data, and waits until it has settled at data whatever came before."""
         quick = window(QUICK)
         if trial.levels[self.data] != data:
             time = trial.edge(self.data, time + quick, QUICK) + quick
         if not trial.levels[self.enable]:
             time = trial.edge(self.clock, time + quick, QUICK) + quick
-        return time + GAP
+        return time + max(GAP, self.bench.settle(self.light))
 
     def race(self, trial, time, kind, value, gap, data_slew, clock_slew):
-        """One setup or hold race that writes or keeps value. Returns (time of the check, stored value expected)."""
+        """One setup or hold race that writes or keeps value, and where it is judged."""
         old = 1 - value
         time = self.reopen(trial, time, old)
         data_half, clock_half = window(data_slew), window(clock_slew)
@@ -138,34 +152,87 @@ class Latch:
         trial.edge(self.data, data_time, data_slew)
         trial.edge(self.clock, clock_time, clock_slew)
         check = max(data_time + data_half, clock_time + clock_half) + self.check
-        return check, expected, data_time
+        return Mark(check, expected, data_time, min(data_time - data_half, clock_time - clock_half), old)
 
     def pulse(self, trial, time, value, width, clock_slew):
-        """A pulse of the given 50% width that must write value over its opposite."""
+        """A pulse of the given 50% width that must write value over its opposite.
+
+        A pulse whose edges overlap so far that it stops short of the rail is not a pulse of its slew, and is refused.
+        """
         quick, half = window(QUICK), window(clock_slew)
         time = self.reopen(trial, time, 1 - value)
         time = trial.edge(self.clock, time + quick, QUICK) + quick + GAP
         time = trial.edge(self.data, time + quick, QUICK) + quick + GAP
         opening = trial.edge(self.clock, time + half, clock_slew)
-        trial.edge(self.clock, opening + width, clock_slew)
-        return opening + width + half + self.check, value
+        closing = trial.edge(self.clock, opening + width, clock_slew)
+        stop = closing + half
+        for pin, high in ((self.enable, True), (self.complement, False)):
+            points = [point for point in trial.points(pin, self.bench.vdd, stop) if point[0] >= opening - half]
+            try:
+                full = reaches_rail(points, high, self.bench.vdd)
+            except CriterionError as error:
+                raise BenchError(f"the {pin} pulse of {width * 1e12:.4g} ps: {error}") from None
+            if not full:
+                raise BenchError(f"the {pin} pulse of {width * 1e12:.4g} ps at a slew of {clock_slew * 1e12:.4g} ps "
+                                 "stops short of the rail, so it is refused as a point")
+        return Mark(stop + self.check, value, opening, opening - half, 1 - value)
 
-    def probe(self, blocks):
-        """Runs blocks [(key, builder)] in one transient. Each builder appends to the trial and returns (check, expected, ...).
+    def probe(self, blocks, judge=None):
+        """Runs blocks [(key, builder)] in one transient. Each builder appends to the trial and returns its Mark.
 
-        Returns the verdict of each block, the waves, and what each builder returned.
+        judge(waves, key, mark) gives each verdict, and a right capture at the check time is the default.
+        Returns the verdict of each block, the waves, and the mark of each block.
         """
         trial = self.start(0, 1)
         time, marks = LEAD, {}
         for key, build in blocks:
             marks[key] = build(trial, time)
-            time = marks[key][0]
+            time = marks[key].check
         waves = self.bench.run(trial, self.light, time + window(QUICK))
-        verdicts = {key: self.bench.holds(waves, mark[0], mark[1]) for key, mark in marks.items()}
+        for key, mark in marks.items():
+            if not self.bench.holds(waves, mark.start, mark.before):
+                raise BenchError(f"{self.bench.cell.name} had not settled at {mark.before} when the race {key} started")
+        if judge is None:
+            verdicts = {key: self.bench.holds(waves, mark.check, mark.expected) for key, mark in marks.items()}
+        else:
+            verdicts = {key: judge(waves, key, mark) for key, mark in marks.items()}
         return verdicts, waves, marks
 
+    def output_delay(self, waves, mark, data_slew):
+        """D to output delay of a race that wrote mark.expected."""
+        rising = bool(mark.expected ^ self.bench.cell.timing.output_inverted)
+        try:
+            middle = waves.crossing(self.output, self.bench.vdd / 2, rising, mark.data_time - window(data_slew), mark.check)
+        except MeasureError as error:
+            raise BenchError(f"a write of {mark.expected} left the output without an edge: {error}") from None
+        return middle - mark.data_time
+
+    def ahead(self, data_slew, clock_slew):
+        """D to output delay of each value with the data well ahead, when the output has settled before CLK starts to close."""
+        gap = window(data_slew) + window(clock_slew) + self.bench.settle(self.light)
+        blocks = [(value, self.racer(("setup", value), gap, data_slew, clock_slew)) for value in (1, 0)]
+        verdicts, waves, marks = self.probe(blocks)
+        for value, written in verdicts.items():
+            if not written:
+                raise BenchError(f"{self.bench.cell.name} does not write a {value} with D {gap * 1e12:.4g} ps ahead of the closing edge")
+        return {value: self.output_delay(waves, marks[value], data_slew) for value in (1, 0)}
+
+    def judge(self, waves, key, mark, references, data_slew):
+        """A setup race passes on a right capture within the push-out of the delay with the data well ahead, and a hold
+        race when no storage node and not the output moved by more than the movement bar from its start to its check."""
+        kind, value = key
+        if not self.bench.holds(waves, mark.check, mark.expected):
+            return False
+        if kind == "setup":
+            return not pushed_out(self.output_delay(waves, mark, data_slew), references[value])
+        return not moved(waves, [self.output, *self.bench.nodes], mark.start, mark.check, self.bench.vdd)
+
     def constraints(self, data_slew, clock_slew, guesses):
-        """Setup and hold of a 0 to 1 and a 1 to 0 change of D against the closing edge, in lockstep."""
+        """Setup and hold of a 0 to 1 and a 1 to 0 change of D against the closing edge, in lockstep.
+
+        Returns the constraints, the delays with the data well ahead and the number of transients.
+        """
+        references = self.ahead(data_slew, clock_slew)
         kinds = [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)]
         searches = {}
         for kind, value in kinds:
@@ -175,24 +242,29 @@ class Latch:
 
         def probe(asked):
             blocks = [(key, self.racer(key, gap, data_slew, clock_slew)) for key, gap in asked.items()]
-            return self.probe(blocks)[0]
+            return self.probe(blocks, lambda waves, key, mark: self.judge(waves, key, mark, references, data_slew))[0]
 
         results, calls = drive(searches, probe)
-        return {key: value + RESOLUTION for key, value in results.items()}, calls
+        return {key: value + RESOLUTION for key, value in results.items()}, references, calls + 1
 
     def racer(self, key, gap, data_slew, clock_slew):
         kind, value = key
         return lambda trial, time: self.race(trial, time, kind, value, gap, data_slew, clock_slew)
 
     def pulse_width(self, clock_slew, guess):
-        searches = {value: least_passing(guess, 20e-12, RESOLUTION, 1e-12, 3e-9) for value in (1, 0)}
+        """Least pulse that writes both values, starting at the least width that reaches the rail at this slew.
+
+        The passing end of a bisection gets one further step, and the least full width, where it passes, none.
+        """
+        floor = full_width(ramp(clock_slew))
+        searches = {value: least_passing_from(floor, min(max(guess, floor), 3e-9), 20e-12, RESOLUTION, 3e-9) for value in (1, 0)}
 
         def probe(asked):
             blocks = [(value, self.pulser(value, width, clock_slew)) for value, width in asked.items()]
             return self.probe(blocks)[0]
 
         results, calls = drive(searches, probe)
-        return max(results.values()) + RESOLUTION, calls
+        return max(width if width == floor else width + RESOLUTION for width in results.values()), calls
 
     def pulser(self, value, width, clock_slew):
         return lambda trial, time: self.pulse(trial, time, value, width, clock_slew)
@@ -207,13 +279,10 @@ class Latch:
             passed, waves, marks = self.probe(blocks)
             row = {"gap": gap}
             for value in (1, 0):
-                check, _, data_time = marks[value]
                 row[f"written_{value}"] = passed[value]
                 try:
-                    middle = waves.crossing(self.output, self.bench.vdd / 2, bool(value ^ self.bench.cell.timing.output_inverted),
-                                            data_time - window(data_slew), check)
-                    row[f"delay_{value}"] = middle - data_time
-                except MeasureError:
+                    row[f"delay_{value}"] = self.output_delay(waves, marks[value], data_slew)
+                except BenchError:
                     row[f"delay_{value}"] = None
             rows.append(row)
         return rows, count + 1

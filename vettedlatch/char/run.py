@@ -76,9 +76,10 @@ def work(job):
     elif job["kind"] == "constraints":
         guesses, points = {}, []
         for clock_slew in timing.pulse_slews:
-            values, _ = latch.constraints(job["slew"], clock_slew, guesses)
+            values, ahead, _ = latch.constraints(job["slew"], clock_slew, guesses)
             guesses = values
-            points.append({f"{kind}_{value}": time for (kind, value), time in values.items()})
+            point = {f"{kind}_{value}": time for (kind, value), time in values.items()}
+            points.append(point | {f"ahead_{value}": delay for value, delay in ahead.items()})
         result["points"] = points
     elif job["kind"] == "pulse":
         guess, points = DEFAULT_PULSE_GUESS, []

@@ -1,9 +1,12 @@
 import re
 from pathlib import Path
 
+from .criteria import CriterionError, latest_arrival
 from .run import CharacterisationError, within_budget
 
 SWEEP_STEP = 5e-12
+AHEAD_SHARE = 0.02
+AHEAD_FLOOR = 2e-12
 
 
 def lef_area(path):
@@ -56,22 +59,26 @@ def quiet_energy(edges, pin, edge):
     raise CharacterisationError(f"no {edge} of {pin} without an output edge was measured")
 
 
+def sweep_points(rows, value, position):
+    """(arrival, written, delay) of each row of a sweep, for the criteria's reading."""
+    keys = (f"written_{value}", f"delay_{value}")
+    points = []
+    for row in rows:
+        if any(key not in row for key in (*keys, position)):
+            raise CharacterisationError(f"a row of the sweep lacks {' or '.join(key for key in (*keys, position) if key not in row)}")
+        points.append((row[position], row[keys[0]], row[keys[1]]))
+    return points
+
+
 def swept_setup(rows, value):
-    """Least gap of the sweep at which the value is written, at it and at every greater gap."""
-    ordered = sorted(rows, key=lambda row: row["gap"])
-    key = f"written_{value}"
-    if any(key not in row for row in ordered):
-        raise CharacterisationError(f"a row of the sweep lacks {key}")
-    if not ordered or not ordered[-1][key]:
-        raise CharacterisationError(f"the sweep never writes a {value} at its greatest gap")
-    if ordered[0][key]:
-        raise CharacterisationError(f"the sweep writes a {value} already at its least gap, so it brackets no setup")
-    least = ordered[-1]["gap"]
-    for row in reversed(ordered):
-        if not row[key]:
-            break
-        least = row["gap"]
-    return least
+    """Least gap of the sweep that writes the value within the push-out of the delay with the data well ahead,
+    with every greater gap writing too. Returns the gap and that delay."""
+    points = [(-gap, written, delay) for gap, written, delay in sweep_points(rows, value, "gap")]
+    try:
+        latest, reference = latest_arrival(points)
+    except CriterionError as error:
+        raise CharacterisationError(f"the setup sweep of a {value}: {error}") from None
+    return -latest, reference
 
 
 def check_sweep(swept, bisected, step=SWEEP_STEP):
@@ -79,6 +86,13 @@ def check_sweep(swept, bisected, step=SWEEP_STEP):
         raise CharacterisationError(
             f"the swept setup {swept * 1e12:.4g} ps and the bisected one {bisected * 1e12:.4g} ps differ by more than {step * 1e12:g} ps"
         )
+
+
+def check_ahead(ahead, transparent, what, share=AHEAD_SHARE, floor=AHEAD_FLOOR):
+    """The delay with the data well ahead of the closing edge is the transparent D to output delay at the same slew and load."""
+    if abs(ahead - transparent) > max(share * transparent, floor) * (1 + 1e-6):
+        raise CharacterisationError(f"{what}: the delay with the data well ahead, {ahead * 1e12:.4g} ps, and the D to output arc, "
+                                    f"{transparent * 1e12:.4g} ps, differ by more than {share * 100:g}% or {floor * 1e12:g} ps")
 
 
 def worse(first, second):
@@ -165,9 +179,17 @@ def assemble(cell, corner, results, lef):
     }
     states = passive["states"]
     sweep = single(results, "sweep")["rows"]
-    swept = {value: swept_setup(sweep, value) for value in (1, 0)}
+    ahead = {key: grid(constraint_rows, key, shape_constraint) for key in ("ahead_1", "ahead_0")}
+    if abs(timing.data_slews[0] - timing.constraint_slews[0]) > 1e-15:
+        raise CharacterisationError(f"{cell.name}: the first D slew of the arcs and of the constraints differ, so the delay with the data well ahead has no arc to agree with")
+    swept, flat = {}, {}
     for value in (1, 0):
+        swept[value], flat[value] = swept_setup(sweep, value)
         check_sweep(swept[value], constraints[f"setup_{value}"][0][0])
+        edge = "rise" if value ^ timing.output_inverted else "fall"
+        transparent = arcs["data"][edge][0][0]
+        check_ahead(ahead[f"ahead_{value}"][0][0], transparent, f"{cell.name} writing {value} at {corner.name}")
+        check_ahead(flat[value], transparent, f"{cell.name} writing {value} at {corner.name} in the setup sweep")
     runs = within_budget(sum(result["runs"] for result in results), cell.name, corner.name)
     return {
         "name": cell.name,
@@ -185,5 +207,7 @@ def assemble(cell, corner, results, lef):
         "leakage": states,
         "sweep": sweep,
         "swept_setup": {str(value): time for value, time in swept.items()},
+        "swept_flat": {str(value): delay for value, delay in flat.items()},
+        "ahead": ahead,
         "runs": runs,
     }

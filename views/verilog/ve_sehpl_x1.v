@@ -17,8 +17,8 @@ module ve_sehpl_x1 (D, CLK, CLKB, Q_N);
     specify
         (D => Q_N) = (0.587678, 0.49343);
         (posedge CLK => (Q_N -: D)) = (0.558332, 0.436565);
-        $setuphold (negedge CLK, posedge D, 0.267625, -0.258937, notifier);
-        $setuphold (negedge CLK, negedge D, 0.298875, -0.293312, notifier);
+        $setuphold (negedge CLK, posedge D, 0.328562, -0.00425, notifier);
+        $setuphold (negedge CLK, negedge D, 0.337938, -0.026125, notifier);
         $width (posedge CLK, 0.2695);
     endspecify
 endmodule

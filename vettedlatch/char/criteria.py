@@ -1,0 +1,100 @@
+import math
+
+PUSH_OUT = 0.10
+MOVEMENT = 0.10
+RAIL = 0.05
+FLAT = 0.01
+FLAT_ROWS = 4
+
+
+class CriterionError(Exception):
+    pass
+
+
+def pushed_out(delay, reference, limit=PUSH_OUT):
+    """Whether a delay is more than limit over its reference, the delay with the data well ahead."""
+    for name, value in (("delay", delay), ("reference", reference)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CriterionError(f"the {name} {value!r} is not a finite number")
+    if reference <= 0:
+        raise CriterionError(f"the reference delay {reference * 1e12:.4g} ps is not positive")
+    return delay > (1 + limit) * reference
+
+
+def full_width(ramp, rail=RAIL):
+    """Least 50% width of a pulse of two straight edges, each ramp long, that reaches within rail of the far rail.
+
+    Two edges overlap below a width of one ramp, and the pulse then peaks at width / ramp of the swing.
+    """
+    return (1 - rail) * ramp
+
+
+def reaches_rail(points, high, vdd, rail=RAIL):
+    """Whether a pulse of PWL points (time, volts) reaches within rail of VDD, or of 0 for a low pulse."""
+    if not points:
+        raise CriterionError("the pulse has no points")
+    volts = [value for _, value in points]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in volts):
+        raise CriterionError("the pulse holds a level that is not a finite number")
+    slack = 1e-9 * vdd
+    if high:
+        return max(volts) >= (1 - rail) * vdd - slack
+    return min(volts) <= rail * vdd + slack
+
+
+def moved(waves, names, start, stop, vdd, limit=MOVEMENT):
+    """The names of the vectors that move by more than limit of the swing from their level at start, before stop."""
+    found = []
+    for name in names:
+        level = waves.at(name, start)
+        inside = (waves.time >= start) & (waves.time <= stop)
+        values = list(waves[name][inside]) + [waves.at(name, stop)]
+        if max(abs(value - level) for value in values) > limit * vdd:
+            found.append(name)
+    return found
+
+
+def flat_delay(points):
+    """Least delay of a sweep's written points (arrival, written, delay), which FLAT_ROWS neighbouring rows must hold
+    within FLAT of it, so that it is the delay with the data well ahead and not a lone dip."""
+    ordered = sorted(points)
+    delays = [delay for _, written, delay in ordered if written]
+    if not delays:
+        raise CriterionError("the sweep writes at no arrival")
+    least = min(delays)
+    run = longest = 0
+    for _, written, delay in ordered:
+        run = run + 1 if written and delay <= (1 + FLAT) * least else 0
+        longest = max(longest, run)
+    if longest < FLAT_ROWS:
+        raise CriterionError(f"the sweep has no flat part: fewer than {FLAT_ROWS} neighbouring rows lie within "
+                             f"{FLAT * 100:g}% of its least delay of {least * 1e12:.4g} ps")
+    return least
+
+
+def latest_arrival(points, limit=PUSH_OUT):
+    """Latest arrival of a sweep's points (arrival, written, delay) that writes within the push-out of the flat delay.
+
+    Every arrival before it writes, and every one from the flat delay's row up to it is within the push-out too.
+    A sweep whose last arrival still passes brackets nothing and fails.
+    """
+    ordered = sorted(points)
+    if not ordered:
+        raise CriterionError("the sweep has no rows")
+    for arrival, written, delay in ordered:
+        if not isinstance(written, bool):
+            raise CriterionError(f"the verdict at {arrival * 1e12:.4g} ps is not a yes or a no: {written!r}")
+        if written and (not isinstance(delay, (int, float)) or not math.isfinite(delay)):
+            raise CriterionError(f"the write at {arrival * 1e12:.4g} ps has no finite delay: {delay!r}")
+    if not ordered[0][1]:
+        raise CriterionError("the sweep does not write at its earliest arrival")
+    reference = flat_delay(ordered)
+    start = min(index for index, (_, written, delay) in enumerate(ordered) if written and delay == reference)
+    if not all(written for _, written, _ in ordered[:start]):
+        raise CriterionError("the sweep misses a write before its flat part")
+    latest = ordered[start][0]
+    for arrival, written, delay in ordered[start:]:
+        if not written or pushed_out(delay, reference, limit):
+            return latest, reference
+        latest = arrival
+    raise CriterionError("the sweep writes within the push-out at its latest arrival, so it brackets nothing")
