@@ -139,10 +139,10 @@ Each job counts its transients, and a cell whose count passes 500 at a corner fa
      - ss
    * - ve_latq_x1
      - 293
-     - 294
+     - 296
    * - ve_sehpl_x1
-     - 398
-     - 418
+     - 396
+     - 414
    * - ve_pulsegen_x1
      - 35
      - 35

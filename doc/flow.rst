@@ -120,7 +120,7 @@ Budget
      - 1128
      - 540
 
-The characterisation of 2026-12-21 ran 1473 transients for the three cells at both corners, 816 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. The delay with the data well ahead adds one transient to each table point of setup and hold, and the setup sweep of ve_sehpl_x1 has 161 points.
+The characterisation of 2026-12-21 ran 1469 transients for the three cells at both corners, 810 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. The delay with the data well ahead adds one transient to each table point of setup and hold, and the setup sweep of ve_sehpl_x1 has 161 points.
 
 `signoff run` starts the benches of both corners at once, and each upset bench takes a pool of one process per core, so in that run they shared the eight cores. seu_ve_sehpl_x1 took 402 s at tt and 341 s at ss for 391 and 359 transients, seu_ve_pulsegen_x1 took 525 and 513 s for 132 and 116 transients of the sixteen-latch load, and the pulse bench 72 and 82 s. The spec check took 566 s in all, and the faults check 270 s, most of it the upset bench at both corners on the copy with its loops closed on themselves. That is past the 480 s that the plan gives the whole of `signoff run` on 8 cores, and the whole .ci/run took 1726 s against the plan's 21 minutes. Most of the excess is the hits inside ve_pulsegen_x1, which serve a stretch row, and the second fault.
 

@@ -133,7 +133,7 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - -2.7, -7.4
      - -95.4, -36.7
    * - least CLK pulse at CLK slews of 18.6, 174 and 329 ps (ps)
-     - 58.3, 275.5, 521.6
+     - 58.2, 275.5, 521.6
      - 87.0, 275.5, 521.6
      - 79.8
    * - capacitance of D, CLK and CLKB (fF)

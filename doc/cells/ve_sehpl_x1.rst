@@ -182,7 +182,7 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - -95.4, -36.7
    * - least CLK pulse at CLK slews of 18.6, 174 and 329 ps (ps)
      - 269.5, 342.5, 521.6
-     - 435.8, 492.8, 601.1
+     - 438.2, 494.0, 601.1
      - 79.8
    * - capacitance of D, CLK and CLKB (fF)
      - 3.33, 6.01, 5.79

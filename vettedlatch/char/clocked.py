@@ -9,6 +9,7 @@ from . import criteria
 from .bench import BenchError, header, levels, ports, settled, source, window
 from .ngspice import Session
 from .run import CharacterisationError, save
+from .tables import sweep_points
 from .trial import Trial
 from .waves import MeasureError
 
@@ -76,14 +77,8 @@ class Pair:
 def latest_arrival(rows, value):
     """Latest arrival of the sweep that writes the value within the push-out of the D to output delay in its flat part,
     with every earlier arrival writing too. Returns the arrival and that delay."""
-    keys = (f"written_{value}", f"delay_{value}")
-    points = []
-    for row in rows:
-        if any(key not in row for key in (*keys, "arrival")):
-            raise CharacterisationError(f"a row of the clocked sweep lacks {' or '.join(key for key in (*keys, 'arrival') if key not in row)}")
-        points.append((row["arrival"], row[keys[0]], row[keys[1]]))
     try:
-        return criteria.latest_arrival(points)
+        return criteria.latest_arrival(sweep_points(rows, value, "arrival"))
     except criteria.CriterionError as error:
         raise CharacterisationError(f"the clocked sweep of a {value}: {error}") from None
 

@@ -1,5 +1,7 @@
 import math
 
+import numpy
+
 PUSH_OUT = 0.10
 MOVEMENT = 0.10
 RAIL = 0.05
@@ -44,12 +46,11 @@ def reaches_rail(points, high, vdd, rail=RAIL):
 
 def moved(waves, names, start, stop, vdd, limit=MOVEMENT):
     """The names of the vectors that move by more than limit of the swing from their level at start, before stop."""
+    inside = (waves.time >= start) & (waves.time <= stop)
     found = []
     for name in names:
         level = waves.at(name, start)
-        inside = (waves.time >= start) & (waves.time <= stop)
-        values = list(waves[name][inside]) + [waves.at(name, stop)]
-        if max(abs(value - level) for value in values) > limit * vdd:
+        if max(numpy.abs(waves[name][inside] - level).max(initial=0.0), abs(waves.at(name, stop) - level)) > limit * vdd:
             found.append(name)
     return found
 

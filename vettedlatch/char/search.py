@@ -41,39 +41,14 @@ def least_passing(guess, spread, resolution, lowest, highest):
 def least_passing_from(lowest, guess, spread, resolution, highest):
     """Generator of probes for the least passing value at or above lowest, where every greater value passes too.
 
-    It asks lowest first and returns it when it passes. Otherwise lowest is the
-    failing end, and the search asks above the guess, widens upward by doubling
-    until a value passes, narrows downward from there, and halves the bracket to
-    the resolution. Nothing passing up to highest is undecided and raises.
+    It asks lowest first and returns it when it passes. Otherwise it searches
+    above lowest as least_passing does, from the guess.
     """
     if not lowest <= guess <= highest or spread <= 0 or resolution <= 0:
         raise SearchError(f"bad search: guess {guess} spread {spread} in [{lowest}, {highest}]")
     if (yield lowest):
         return lowest
-    failing, passing = lowest, None
-    candidate, step = min(max(guess, lowest + spread), highest), spread
-    while passing is None:
-        if (yield candidate):
-            passing = candidate
-        elif candidate >= highest:
-            raise SearchError(f"nothing passes up to {highest}")
-        else:
-            failing, step = candidate, step * 2
-            candidate = min(candidate + step, highest)
-    step = spread
-    while passing - step > failing:
-        candidate = passing - step
-        if not (yield candidate):
-            failing = candidate
-            break
-        passing, step = candidate, step * 2
-    while passing - failing > resolution:
-        middle = (passing + failing) / 2
-        if (yield middle):
-            passing = middle
-        else:
-            failing = middle
-    return passing
+    return (yield from least_passing(guess, spread, resolution, lowest, highest))
 
 
 def drive(searches, probe):

@@ -19,6 +19,6 @@ module ve_latq_x1 (D, CLK, CLKB, Q);
         (posedge CLK => (Q +: D)) = (0.0995001, 0.0969796);
         $setuphold (negedge CLK, posedge D, 0.0645, 0.0004375, notifier);
         $setuphold (negedge CLK, negedge D, 0.067625, -0.0026875, notifier);
-        $width (posedge CLK, 0.05825);
+        $width (posedge CLK, 0.0581812);
     endspecify
 endmodule
