@@ -74,7 +74,7 @@ Flow
 Constraints
 -----------
 
-block/hk_regbank/constraint.sdc declares CK at 20 ns and a generated clock pulse_clk on the generator's CLK pin, with a rising edge at each CK edge. The generator's Liberty gives a CK to CLK arc for the opening edge (combinational_rise) and one for the closing edge (combinational_fall), and their difference is the pulse_width attribute of the pin. OpenSTA adds each arc to its edge of the generated clock, so the falling edge is shifted by 1 ps and not by the width, which would count the width twice. The pulse at a latch is therefore the generator's Liberty pulse at the load that the SPEF gives. OpenSTA's least pulse at a latch of the routed block, 0.628 ns at tt and 1.005 ns at ss, is within 0.3% of the pulse_width attribute, and tests/test_block_timing.py holds it within 5%, which a width counted twice would break.
+block/hk_regbank/constraint.sdc declares CK at 20 ns and a generated clock pulse_clk on the generator's CLK pin, with a rising edge at each CK edge. The generator's Liberty gives a CK to CLK arc for the opening edge (combinational_rise) and one for the closing edge (combinational_fall), and their difference is the pulse_width attribute of the pin. OpenSTA adds each arc to its edge of the generated clock, so the falling edge is shifted by 1 ps and not by the width, which would count the width twice. The pulse at a latch is therefore the generator's Liberty pulse at the load that the SPEF gives. OpenSTA's least pulse at a latch of the routed block, 0.629 ns at tt and 1.007 ns at ss in `make block-report` of 2026-12-21, is within 0.3% of the pulse_width attribute, and tests/test_block_timing.py holds it within 5%, which a width counted twice would break.
 
 A stage takes its neighbour's value at the next pulse, not at the pulse that launches it. Two multicycle paths of two pulse periods state this, one between the stages and one from the CK domain into the first stage. Each moves the setup check to the next pulse, and with it the hold check to the closing edge of the launching pulse, which is the race that the hold cells must cover.
 
@@ -93,29 +93,29 @@ A stage launches at the opening edge and must not reach the next stage before th
      - 0.629
      - pulse_width of ve_pulsegen_x1 CLK, views/lib/tt/vettedlatch_tt.lib
    * - hold time h
-     - 0.219
-     - the greatest entry of the hold tables of ve_sehpl_x1 D, at a D slew of 2.5 ns
+     - -0.064
+     - the greatest entry of the hold tables of ve_sehpl_x1 D, at D and CLK slews of 18.6 ps
    * - near-to-far skew s
-     - 0.007
+     - 0.008
      - closing skew of pulse_clk over the sixteen CLK pins, OpenSTA on the routed block
    * - clock uncertainty u
      - 0.100
      - constraint.sdc
    * - need, 1.2 (W + h + s + u)
-     - 1.146
+     - 0.808
      -
    * - least CLK to Q_N delay q
      - 0.437
      - the least entry of the CLK to Q_N tables of ve_sehpl_x1
    * - hold cell delay d, least in the block
-     - 0.370
+     - 0.371
      - sg13g2_dlygate4sd3_1 in the OpenSTA paths of the routed block
 
-One sg13g2_dlygate4sd3_1 gives q + d = 0.807 ns. That met the need while the hold tables were taken on a right capture alone, and their greatest entry was -0.259 ns. Under the hold definition of the characterisation chapter, where a change of D may move no storage node by 10% of the swing, the greatest entry is a slow D's, and q + d falls short of W + h + s + u = 0.955 ns. At the chain's own D slew OpenSTA takes a hold time of -0.037 ns from the same tables, which gives a sum of 0.699 ns, and one delay cell is 15% over it, short of the 20% that the budget asks. The budget stands open in signoff/pending. sg13g2_dlygate4sd2_1, the next shorter delay cell, gives about 0.22 ns at the same load, so the chain uses one sg13g2_dlygate4sd3_1 between stages.
+One sg13g2_dlygate4sd3_1 gives q + d = 0.808 ns. Under the hold definition of the characterisation chapter, where no storage node may cross mid-rail, the greatest hold entry is that of a fast D, -0.064 ns, and W + h + s + u is 0.673 ns. To the picosecond, q + d is 0.4366 + 0.371 = 0.8076 ns against a need of 0.8082 ns, 19.9% over the sum and 0.6 ps short of the 20% that the budget asks, so the budget stands open in signoff/pending. Under the earlier definition, which refused any storage node that moved by 10% of the swing, the greatest entry was 0.219 ns, at a D slew of 2.5 ns. sg13g2_dlygate4sd2_1, the next shorter delay cell, gives about 0.22 ns at the same load, so the chain uses one sg13g2_dlygate4sd3_1 between stages.
 
-The chain input launches from the source's flip-flop at the rising CK edge, and must reach the first stage after the closing edge of the pulse that the same edge starts, 0.897 ns after CK at the first index of the generator's closing arc. At the greatest hold entry the need is 1.2 (0.897 + 0.219 + 0.007 + 0.100) = 1.468 ns. In OpenSTA's path at tt in `make block-report` of 2026-12-21 the flip-flop and its output inverter give 0.279 ns and the three hold cells of the block 1.146 ns, 1.425 ns in all, 3% short of that need and 17% over the sum of 1.223 ns.
+The chain input launches from the source's flip-flop at the rising CK edge, and must reach the first stage after the closing edge of the pulse that the same edge starts, 0.897 ns after CK at the first index of the generator's closing arc. At the greatest hold entry the need is 1.2 (0.897 - 0.064 + 0.008 + 0.100) = 1.129 ns. In OpenSTA's path at tt in `make block-report` of 2026-12-21 the flip-flop and its output inverter give 0.278 ns and the three hold cells of the block 1.150 ns, 1.428 ns in all, 26% over that need.
 
-OpenSTA checks the same race on the routed block with its own delays, and gives 0.143 ns of hold slack on the worst stage at tt and 0.316 ns at ss, in `make block-report` of 2026-12-21.
+OpenSTA checks the same race on the routed block with its own delays, and gives 0.219 ns of hold slack on the worst stage at tt and 0.437 ns at ss, in `make block-report` of 2026-12-21.
 
 Timing
 ------
@@ -134,20 +134,20 @@ Timing
      - least pulse at a latch
    * - tt
      - 6.723
-     - 0.092
-     - 0.143
-     - 0.007
-     - 0.007
+     - 0.096
+     - 0.219
+     - 0.008
+     - 0.008
      - 0.629
    * - ss
-     - 6.017
-     - 0.207
-     - 0.316
-     - 0.007
-     - 0.007
+     - 6.019
+     - 0.208
+     - 0.437
+     - 0.009
+     - 0.009
      - 1.007
 
-The worst hold slack of the whole block is between two flip-flops of the source. pulse_clk carries 23.8 fF of wire in the flow's SPEF of 2026-12-21, about 138 um at the platform's setRC capacitance of 0.173 fF/um, far less than the 550 um that the pulse bench assumes. An Elmore estimate of the delay to its far end, 285 Ohm of that wire times half its capacitance and half of the sixteen pins' 96 fF, gives about 17 ps. That bounds the near-to-far skew from above, since the nearest pins see part of that delay too, and OpenSTA gives 7 ps.
+The worst hold slack of the whole block is between two flip-flops of the source. pulse_clk carries 22.7 fF of wire in the flow's SPEF of 2026-12-21, about 131 um at the platform's setRC capacitance of 0.173 fF/um, far less than the 550 um that the pulse bench assumes. An Elmore estimate of the delay to its far end, 272 Ohm of that wire times half its capacitance and half of the sixteen pins' 96 fF, gives about 16 ps. That bounds the near-to-far skew from above, since the nearest pins see part of that delay too, and OpenSTA gives 8 ps at tt.
 
 Gate-level simulation
 ---------------------

@@ -29,10 +29,14 @@ The corners come from the locked limits file. The simulator runs gear integratio
      - CLK and CLKB switch together with the same slew, as `legal = "CLK ^ CLKB"` tells `signoff`
    * - correct capture
      - the output and every storage node listed in the cell's TOML file within 10% of the rail of the written value, 1 ns after the last edge, or after the cell's settling time where its TOML file states a longer one
+   * - settling time
+     - at least the slowest recovery of a single hit in hold that the cell's upset bench measures at each corner, where the cell has such a bench. ve_sehpl_x1 states 1.6 ns against 1.001 ns at tt and 1.471 ns at ss, and a cell whose settling time is shorter than a stated recovery fails to load
    * - capacitance
      - charge that the input's source delivers over its swing, averaged over the first edge of each kind (the pin's rise or fall, with the output rising, falling or still)
    * - energy
-     - supply energy of an edge, less the standing current, from the edge's start to the next edge. An output's rise_power also leaves out the C V\ :sup:`2` that the supply puts into the load
+     - supply energy of an edge, from the start of its ramp to 10 ps before the next edge of any input starts, less the standing current taken at that end. An output's rise_power also leaves out the C V\ :sup:`2` that the supply puts into the load
+   * - source times
+     - written to the femtosecond
    * - leakage
      - power of every source at the operating point of each state, with held states set by nodesets on the storage nodes
 
@@ -73,24 +77,24 @@ Setup, hold and pulse width
    * - setup
      - the latest arrival of D before the closing CLK edge at which the capture is right and the delay from D to the output is at most 10% over its value with the data well ahead
    * - hold
-     - the earliest change of D after the closing CLK edge at which the capture is right and no storage node and not the output moves by more than 10% of the swing
+     - the earliest change of D after the closing CLK edge at which the capture is right after the settling time, no storage node crosses mid-rail, and the output moves by at most 10% of the swing
    * - least pulse
      - the least CLK pulse that writes a 1 and a 0, among pulses that reach within 5% of the rail at the table's CLK slew
 
 A capture that is right 1 ns after the last edge is not enough for a setup. Near that boundary the latch resolves late, so a timer that adds the table's delay to a path that just meets the setup would be optimistic. The setup is therefore taken where the delay has grown by the stated push-out of 10%, which is how library characterisation usually states it. The delay with the data well ahead is measured once for each table point, in a transient of its own before the search, with D changing half its ramp, half the CLK ramp and the cell's settling time ahead of the closing edge, so that the output has settled before CLK starts to close. At the first table point that delay must agree with the D to output arc at the same slew and load within 2% or 2 ps, or the run fails, since with the data that far ahead the latch is simply transparent.
 
-A change of D that moves a storage node and then lets it recover is not a hold either. The moved node has less margin against a hit while it recovers, and an output that moves can upset the next stage. The hold race therefore watches the output and every storage node from the start of its first edge, of D or of CLK, to its check. The closing edge alone couples into the storage nodes through the transmission gates. Where that alone moved a node by 10% of the swing no hold would pass, and the search fails the run.
+A storage node that a change of D kicks and that comes back has captured nothing, so movement alone does not refuse a hold. A node that crosses mid-rail has flipped its loop. In ve_latq_x1 the output then follows, but in ve_sehpl_x1 the C-element holds m while the guard gate of the flipped loop drives it back, which takes up to 1.0 ns at tt and 1.5 ns at ss. Until then the cell runs with its loops disagreeing, and one hit on m, b2 or c2 flips it (design review R4 and P2). For a hardened cell the hold therefore keeps every loop from flipping at all. The hold race watches the output and every storage node from the start of its first edge, of D or of CLK, to its check, which comes 1 ns or the cell's settling time, whichever is longer, after the last edge, so a loop that is still healing is not read as settled. `make setup-report` gives each storage node's greatest move at the hold of the first table point in the cell's page, as information.
 
-Each constraint is the least value of a bisection on these verdicts. One transient holds four races, the setup and the hold of a rising and of a falling D. Each race first opens the latch with the old value and waits the cell's settling time, so that its start does not depend on the race before, and a race whose output and storage nodes have not settled at the old value when its first edge starts fails the run. The four searches move in lockstep, each on its own bracket. A search starts from the value of the neighbouring table point with a bracket of 10 ps, widens the bracket by doubling until one end fails and the other passes, and halves it to 2 ps. The table holds the passing end plus one further step of 2 ps. A search whose bracket reaches 3 ns without a failing and a passing end is undecided and fails the run.
+Each constraint is the least value of a bisection on these verdicts. One transient holds four races, the setup and the hold of a rising and of a falling D. A net that floats in some state, such as the stack node of a C-element or a guard gate's output during a write, keeps the charge of the last edge that drove it, so a race could depend on the race before. Each race therefore first opens the latch, writes the opposite of the old value and then the old value, and waits the cell's settling time after each write. A race whose output and storage nodes have not settled at the old value when its first edge starts fails the run, and so does one in which any internal net of the extracted cell moved by more than 1% of the swing over the 200 ps before that start. The four searches move in lockstep, each on its own bracket. A search starts from the value of the neighbouring table point with a bracket of 10 ps, widens the bracket by doubling until one end fails and the other passes, and halves it to 2 ps. The table holds the passing end plus one further step of 2 ps. A search whose bracket reaches 3 ns without a failing and a passing end is undecided and fails the run.
 
-The least pulse is found with a write of a 1 and a write of a 0 in each transient, and the table holds the greater of the two. Each pulse is made of two straight edges of the table's slew. When their 50% crossings are closer than one full ramp, the slew over 0.6, the edges overlap and the pulse peaks short of the rail, at the width over the ramp. Such a pulse is not a pulse of that slew, and a real driver cannot be relied on to make it. The search therefore starts at 0.95 of the ramp, the least width that reaches within 5% of the rail, and that width is the table entry where it writes both values. Otherwise the search widens upward from there and halves to 2 ps as above. A candidate pulse that peaks short of 95% of the swing is refused as a point and fails the run. The same search gives the pulse bench its least write pulse.
+The least pulse is found with a write of a 1 and a write of a 0 in each transient, and the table holds the greater of the two. Each pulse is made of two straight edges of the table's slew. When their 50% crossings are closer than one full ramp, the slew over 0.6, the edges overlap and the pulse peaks short of the rail, at the width over the ramp. Such a pulse is not a pulse of that slew, and a real driver cannot be relied on to make it. The search therefore starts at 0.95 of the ramp, the least width that reaches within 5% of the rail, and that width is the table entry where it writes both values. Otherwise the search widens upward from there and halves to 2 ps as above, up to 3 ns past the least full width of the slowest CLK slew of the table, so that a cell with CLK slews over 1.9 ns can still be searched. A candidate pulse that peaks short of 95% of the swing is refused as a point and fails the run. The same search gives the pulse bench its least write pulse.
 
 A capture is judged on every storage node because a pulsed latch with two loops can show the right output while its loops disagree. In ve_sehpl_x1 at tt, D falling 160 ps before CLK closes is taken by the normal loop and not by the filtered one. The C-element holds, and Q_N shows the old value, which a judge of the output alone would count as a hold. tests/test_char_capture.py runs this race on the cell and requires the characteriser to refuse it.
 
 Setup sweep
 -----------
 
-At the first table point, where D and CLK both have a slew of 18.6 ps, the characteriser also sweeps the setup gap in steps of 5 ps and records whether each value is written and the D to Q delay. This is the curve of Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2. The sweep is read by the same definition as the bisection. Its delay with the data well ahead is the least delay of its flat part, where at least four neighbouring rows lie within 1% of that least delay, and a sweep without such a part fails the run. That delay too must agree with the D to output arc within 2% or 2 ps. Its setup is the least gap whose write, and that of every greater gap, is right and within the 10% push-out of that delay. It must lie within one step of the bisected setup at the same point, or the run fails. This is the second measurement of the setup. `make setup-report` writes the sweep's data to doc/cells/CELL_setup.csv, and its summary table and plot into the cell's page.
+At the first table point, where D and CLK both have a slew of 18.6 ps, the characteriser also sweeps the setup gap in steps of 5 ps and records whether each value is written and the D to Q delay. This is the curve of Figure 7 of "Low-Power Soft Error Hardened Latch" (Journal of Low Power Electronics, 2010) for SG13G2. The sweep is read by the same definition as the bisection. Its delay with the data well ahead is the least delay of its flat part, where at least four neighbouring rows lie within 1% of that least delay, and a sweep without such a part fails the run. That delay too must agree with the D to output arc within 2% or 2 ps. Its setup is the least gap whose write, and that of every greater gap, is right and within the 10% push-out of that delay. It must lie within one step of the bisected setup at the same point, or the run fails. This is the second measurement of the setup. The sweep runs as four jobs side by side, each taking every fourth gap, and a sweep that comes back with a gap missing fails the run. `make setup-report` writes the sweep's data to doc/cells/CELL_setup.csv, and its summary table and plot into the cell's page.
 
 Setup against CK
 ----------------
@@ -138,23 +142,23 @@ Each job counts its transients, and a cell whose count passes 500 at a corner fa
      - tt
      - ss
    * - ve_latq_x1
-     - 293
-     - 296
+     - 295
+     - 299
    * - ve_sehpl_x1
-     - 396
-     - 414
+     - 397
+     - 411
    * - ve_pulsegen_x1
      - 35
      - 35
 
-Each table point of setup and hold adds one transient for the delay with the data well ahead. The sweep of ve_sehpl_x1 covers 200 to 1000 ps of setup, 161 transients of its count. Its setup of a falling D at ss is 550 ps, and its flat part lies where D arrives more than the D to Q_N delay of 946 ps ahead of the closing edge. The wall times are in the flow chapter.
+Each table point of setup and hold adds one transient for the delay with the data well ahead, and the first point one more for the excursions at its hold. The sweep of ve_sehpl_x1 covers 200 to 1000 ps of setup, 161 transients of its count. Its setup of a falling D at ss is 549 ps, and its flat part lies where D arrives more than the D to Q_N delay of 946 ps ahead of the closing edge. The wall times are in the flow chapter.
 
 Failures
 --------
 
-Any ngspice error, a transient that stops early, a value that is not finite, a vector that the netlist lacks, an output edge that does not cross its thresholds, a state that does not settle, a race that starts before the latch has settled, a candidate pulse that stops short of the rail, an undecided search, a sweep with no flat part, a delay with the data well ahead that disagrees with the D to output arc, a sweep that disagrees with the bisection and a run count over the budget each fail the run. The Liberty files of the run are removed before it starts, so a failed run leaves no table behind.
+Any ngspice error, a transient that stops early, a value that is not finite, a vector that the netlist lacks, an output edge that does not cross its thresholds, a state that does not settle, a race that starts before the latch has settled or while an internal net still moves, a storage node that stands at mid-rail when its race starts, a settling time shorter than a stated recovery, an energy window that runs into the next edge, a candidate pulse that stops short of the rail, an undecided search, a sweep with no flat part, a delay with the data well ahead that disagrees with the D to output arc, a sweep that disagrees with the bisection and a run count over the budget each fail the run. The Liberty files of the run are removed before it starts, so a failed run leaves no table behind.
 
 Tests
 -----
 
-tests/test_char_search.py, test_char_waves.py, test_char_tables.py, test_char_criteria.py, test_char_liberty.py, test_char_ngspice.py, test_char_pulse.py, test_char_clocked.py and test_char_capture.py test the characteriser. They cover a search boundary just inside and just outside its window, the pick of the least and the greatest in both orders, a push-out of 9.9% and of 10.1%, a node that moves by 9.9% and by 10.1% of the swing, a pulse that peaks at 94% and at 96% of VDD, the latest arrival of a sweep with its rows in both orders, a sweep with no flat part and a sweep with a garbled delay, a delay with the data well ahead just past 2% of the D to output arc in both orders, a setup race judged against the unequal delays of both values, a race that starts before the latch has settled, the 10% settling bar and the run budget just past their limits, a missing netlist, a missing vector, an output that never switches and a garbled deck or Liberty file, each of which must fail and leave no table. The Verilog model's specify values are compared with the Liberty entries they name. The supply energy of a 100 fF capacitor charged through a switch, with a standing leak beside it, is compared with C V\ :sup:`2` within 2%. The pulse generator's delays and pulse width at one table point are compared with the same point simulated by the ngspice program with its own measure lines, within 2% or 3 ps, on a netlist made from the cell's schematic, because `signoff` does not simulate the generator's tables again. The delays and widths of the two CK edges are taken in both orders, so that the greater delay and the narrower width are picked either way.
+tests/test_char_search.py, test_char_waves.py, test_char_tables.py, test_char_criteria.py, test_char_cell.py, test_char_latch.py, test_char_liberty.py, test_char_ngspice.py, test_char_energy.py, test_char_pulse.py, test_char_clocked.py, test_char_capture.py and test_char_hold.py test the characteriser. They cover a search boundary just inside and just outside its window, the pick of the least and the greatest in both orders, a push-out of 9.9% and of 10.1%, an output that moves by 9.9% and by 10.1% of the swing in a hold race, and a storage node that swings 45% and ends within 9.9% of its rail, one that crosses mid-rail and returns, and one that ends 10.1% off its rail, each with the moving node first and last among the nodes, a settling time just short of the slowest recovery of either corner, an energy window that ends just past the guard before the next edge, an internal net that drifts by 0.9% and 1.1% of the swing before a race starts, a search up to the least full width of a CLK slew of 2.5 ns, a pulse that peaks at 94% and at 96% of VDD, the latest arrival of a sweep with its rows in both orders, a sweep with no flat part and a sweep with a garbled delay, a delay with the data well ahead just past 2% of the D to output arc in both orders, a setup race judged against the unequal delays of both values, a race that starts before the latch has settled, the 10% settling bar and the run budget just past their limits, a missing netlist, a missing vector, an output that never switches and a garbled deck or Liberty file, each of which must fail and leave no table. The Verilog model's specify values are compared with the Liberty entries they name. The supply energy of a 100 fF capacitor charged through a switch, with a standing leak beside it, is compared with C V\ :sup:`2` within 2%. The CLK to Q rise energy of ve_latq_x1 at a CLK slew of 18.6 ps and 64.8 fF at tt is compared within 2% with a hand figure from the ngspice program, the charge that a plain deck's .meas lines take from VDD over the opening edge times VDD, less the standing current and the load's C V\ :sup:`2`. Taken up to after the closing CLK edge, that figure is 5% larger, so the comparison would catch a window that took the closing edge in. One setup race of ve_sehpl_x1 is run after a neighbour that fails and after one that passes, and must give the same verdict and a delay within 0.5 ps. tests/test_char_hold.py runs the hold race at each hold that `signoff run` accepts and the tables do not, and requires the named storage nodes to cross mid-rail there and none at the table's hold. The pulse generator's delays and pulse width at one table point are compared with the same point simulated by the ngspice program with its own measure lines, within 2% or 3 ps, on a netlist made from the cell's schematic, because `signoff` does not simulate the generator's tables again. The delays and widths of the two CK edges are taken in both orders, so that the greater delay and the narrower width are picked either way.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture sorts its findings into three kinds of failure: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second review of the plan added five cases (R1 to R5), and a review after the block landed six more (H1 to H6), of which this chapter lists the one answered so far. This table gives each finding, the fix in the design, and the test or run that covers it. Where that part is not built yet the row says so and names its row in signoff/pending.
+The design review of the architecture sorts its findings into three kinds of failure: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second review of the plan added five cases (R1 to R5), a review after the block landed six more (H1 to H6), of which this chapter lists those answered so far, and a review after the healing redesign more again, of which it lists H8 to H11. This table gives each finding, the fix in the design, and the test or run that covers it. Where that part is not built yet the row says so and names its row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -107,7 +107,7 @@ Cases of the second review
    * - R4
      - A hold time judged at the output accepts a capture in which the fast loop of ve_sehpl_x1 takes the new value and the filtered loop keeps the old one.
      - A capture is correct only when every storage node (b1, c1, b2, c2 and m) has settled at the written value, for setup, hold and pulse width, and the chain bench checks the same nodes.
-     - The characteriser judges setup, hold and pulse width on the output and every storage node that the cell's TOML file lists. tests/test_char_capture.py runs a hold race at tt on a copy of ve_sehpl_x1 whose loops are closed on themselves, in which Q_N holds and the normal loop has taken the new value, and requires the characteriser to refuse it. In the drawn cell the guard gate X3 drives the normal loop back to the value held, so every storage node agrees with Q_N after such a race, which the same test file shows. `signoff run` judges a hold at the output alone, and its arcs check now passes on the hold of ve_sehpl_x1 at every D slew. The chain bench waits for the routed block.
+     - The characteriser judges setup, hold and pulse width on the output and every storage node that the cell's TOML file lists. tests/test_char_capture.py runs a hold race at tt on a copy of ve_sehpl_x1 whose loops are closed on themselves, in which Q_N holds and the normal loop has taken the new value, and requires the characteriser to refuse it. In the drawn cell the guard gate X3 drives the normal loop back to the value held, so every storage node agrees with Q_N after such a race, which the same test file shows. A hold race also fails where a storage node crosses mid-rail, though the output holds. `signoff run` judges a hold at the output alone, and accepts shorter holds of ve_sehpl_x1 at which b1, and at three of its four items c1 and b2 too, cross mid-rail. Those items stand in signoff/pending with a reason that starts with 'tool:', and tests/test_char_hold.py runs each race at both holds. The chain bench waits for the routed block.
    * - R5
      - Skew measured only at the opening edge lets the PMOS of an input gate stay on after CLK closes, so a late D overwrites the stored value.
      - skew_ps is the greatest of the opening skew (CLK rise against CLKB fall) and the closing skew (CLK fall against CLKB rise), over both CK edges and all pulse pins.
@@ -130,12 +130,40 @@ Cases of the review after the block landed
      - Each loop of ve_sehpl_x1 is closed through a guard gate fed by the other loop and mb, chosen over three other schemes on the schematic (doc/cells/ve_sehpl_x1.rst, Loop schemes). `make upset-report` of 2026-12-21 finds no latent flip at tt or ss, and latent_sehpl_x1 passes. The fault tests/faults/sehpl_loops_self_closed.patch gates each guard stack by its own loop and must fail latent_sehpl_x1 in every `signoff run`. ve_sehpl_x2 and the DICE cells are not built yet.
    * - H2
      - A setup taken at the last arrival that still captures right 1 ns after the edge lets a timer add the table's delay to a path whose latch resolves late. At review the characteriser gave a setup below a published table at every point of a 4 by 4 grid, by up to 143 ps at a 2.5 ns enable slew.
-     - Setup is the latest arrival with a right capture on every storage node and a delay from D at most 10% over its value with the data well ahead. Hold is the earliest change of D after the closing edge that moves no storage node and not the output by more than 10% of the swing.
-     - The characteriser takes both definitions (doc/characterisation.rst, Setup, hold and pulse width), and the setup sweep read at the same push-out agrees with the bisection within one step at tt and ss in `make liberty` of 2026-12-21. The new hold tables lie above the shortest hold at which `signoff` finds the cell working with no glitch, and its arcs items on hold stand open in signoff/pending. The chain of hk_regbank no longer meets its hold budget at the greatest hold entry, which stands open as library:block:hold_budget.
+     - Setup is the latest arrival with a right capture on every storage node and a delay from D at most 10% over its value with the data well ahead. Hold is set by the rule of H8.
+     - The characteriser takes the setup definition (doc/characterisation.rst, Setup, hold and pulse width), and the setup sweep read at the same push-out agrees with the bisection within one step at tt and ss in `make liberty` of 2026-12-21.
    * - H3
      - The narrowest passing pulse of min_pulse_width and of the pulse bench's least write search is made of two overlapping ramps that never reach the rail at slow slews, so it is not a pulse of its stated slew.
      - Every candidate pulse reaches within 5% of the rail at its stated slew. The search starts at the least width that does, and a pulse short of that is refused.
      - The least pulse search starts at 0.95 of the edge's full ramp and refuses a shorter pulse. At a CLK slew of 329 ps the least pulse of ve_latq_x1 at both corners and of ve_sehpl_x1 at tt is that width, 521.6 ps, in `make liberty` of 2026-12-21.
 
 The cases of that review on the block's timing are not answered yet.
+
+Cases of the review after the healing redesign
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - id
+     - case
+     - rule for the design
+     - status
+   * - H8
+     - A hold that refuses any change of D moving a storage node by 10% of the swing, even when the node comes back, lies far above the holds at which `signoff` finds both latches working, and makes the greatest hold of ve_sehpl_x1 0.219 ns, past the block's hold budget.
+     - Hold is the earliest change of D after the closing edge at which no storage node crosses mid-rail, every storage node ends within 10% of its rail after a settling time that covers the slowest recovery of the upset bench, and the output moves by at most 10% of the swing.
+     - The characteriser takes this definition, and ve_sehpl_x1 states a settling time of 1.6 ns against its slowest recovery of 1.471 ns at ss. Three of the four hold items of ve_latq_x1 pass in `signoff run` of 2026-12-21. The fourth, at ss with a D slew of 1263 ps, is accepted by `signoff` 105 ps shorter, where node b crosses mid-rail and comes back while c does not, and stands in signoff/pending. The four hold items of ve_sehpl_x1 stand under 'tool:' rows (R4).
+   * - H9
+     - The CLK to Q energy is integrated up to the next opening, so it takes in the closing CLK edge and a D edge, and the standing current is read where the next ramp has begun.
+     - Each arc's energy runs from the start of its edge to 10 ps before the next edge of any input, with the standing current taken there and source times written to the femtosecond. The closing edge belongs to CLK's internal power.
+     - tests/test_char_energy.py compares the CLK to Q rise energy of ve_latq_x1 with a plain ngspice .meas deck within 2%. A window that runs into the next edge fails the run. The CLK to Q_N fall energy of ve_sehpl_x1 at tt fell from 51.5 to 43.5 fJ at the first index point.
+   * - H10
+     - A node that floats while the latch is open keeps the charge of the race before, so a delay depends on its neighbour.
+     - Every race starts from a state written and settled on every internal net.
+     - Each race writes the opposite of its old value and then the old value, and fails the run where any internal net still moves before it starts. tests/test_char_capture.py runs one setup race of ve_sehpl_x1 after a failing and after a passing neighbour, and the delays agree within 0.5 ps, where they differed by 4 ps before.
+   * - H11
+     - The least pulse search is capped at 3 ns but starts at 0.95 of the ramp, so CLK slews over 1.9 ns cannot be characterised.
+     - The search covers 0.95 of the slowest ramp in the table.
+     - The search runs up to 3 ns past the least full width of the slowest CLK slew, and tests/test_char_latch.py finds a pulse just past that width at a CLK slew of 2.5 ns.
 

@@ -48,3 +48,22 @@ def test_the_guard_gate_returns_the_normal_loop_to_the_value_held(tmp_path):
     assert kept == 1
     assert settled(waves, check, expected, bench.vdd)
     assert verdicts == {"hold": True}
+
+
+def test_a_race_gives_one_answer_after_a_failing_and_after_a_passing_neighbour(tmp_path):
+    """A rising D 195 ps before the closing edge, near the setup of the schematic at tt, after a write that D makes
+    too late (100 ps) and after one that it makes in good time (800 ps). Each race starts from a fresh write, so the
+    floating nets carry nothing from the neighbour. Before that was so, the two delays differed by 4 ps."""
+    cell = cells.load(ROOT / "cells/ve_sehpl_x1/ve_sehpl_x1.toml")
+    bench = Bench(cell, cells.corners()["tt"], SCHEMATIC, tmp_path)
+    latch = Latch(bench)
+    answers = []
+    for gap, written in ((100e-12, False), (800e-12, True)):
+        blocks = [("before", latch.racer(("setup", 1), gap, DATA_SLEW, CLOCK_SLEW)),
+                  ("target", latch.racer(("setup", 1), 195e-12, DATA_SLEW, CLOCK_SLEW))]
+        verdicts, waves, marks = latch.probe(blocks)
+        assert verdicts["before"] is written
+        answers.append((verdicts["target"], latch.output_delay(waves, marks["target"], DATA_SLEW)))
+    bench.session.close()
+    assert answers[0][0] is answers[1][0] is True
+    assert answers[0][1] == pytest.approx(answers[1][1], abs=0.5e-12)

@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from vettedlatch.char.bench import BenchError
-from vettedlatch.char.criteria import CriterionError, flat_delay, full_width, latest_arrival, moved, pushed_out, reaches_rail
+from vettedlatch.char.criteria import CriterionError, covers_recovery, crossed, flat_delay, full_width, latest_arrival, moved, pushed_out, reaches_rail
 from vettedlatch.char.latch import Latch
 from vettedlatch.char.trial import ramp
 from vettedlatch.char.waves import MeasureError, Waves
@@ -117,10 +117,12 @@ def test_a_pulse_of_overlapping_edges_is_refused_short_of_the_rail(share, refuse
         built.pulse(trial, 0.1e-9, 1, share * ramp(slew), slew)
 
 
-def test_the_least_full_width_reaches_the_rail():
-    slew = 2.5074e-9
-    built = latch()
-    built.pulse(built.start(0, 0), 0.1e-9, 0, full_width(ramp(slew)), slew)
+@pytest.mark.parametrize("slew", [18.6e-12, 148.4e-12, 174e-12, 329.4e-12, 2.5074e-9])
+@pytest.mark.parametrize("start", [0.1e-9, 0.1e-9 + 3e-16, 1.7e-9 + 7e-16])
+def test_the_least_full_width_reaches_the_rail_with_source_times_in_femtoseconds(slew, start):
+    for value in (1, 0):
+        built = latch()
+        built.pulse(built.start(0, 0), start, value, full_width(ramp(slew)), slew)
 
 
 def waves(first, second):
@@ -144,3 +146,30 @@ def test_a_missing_or_garbled_wave_fails():
         moved(waves(0.0, 0.0), ["a", "c"], 0.0, 1e-9, VDD)
     with pytest.raises(MeasureError, match="not finite"):
         Waves([0.0, 1e-9], {"a": [0.0, math.nan]})
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.51, 0.49, ["a"]), (0.49, 0.51, ["b"]), (0.49, 0.49, [])])
+def test_a_crossing_of_mid_rail_is_found_on_either_node(first, second, expected):
+    assert crossed(waves(first, second), ["a", "b"], 0.0, 1e-9, VDD) == expected
+    assert crossed(waves(first, second), ["b", "a"], 0.0, 1e-9, VDD) == expected[::-1]
+
+
+def test_a_node_at_mid_rail_at_the_start_has_no_side():
+    with pytest.raises(CriterionError, match="no side"):
+        crossed(waves(0.5, 0.5), ["a"], 5e-10, 1e-9, VDD)
+
+
+def test_a_missing_or_garbled_wave_fails_the_crossing():
+    with pytest.raises(MeasureError, match="no vector"):
+        crossed(waves(0.0, 0.0), ["a", "c"], 0.0, 1e-9, VDD)
+
+
+@pytest.mark.parametrize("settle, refused", [(1.470e-9, True), (1.472e-9, False)])
+def test_a_settling_time_short_of_the_slowest_recovery_is_refused(settle, refused):
+    recovery = {"tt": 1.001e-9, "ss": 1.471e-9}
+    for ordered in (recovery, dict(reversed(recovery.items()))):
+        if refused:
+            with pytest.raises(CriterionError, match="shorter than the slowest recovery of 1.471 ns that the upset bench measures at ss"):
+                covers_recovery(settle, ordered)
+        else:
+            covers_recovery(settle, ordered)

@@ -4,18 +4,19 @@ import numpy
 import pytest
 
 from vettedlatch.char.bench import BenchError, settled
-from vettedlatch.char.criteria import full_width
+from vettedlatch.char.criteria import full_width, moved
 from vettedlatch.char.latch import RESOLUTION, Latch, Mark
 from vettedlatch.char.trial import ramp
-from vettedlatch.char.waves import Waves
+from vettedlatch.char.waves import MeasureError, Waves
 
 
 class Stub(Latch):
     """A latch whose races pass or fail at given boundaries, without a simulator."""
 
-    def __init__(self, boundaries):
+    def __init__(self, boundaries, slowest=0.3294e-9):
         self.boundaries = boundaries
         self.transients = 0
+        self.slowest = slowest
 
     def pulser(self, value, width, clock_slew):
         return value, width
@@ -71,18 +72,28 @@ def test_a_write_just_above_the_least_full_width_is_bisected(boundaries):
     assert 531e-12 + RESOLUTION <= width <= 531e-12 + 2 * RESOLUTION
 
 
+@pytest.mark.parametrize("over", [10e-12, 2.9e-9])
+def test_the_search_covers_the_full_width_of_the_slowest_clock_slew(over):
+    """At a CLK slew of 2.5 ns the least full width is 3.96 ns, past the 3 ns that the search once stopped at."""
+    slew = 2.5074e-9
+    boundary = full_width(ramp(slew)) + over
+    width, _ = Stub({1: boundary, 0: boundary - 5e-12}, slowest=slew).pulse_width(slew, 100e-12)
+    assert boundary + RESOLUTION <= width <= boundary + 2 * RESOLUTION
+
+
 VDD = 1.2
 
 
 class Waved(Latch):
     """A latch whose transient is a given set of waves, judged by the characteriser's own code."""
 
-    def __init__(self, waves):
+    def __init__(self, waves, nodes=("xdut.b",)):
         self.waves = waves
         self.output = "q"
         self.light = 1e-15
-        self.bench = SimpleNamespace(vdd=VDD, nodes=["xdut.b"], cell=SimpleNamespace(name="case", timing=SimpleNamespace(output_inverted=False)))
-        self.bench.holds = lambda waves, time, stored: settled(waves, time, {"q": stored, "xdut.b": stored}, VDD)
+        self.bench = SimpleNamespace(vdd=VDD, nodes=list(nodes), cell=SimpleNamespace(name="case", timing=SimpleNamespace(output_inverted=False)))
+        self.bench.holds = lambda waves, time, stored: settled(waves, time, {"q": stored, **{node: stored for node in nodes}}, VDD)
+        self.bench.moving = lambda waves, time: moved(waves, [name for name in waves.vectors if name.startswith("xdut.")], time - 0.2e-9, time, VDD, 0.01)
 
     def probe(self, blocks, judge=None):
         return Latch.probe(self, blocks, judge)
@@ -111,13 +122,46 @@ def test_a_setup_race_is_judged_against_the_delay_of_its_own_value(value, refere
     assert latch.judge(waves, ("setup", value), mark, references, 18.6e-12) is passes
 
 
-@pytest.mark.parametrize("bump, passes", [(0.099, True), (0.101, False)])
-def test_a_hold_race_fails_on_a_node_that_moves_past_the_bar_and_recovers(bump, passes):
+HOLD = Mark(1.8e-9, 0, 0.9e-9, 0.8e-9, 0)
+
+
+def held(output=0.0, nodes=None):
+    """Waves of a latch holding 0, where each named node moves to a peak share of the swing at 1 ns and then settles at
+    its end share by 1.5 ns, and the output peaks at the share given."""
     grid = numpy.linspace(0, 2e-9, 401)
-    node = numpy.where(numpy.abs(grid - 1e-9) < 20e-12, bump * VDD, 0.0)
-    waves = Waves(grid, {"q": numpy.zeros_like(grid), "xdut.b": node})
-    latch = run_of(Waved(waves), waves)
-    assert latch.judge(waves, ("hold", 0), Mark(1.8e-9, 0, 0.9e-9, 0.8e-9, 0), {}, 18.6e-12) is passes
+    vectors = {"q": numpy.where(numpy.abs(grid - 1e-9) < 20e-12, output * VDD, 0.0)}
+    for name, (peak, end) in (nodes or {"xdut.b": (0.0, 0.0)}).items():
+        vectors[name] = VDD * numpy.interp(grid, [0, 0.95e-9, 1e-9, 1.5e-9, 2e-9], [0, 0, peak, end, end])
+    return Waves(grid, vectors)
+
+
+@pytest.mark.parametrize("peak, end, passes", [(0.45, 0.099, True), (0.55, 0.0, False), (0.45, 0.101, False)])
+@pytest.mark.parametrize("first", [True, False])
+def test_a_hold_race_refuses_a_node_that_crosses_mid_rail_or_ends_off_its_rail(peak, end, passes, first):
+    """A kicked node that comes back has captured nothing, one that crosses mid-rail has flipped its loop, and one
+    that ends past 10% of its rail has not settled."""
+    moving, still = ("xdut.b", (peak, end)), ("xdut.c", (0.0, 0.0))
+    nodes = dict([moving, still] if first else [still, moving])
+    waves = held(nodes=nodes)
+    latch = run_of(Waved(waves, nodes=nodes), waves)
+    assert latch.judge(waves, ("hold", 0), HOLD, {}, 18.6e-12) is passes
+
+
+@pytest.mark.parametrize("output, passes", [(0.099, True), (0.101, False)])
+@pytest.mark.parametrize("first", [True, False])
+def test_a_hold_race_refuses_an_output_that_moves_past_the_bar(output, passes, first):
+    nodes = {"xdut.b": (0.3, 0.0), "xdut.c": (0.2, 0.0)} if first else {"xdut.c": (0.2, 0.0), "xdut.b": (0.3, 0.0)}
+    waves = held(output, nodes)
+    latch = run_of(Waved(waves, nodes=nodes), waves)
+    assert latch.judge(waves, ("hold", 0), HOLD, {}, 18.6e-12) is passes
+
+
+@pytest.mark.parametrize("vectors", [{"q": numpy.zeros(401)}, {"q": numpy.zeros(401), "xdut.b": numpy.zeros(400)}])
+def test_a_hold_race_with_a_missing_or_garbled_node_fails(vectors):
+    grid = numpy.linspace(0, 2e-9, 401)
+    with pytest.raises(MeasureError):
+        waves = Waves(grid, vectors)
+        Waved(waves).judge(waves, ("hold", 0), HOLD, {}, 18.6e-12)
 
 
 def test_a_race_that_starts_before_the_latch_has_settled_fails():
@@ -128,3 +172,18 @@ def test_a_race_that_starts_before_the_latch_has_settled_fails():
     early = settled_start._replace(start=0.65e-9)
     with pytest.raises(BenchError, match="had not settled"):
         latch.probe([("setup", lambda trial, time: early)])
+
+
+@pytest.mark.parametrize("drift, moving", [(0.009, False), (0.011, True)])
+def test_a_race_whose_floating_net_still_moves_at_its_start_fails(drift, moving):
+    """An internal net that is no storage node, drifting by a share of the swing over the 200 ps before the start."""
+    grid = numpy.linspace(0, 2e-9, 401)
+    waves = Waves(grid, {"q": numpy.zeros(401), "xdut.b": numpy.zeros(401),
+                         "xdut.f": VDD * (0.5 + numpy.interp(grid, [0.6e-9, 0.8e-9], [0.0, drift]))})
+    latch = run_of(Waved(waves), waves)
+    race = [("hold", lambda trial, time: Mark(1.8e-9, 0, 0.9e-9, 0.8e-9, 0))]
+    if moving:
+        with pytest.raises(BenchError, match="xdut.f still moved"):
+            latch.probe(race)
+    else:
+        assert latch.probe(race)[0] == {"hold": True}

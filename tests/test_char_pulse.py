@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +10,7 @@ from vettedlatch.char.pulse import PulseBench
 from vettedlatch.char.run import CharacterisationError
 from vettedlatch.char.tables import PULSE_KEYS, assemble_pulse
 from vettedlatch.views.verilog import ModelError, pulse_model
+from plain_ngspice import measures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -174,13 +174,7 @@ def measured_by_ngspice(tmp_path, corner, slew, load):
         ".endc",
         ".end",
     ]
-    deck = tmp_path / "second.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.MULTILINE))
-    names = ("ck1", "open1", "close1", "lopen1", "ck2", "open2", "close2")
-    assert all(name in found for name in names), done.stdout[-2000:] + done.stderr[-2000:]
-    value = {name: float(found[name]) for name in names}
+    value = measures(tmp_path, lines, ("ck1", "open1", "close1", "lopen1", "ck2", "open2", "close2"))
     return {
         "rise": {"high_rise": value["open1"] - value["ck1"], "high_fall": value["close1"] - value["ck1"], "low_fall": value["lopen1"] - value["ck1"]},
         "fall": {"high_rise": value["open2"] - value["ck2"], "high_fall": value["close2"] - value["ck2"]},

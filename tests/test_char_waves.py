@@ -3,7 +3,8 @@ import math
 import numpy
 import pytest
 
-from vettedlatch.char.trial import Trial, ramp
+from vettedlatch.char.bench import BenchError, quiet_charge
+from vettedlatch.char.trial import GUARD, Trial, ramp
 from vettedlatch.char.waves import MeasureError, Waves
 
 VDD = 1.2
@@ -79,3 +80,37 @@ def test_overlapping_edges_add_up_and_clip():
 def test_edge_before_zero_fails():
     with pytest.raises(ValueError):
         Trial({"D": 0}).edge("D", 10e-12, 60e-12)
+
+
+def quiet_trial():
+    trial = Trial({"D": 0, "CLK": 1})
+    trial.edge("CLK", 1e-9, 60e-12)
+    trial.edge("D", 2e-9, 60e-12)
+    return trial
+
+
+def test_an_edge_window_ends_a_guard_before_the_next_edge_starts():
+    trial = quiet_trial()
+    assert trial.quiet_end(1e-9 - 50e-12, 5e-9) == pytest.approx(2e-9 - 50e-12 - GUARD)
+    assert trial.quiet_end(2e-9 - 50e-12, 5e-9) == 5e-9
+
+
+@pytest.mark.parametrize("stop, refused", [(2e-9 - 50e-12 - GUARD, False), (2e-9 - 50e-12 - GUARD + 1e-13, True)])
+def test_an_energy_window_that_runs_into_the_next_edge_is_refused(stop, refused):
+    trial = quiet_trial()
+    time = numpy.linspace(0, 5e-9, 5001)
+    waves = Waves(time, {"vvdd#branch": -1e-6 * numpy.ones_like(time)})
+    if refused:
+        with pytest.raises(BenchError, match="runs into the edge of D"):
+            quiet_charge(waves, trial, "VDD", 1e-9 - 50e-12, stop, "case")
+    else:
+        assert quiet_charge(waves, trial, "VDD", 1e-9 - 50e-12, stop, "case") == pytest.approx(0.0, abs=1e-22)
+
+
+def test_source_times_are_femtoseconds_and_never_repeat():
+    trial = Trial({"CLK": 0})
+    trial.edge("CLK", 1e-9, 60e-12)
+    trial.edge("CLK", 1e-9 + 100e-12 + 2e-16, 60e-12)
+    times = [time for time, _ in trial.points("CLK", VDD, 3e-9)]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert all(abs(time * 1e15 - round(time * 1e15)) < 1e-6 for time in times)

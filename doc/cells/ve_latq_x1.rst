@@ -129,8 +129,8 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - 106.7, 108.2
      - 102.7, 46.5
    * - hold of a rising and a falling D (ps)
-     - 0.4, -2.7
-     - -2.7, -7.4
+     - -23.0, -24.6
+     - -32.4, -33.9
      - -95.4, -36.7
    * - least CLK pulse at CLK slews of 18.6, 174 and 329 ps (ps)
      - 58.2, 275.5, 521.6
@@ -151,7 +151,9 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
 
 ve_latq_x1 takes CLKB from outside, where sg13g2_dlhq_1 makes its own clock complement, so it has fewer devices and a shorter clock path. D sees the whole of node b while the latch is open, which is why its capacitance is larger.
 
-Setup, hold and the least pulse follow the definitions of the characterisation chapter. In the setup sweep of `make liberty` of 2026-12-21 at tt, a rising D that arrives 50 ps before the closing edge is still stored, but Q then rises 212 ps after D, against 93 ps with the data well ahead. The delay stays within 10% of that from 65 ps, which is the setup. D reaches node b through TG1 alone, so b follows any change of D while CLK is high, and the hold is the time after the closing edge from which a change of D no longer moves b by 10% of the swing. It is near zero at a fast D. A slow D starts to move half its ramp before its 50% crossing, so the hold grows with the D slew, to 1.67 ns at a D slew of 2.5 ns at tt. In sg13g2_dlhq_1 D passes an inverter and a clocked inverter of the kit's netlist before it reaches the storage node, and its Liberty states a negative hold. At CLK slews of 174 and 329 ps the least pulse is the least width that reaches within 5% of the rail, 0.95 of the edge's full ramp, and every such pulse writes the latch.
+Setup, hold and the least pulse follow the definitions of the characterisation chapter. In the setup sweep of `make liberty` of 2026-12-21 at tt, a rising D that arrives 50 ps before the closing edge is still stored, but Q then rises 212 ps after D, against 93 ps with the data well ahead. The delay stays within 10% of that from 65 ps, which is the setup. D reaches node b through TG1 alone, so b follows any change of D while CLK is high, and the hold is the time after the closing edge from which a change of D no longer takes b across mid-rail. TG1 is closing while D changes, so b moves by up to 46% of the swing at the hold of the first table point and comes back, while Q hardly moves. The table below gives each node's greatest move there. The hold is negative at every point of the table, -23.0 ps at its greatest at tt and -32.4 ps at ss, both at the fastest D and CLK. In sg13g2_dlhq_1 D passes an inverter and a clocked inverter of the kit's netlist before it reaches the storage node, and its Liberty states a negative hold. At CLK slews of 174 and 329 ps the least pulse is the least width that reaches within 5% of the rail, 0.95 of the edge's full ramp, and every such pulse writes the latch.
+
+.. include:: ve_latq_x1_hold.inc
 
 .. include:: ve_latq_x1_setup.inc
 

@@ -173,16 +173,16 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - 898.7, 706.2
      - 150.5, 160.6
    * - setup of a rising and a falling D (ps)
-     - 328.6, 337.9
-     - 544.2, 550.4
+     - 325.4, 336.4
+     - 539.5, 548.9
      - 102.7, 46.5
    * - hold of a rising and a falling D (ps)
-     - -4.2, -26.1
-     - 14.5, -35.5
+     - -63.6, -87.1
+     - -98.0, -132.4
      - -95.4, -36.7
    * - least CLK pulse at CLK slews of 18.6, 174 and 329 ps (ps)
      - 269.5, 342.5, 521.6
-     - 438.2, 494.0, 601.1
+     - 427.0, 484.0, 596.1
      - 79.8
    * - capacitance of D, CLK and CLKB (fF)
      - 3.33, 6.01, 5.79
@@ -197,7 +197,9 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
      - 59.88
      - 30.84
 
-The output is Q_N, so a rising D gives a falling output. Against the first drawing, whose loops were closed on themselves, the guard gates and their wiring add 6.6% and 7.0% to the delay from D at tt, which was 551.3 and 461.1 ps. The delay from D holds the filtered path, whose TG2 and Schmitt trigger add their delay on purpose, so that a data glitch shorter than that delay never reaches the C-element. Setup and hold follow the definitions of the characterisation chapter. The setup covers the filtered path up to c2. When the pulse closes, a loop whose guard gate sees the other loop and mb agree is driven to their value, so a D that has reached b1 but not yet c2 is driven back out of loop 1 after the closing edge. In the setup sweep of `make liberty` of 2026-12-21 at tt, a rising D that arrives 265 ps before the closing edge is still stored, but Q_N then falls 1176 ps after D, against 492 ps with the data well ahead. The delay stays within 10% of that from 330 ps, which is the setup. The hold is set by the normal path. TG1 passes a change of D onto b1 well ahead of the filtered path, so a D that changes before the closing edge moves b1 by more than 10% of the swing, even where the filtered path has not taken the change and the stored value stays. The hold is therefore near zero at a fast D, and grows with the D slew as the change starts earlier. The least write pulse grows with the CLK slew, since a slow edge leaves the transmission gates fully on for less of the pulse. At a CLK slew of 329 ps and tt it is the least width that reaches within 5% of the rail, 0.95 of the edge's full ramp. ve_pulsegen_x1 is sized so that its far-end pulse exceeds that least pulse, and the pulse bench states by how much.
+The output is Q_N, so a rising D gives a falling output. Against the first drawing, whose loops were closed on themselves, the guard gates and their wiring add 6.6% and 7.0% to the delay from D at tt, which was 551.3 and 461.1 ps. The delay from D holds the filtered path, whose TG2 and Schmitt trigger add their delay on purpose, so that a data glitch shorter than that delay never reaches the C-element. Setup and hold follow the definitions of the characterisation chapter. The setup covers the filtered path up to c2. When the pulse closes, a loop whose guard gate sees the other loop and mb agree is driven to their value, so a D that has reached b1 but not yet c2 is driven back out of loop 1 after the closing edge. In the setup sweep of `make liberty` of 2026-12-21 at tt, a rising D that arrives 265 ps before the closing edge is still stored, but Q_N then falls 1067 ps after D, against 489 ps with the data well ahead. The delay stays within 10% of that from 325 ps, which is the setup. The hold is set by the normal path. TG1 passes a change of D onto b1 well ahead of the filtered path, so a D that changes just before the closing edge takes b1 across mid-rail, even where the filtered path has not taken the change and the stored value stays. Loop 1 then disagrees with loop 2 until the guard gate X3 drives it back, and the hold refuses that. At the hold of the first table point b1 moves by up to 48% of the swing and c1 by up to 15%, and the table below gives each node's greatest move. `signoff run` judges the output alone and accepts holds 64 to 101 ps shorter, at which b1 crosses mid-rail, and at three of the four items b1, c1 and b2 all do. Those items stand in signoff/pending with a reason that starts with 'tool:', and tests/test_char_hold.py runs each race at both holds. The least write pulse grows with the CLK slew, since a slow edge leaves the transmission gates fully on for less of the pulse. At a CLK slew of 329 ps and tt it is the least width that reaches within 5% of the rail, 0.95 of the edge's full ramp. ve_pulsegen_x1 is sized so that its far-end pulse exceeds that least pulse, and the pulse bench states by how much.
+
+.. include:: ve_sehpl_x1_hold.inc
 
 .. include:: ve_sehpl_x1_setup.inc
 

@@ -1,14 +1,18 @@
 import re
 from pathlib import Path
 
+from vettedlatch.hardening.netlist import NetlistError, internal_nets
 from vettedlatch.layout.rules import RuleError, kit_root
 
+from .criteria import moved
 from .ngspice import Session
 from .trial import THRESHOLD, ramp
 from .waves import MeasureError
 
 OPTIONS = "num_threads=1 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 LARGEST_STEP = 20e-12
+STILL = 0.01
+STILL_SPAN = 0.2e-9
 
 
 class BenchError(Exception):
@@ -89,6 +93,11 @@ class Bench:
         self.inputs = cell.inputs
         self.session = Session("\n".join(lines) + "\n", folder, osdi)
         self.nodes = [f"xdut.{node}" for node in cell.storage]
+        try:
+            nets = internal_nets(netlist, cell.name)
+        except NetlistError as error:
+            raise BenchError(str(error)) from None
+        self.internal = [f"xdut.{net.lower()}" for net in nets]
         self.currents = [f"{source(pin)}#branch" for pin in self.inputs + ["VDD"]]
 
     @property
@@ -99,7 +108,12 @@ class Bench:
         for pin in self.inputs:
             self.session.alter_source(source(pin), trial.points(pin, self.vdd, stop))
         self.session.alter("cload", load)
-        return self.session.transient(stop, LARGEST_STEP, [self.output, *self.nodes, *self.currents])
+        saved = [self.output, *self.nodes, *(net for net in self.internal if net not in self.nodes), *self.currents]
+        return self.session.transient(stop, LARGEST_STEP, saved)
+
+    def moving(self, waves, time, span=STILL_SPAN):
+        """Internal nets that moved by more than STILL of the swing in the span before time."""
+        return moved(waves, self.internal, time - span, time, self.vdd, STILL)
 
     def settle(self, load):
         return settle(load, self.cell.timing.settle)
@@ -113,11 +127,22 @@ class Bench:
     def edge(self, waves, name, rising, start, stop):
         return edge(waves, name, rising, start, stop, self.vdd)
 
-    def energy(self, waves, start, stop):
-        return self.vdd * waves.charge(f"{source('VDD')}#branch", start, stop)
+    def energy(self, waves, trial, start, stop):
+        """Supply energy of the edge that starts at start, up to stop, less the standing current at stop."""
+        return self.vdd * self.charge(waves, trial, "VDD", start, stop)
 
-    def charge(self, waves, pin, start, stop):
-        return waves.charge(f"{source(pin)}#branch", start, stop)
+    def charge(self, waves, trial, pin, start, stop):
+        return quiet_charge(waves, trial, pin, start, stop, self.cell.name)
+
+
+def quiet_charge(waves, trial, pin, start, stop, cell):
+    """Charge that a pin's source delivers over the edge that starts at start, up to stop, less the standing current
+    at stop. A window that runs into the next edge is refused."""
+    try:
+        trial.window_is_quiet(start, stop)
+    except ValueError as error:
+        raise BenchError(f"{cell}: {error}") from None
+    return waves.charge(f"{source(pin)}#branch", start, stop)
 
 
 def edge(waves, name, rising, start, stop, vdd):

@@ -1,8 +1,10 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from vettedlatch.views.pins import PinError, directions
+
+from .criteria import CriterionError, covers_recovery
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff/vettedlatch.limits.toml"
@@ -37,6 +39,7 @@ class Timing:
     pulse_max_transition: float
     sweep: tuple
     settle: float = SETTLE
+    recovery: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -131,6 +134,7 @@ def load(path):
             pulse_max_transition=float(entry["pulse_max_transition_ns"]) * 1e-9,
             sweep=tuple(value * 1e-12 for value in entry["sweep_ps"]),
             settle=float(entry.get("settle_ns", SETTLE * 1e9)) * 1e-9,
+            recovery=recovery(path, entry.get("recovery_ns", {})),
         )
     except KeyError as error:
         raise CellError(f"{path}: [timing] lacks {error.args[0]}") from error
@@ -143,7 +147,26 @@ def load(path):
         raise CellError(f"{path}: sweep_ps is [first, last]")
     if timing.settle <= 0:
         raise CellError(f"{path}: settle_ns must be positive")
+    try:
+        covers_recovery(timing.settle, timing.recovery)
+    except CriterionError as error:
+        raise CellError(f"{path}: {error}") from None
     return Cell(name, pins, nodes, inverted, timing)
+
+
+def recovery(path, entry):
+    """Slowest recovery of a single hit at each corner, in seconds, from the cell's upset bench where it has one."""
+    if not isinstance(entry, dict):
+        raise CellError(f"{path}: recovery_ns is a table of corners")
+    known = corners()
+    found = {}
+    for corner, value in entry.items():
+        if corner not in known:
+            raise CellError(f"{path}: recovery_ns names corner {corner!r}, which the locked limits file lacks")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CellError(f"{path}: the recovery at {corner} is not a positive number: {value!r}")
+        found[corner] = float(value) * 1e-9
+    return found
 
 
 def wanted(path, pins, directions):

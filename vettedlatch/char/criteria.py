@@ -7,6 +7,7 @@ MOVEMENT = 0.10
 RAIL = 0.05
 FLAT = 0.01
 FLAT_ROWS = 4
+ROUNDING = 2e-15
 
 
 class CriterionError(Exception):
@@ -26,9 +27,10 @@ def pushed_out(delay, reference, limit=PUSH_OUT):
 def full_width(ramp, rail=RAIL):
     """Least 50% width of a pulse of two straight edges, each ramp long, that reaches within rail of the far rail.
 
-    Two edges overlap below a width of one ramp, and the pulse then peaks at width / ramp of the swing.
+    Two edges overlap below a width of one ramp, and the pulse then peaks at width / ramp of the swing. Source times are
+    written to the femtosecond, which can lower that peak by a femtosecond over the ramp, so the width has two more.
     """
-    return (1 - rail) * ramp
+    return (1 - rail) * ramp + ROUNDING
 
 
 def reaches_rail(points, high, vdd, rail=RAIL):
@@ -44,15 +46,43 @@ def reaches_rail(points, high, vdd, rail=RAIL):
     return min(volts) <= rail * vdd + slack
 
 
+def excursions(waves, names, start, stop, vdd):
+    """Greatest move of each named vector from its level at start, before stop, as a share of the swing."""
+    inside = (waves.time >= start) & (waves.time <= stop)
+    found = {}
+    for name in names:
+        level = waves.at(name, start)
+        found[name] = max(numpy.abs(waves[name][inside] - level).max(initial=0.0), abs(waves.at(name, stop) - level)) / vdd
+    return found
+
+
 def moved(waves, names, start, stop, vdd, limit=MOVEMENT):
     """The names of the vectors that move by more than limit of the swing from their level at start, before stop."""
+    return [name for name, share in excursions(waves, names, start, stop, vdd).items() if share > limit]
+
+
+def crossed(waves, names, start, stop, vdd):
+    """The names of the vectors that cross mid-rail from the side they stand on at start, before stop."""
     inside = (waves.time >= start) & (waves.time <= stop)
+    middle = vdd / 2
     found = []
     for name in names:
         level = waves.at(name, start)
-        if max(numpy.abs(waves[name][inside] - level).max(initial=0.0), abs(waves.at(name, stop) - level)) > limit * vdd:
+        if abs(level - middle) < 1e-3 * vdd:
+            raise CriterionError(f"{name} stands at mid-rail at {start:.4g} s, so it has no side to cross from")
+        values = numpy.append(waves[name][inside], waves.at(name, stop))
+        if (values.min() < middle) if level > middle else (values.max() > middle):
             found.append(name)
     return found
+
+
+def covers_recovery(settle, recovery):
+    """Refuses a settling time shorter than the slowest recovery that the upset bench measures at any corner."""
+    for corner, slowest in recovery.items():
+        if settle < slowest:
+            raise CriterionError(f"the settling time of {settle * 1e9:.4g} ns is shorter than the slowest recovery of "
+                                 f"{slowest * 1e9:.4g} ns that the upset bench measures at {corner}, so a loop still healing "
+                                 "would be read as settled")
 
 
 def flat_delay(points):

@@ -1,7 +1,7 @@
 from typing import NamedTuple
 
 from .bench import BenchError, window
-from .criteria import CriterionError, full_width, moved, pushed_out, reaches_rail
+from .criteria import CriterionError, crossed, excursions, full_width, moved, pushed_out, reaches_rail
 from .search import drive, least_passing, least_passing_from
 from .trial import Trial, ramp
 from .waves import MeasureError
@@ -11,6 +11,7 @@ GAP = 0.5e-9
 LEAD = 0.1e-9
 CHECK = 1.0e-9
 RESOLUTION = 2e-12
+SEARCH_SPAN = 3e-9
 
 
 class Mark(NamedTuple):
@@ -35,6 +36,7 @@ class Latch:
         self.output = bench.output
         self.light = timing.loads[0]
         self.check = max(CHECK, timing.settle)
+        self.slowest = max(timing.pulse_slews)
 
     def start(self, data, open_):
         return Trial({self.data: data, self.enable: open_, self.complement: 1 - open_})
@@ -51,7 +53,7 @@ class Latch:
         second = trial.edge(self.data, first + 2 * half + wait, slew)
         stop = second + 2 * half + wait
         waves = self.bench.run(trial, load, stop)
-        return self.arc_result(waves, first, second, stop, slew, load, self.data)
+        return self.arc_result(waves, trial, first, second, stop, slew, load, self.data)
 
     def enable_arc(self, slew, load):
         """CLK to Q, writing a 1 and then a 0; the other edges are quick."""
@@ -65,12 +67,16 @@ class Latch:
         second = trial.edge(self.clock, time + GAP + half, slew)
         stop = second + 2 * half + wait
         waves = self.bench.run(trial, load, stop)
-        return self.arc_result(waves, first, second, stop, slew, load, None)
+        return self.arc_result(waves, trial, first, second, stop, slew, load, None)
 
-    def arc_result(self, waves, first, second, stop, slew, load, pin):
-        """Delays, slews and energies of the output's rise and fall, after D or CLK wrote a 1 at first and a 0 at second."""
+    def arc_result(self, waves, trial, first, second, stop, slew, load, pin):
+        """Delays, slews and energies of the output's rise and fall, after D or CLK wrote a 1 at first and a 0 at second.
+
+        Each edge is measured up to the start of the edge after it, so a closing CLK edge or a D edge in between is left
+        to the internal power of its own pin.
+        """
         bench, half = self.bench, window(slew)
-        first_end, second_end = second - half, stop
+        first_end, second_end = trial.quiet_end(first - half, stop), trial.quiet_end(second - half, stop)
         if not bench.holds(waves, first - half, 0) or not bench.holds(waves, first_end, 1) or not bench.holds(waves, second_end, 0):
             raise BenchError(f"{bench.cell.name} did not settle at slew {slew * 1e12:.4g} ps and load {load * 1e15:.4g} fF")
         rises = not bench.cell.timing.output_inverted
@@ -82,9 +88,10 @@ class Latch:
         for rising, name in ((True, "rise"), (False, "fall")):
             event, end = edges[rising]
             result[name], result[f"{name}_slew"] = self.delay(waves, event, slew, rising, end)
-            result[f"{name}_energy"] = bench.energy(waves, event - half, end) - (load * bench.vdd**2 if rising else 0.0)
+            result[f"{name}_energy"] = bench.energy(waves, trial, event - half, end) - (load * bench.vdd**2 if rising else 0.0)
         if pin:
-            result["charges"] = [abs(bench.charge(waves, pin, first - half, first_end)), abs(bench.charge(waves, pin, second - half, second_end))]
+            result["charges"] = [abs(bench.charge(waves, trial, pin, first - half, first_end)),
+                                 abs(bench.charge(waves, trial, pin, second - half, second_end))]
         return result
 
     def passive(self):
@@ -119,25 +126,31 @@ class Latch:
         edges = []
         for index, (pins, edge, written) in enumerate(steps):
             start = times[index] - quick
-            end = times[index + 1] - quick if index + 1 < len(times) else stop
-            moved = [self.data] if pins == "data" else self.clock
+            end = trial.quiet_end(start, stop)
+            switched = [self.data] if pins == "data" else self.clock
             edges.append({
-                "pins": moved,
+                "pins": switched,
                 "edge": edge,
                 "written": written,
-                "charges": {pin: abs(bench.charge(waves, pin, start, end)) for pin in moved},
-                "energy": bench.energy(waves, start, end),
+                "charges": {pin: abs(bench.charge(waves, trial, pin, start, end)) for pin in switched},
+                "energy": bench.energy(waves, trial, start, end),
             })
         return edges
 
     def reopen(self, trial, time, data):
-        """Opens the latch with D at data, and waits until it has settled at data whatever came before."""
-        quick = window(QUICK)
-        if trial.levels[self.data] != data:
+        """Opens the latch, writes the opposite of data and then data, and waits until each write has settled.
+
+        A net that floats in some state, such as a stack node or a guard gate's output during a write, keeps the charge
+        of the last edge that drove it. Ending every race start with the same write leaves each internal net where that
+        write puts it, whatever the race before did.
+        """
+        quick, wait = window(QUICK), max(GAP, self.bench.settle(self.light))
+        if trial.levels[self.data] == data:
             time = trial.edge(self.data, time + quick, QUICK) + quick
         if not trial.levels[self.enable]:
             time = trial.edge(self.clock, time + quick, QUICK) + quick
-        return time + max(GAP, self.bench.settle(self.light))
+        time = trial.edge(self.data, time + wait + quick, QUICK) + quick
+        return time + wait
 
     def race(self, trial, time, kind, value, gap, data_slew, clock_slew):
         """One setup or hold race that writes or keeps value, and where it is judged."""
@@ -192,6 +205,9 @@ class Latch:
         for key, mark in marks.items():
             if not self.bench.holds(waves, mark.start, mark.before):
                 raise BenchError(f"{self.bench.cell.name} had not settled at {mark.before} when the race {key} started")
+            moving = self.bench.moving(waves, mark.start)
+            if moving:
+                raise BenchError(f"{self.bench.cell.name}: {', '.join(moving)} still moved when the race {key} started")
         if judge is None:
             verdicts = {key: self.bench.holds(waves, mark.check, mark.expected) for key, mark in marks.items()}
         else:
@@ -218,14 +234,31 @@ class Latch:
         return {value: self.output_delay(waves, marks[value], data_slew) for value in (1, 0)}
 
     def judge(self, waves, key, mark, references, data_slew):
-        """A setup race passes on a right capture within the push-out of the delay with the data well ahead, and a hold
-        race when no storage node and not the output moved by more than the movement bar from its start to its check."""
+        """A setup race passes on a right capture within the push-out of the delay with the data well ahead. A hold race
+        passes on a right capture where no storage node crossed mid-rail and the output moved by at most the movement
+        bar, from the race's start to its check."""
         kind, value = key
         if not self.bench.holds(waves, mark.check, mark.expected):
             return False
         if kind == "setup":
             return not pushed_out(self.output_delay(waves, mark, data_slew), references[value])
-        return not moved(waves, [self.output, *self.bench.nodes], mark.start, mark.check, self.bench.vdd)
+        vdd = self.bench.vdd
+        return not crossed(waves, self.bench.nodes, mark.start, mark.check, vdd) and not moved(waves, [self.output], mark.start, mark.check, vdd)
+
+    def hold_excursions(self, data_slew, clock_slew, holds):
+        """Greatest move of the output and each storage node, as a share of the swing, in the hold race of each value at
+        the hold given. One transient, whose races must pass."""
+        keys = [("hold", value) for value in (1, 0)]
+        verdicts, waves, marks = self.probe([(key, self.racer(key, holds[key], data_slew, clock_slew)) for key in keys],
+                                            lambda waves, key, mark: self.judge(waves, key, mark, {}, data_slew))
+        found = {}
+        for key in keys:
+            if not verdicts[key]:
+                raise BenchError(f"{self.bench.cell.name}: the hold race of a {key[1]} fails at its own hold of {holds[key] * 1e12:.4g} ps")
+            mark = marks[key]
+            shares = excursions(waves, [self.output, *self.bench.nodes], mark.start, mark.check, self.bench.vdd)
+            found[key[1]] = {name.removeprefix("xdut."): share for name, share in shares.items()}
+        return found
 
     def constraints(self, data_slew, clock_slew, guesses):
         """Setup and hold of a 0 to 1 and a 1 to 0 change of D against the closing edge, in lockstep.
@@ -252,12 +285,14 @@ class Latch:
         return lambda trial, time: self.race(trial, time, kind, value, gap, data_slew, clock_slew)
 
     def pulse_width(self, clock_slew, guess):
-        """Least pulse that writes both values, starting at the least width that reaches the rail at this slew.
+        """Least pulse that writes both values, starting at the least width that reaches the rail at this slew, and
+        searched up to SEARCH_SPAN past the least full width of the slowest CLK slew of the table.
 
         The passing end of a bisection gets one further step, and the least full width, where it passes, none.
         """
         floor = full_width(ramp(clock_slew))
-        searches = {value: least_passing_from(floor, min(max(guess, floor), 3e-9), 20e-12, RESOLUTION, 3e-9) for value in (1, 0)}
+        highest = full_width(ramp(max(clock_slew, self.slowest))) + SEARCH_SPAN
+        searches = {value: least_passing_from(floor, min(max(guess, floor), highest), 20e-12, RESOLUTION, highest) for value in (1, 0)}
 
         def probe(asked):
             blocks = [(value, self.pulser(value, width, clock_slew)) for value, width in asked.items()]
@@ -269,11 +304,14 @@ class Latch:
     def pulser(self, value, width, clock_slew):
         return lambda trial, time: self.pulse(trial, time, value, width, clock_slew)
 
-    def sweep(self, data_slew, clock_slew, first, last, step=5e-12):
-        """D to Q delay against the setup gap on a fixed grid, writing a 1 and a 0 at each gap."""
+    def sweep(self, data_slew, clock_slew, first, last, step=5e-12, part=0, parts=1):
+        """D to Q delay against the setup gap on a fixed grid, writing a 1 and a 0 at each gap.
+
+        A sweep in several parts takes every parts-th gap from the part-th, so that the parts cost about the same.
+        """
         rows = []
         count = int(round((last - first) / step))
-        for index in range(count + 1):
+        for index in range(part, count + 1, parts):
             gap = first + index * step
             blocks = [(value, self.racer(("setup", value), gap, data_slew, clock_slew)) for value in (1, 0)]
             passed, waves, marks = self.probe(blocks)
@@ -285,5 +323,5 @@ class Latch:
                 except BenchError:
                     row[f"delay_{value}"] = None
             rows.append(row)
-        return rows, count + 1
+        return rows, len(rows)
 

@@ -130,7 +130,7 @@ class Session:
         return output
 
     def alter_source(self, name, points):
-        pairs = " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+        pairs = " ".join(f"{round(time * 1e15)}e-15 {volts:.6g}" for time, volts in points)
         self.command(f"alter @{name}[pwl] = [ {pairs} ]")
 
     def alter(self, name, value):

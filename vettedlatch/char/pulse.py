@@ -1,4 +1,4 @@
-from .bench import LARGEST_STEP, BenchError, copies, edge, header, ports, settle, source, window
+from .bench import LARGEST_STEP, BenchError, copies, edge, header, ports, quiet_charge, settle, source, window
 from .ngspice import Session
 from .trial import Trial
 from .waves import MeasureError
@@ -52,8 +52,9 @@ class PulseBench:
         stop = falling + wait
         waves = self.run(trial, load, stop)
         result = {}
-        for name, event, end in (("rise", rising, falling - half), ("fall", falling, stop)):
+        for name, event in (("rise", rising), ("fall", falling)):
             start = event - half
+            end = trial.quiet_end(start, stop)
             try:
                 opened, opened_slew = self.edge(waves, self.high.lower(), True, start, end)
                 closed, closed_slew = self.edge(waves, self.high.lower(), False, opened, end)
@@ -73,8 +74,8 @@ class PulseBench:
                 "low_fall_slew": low_opened_slew,
                 "low_rise": low_closed - event,
                 "low_rise_slew": low_closed_slew,
-                "energy": self.vdd * waves.charge(f"{source('VDD')}#branch", start, end) - 2 * load * self.vdd**2,
-                "charge": abs(waves.charge(f"{source(self.input)}#branch", start, event + half + QUICK)),
+                "energy": self.vdd * quiet_charge(waves, trial, "VDD", start, end, self.cell.name) - 2 * load * self.vdd**2,
+                "charge": abs(quiet_charge(waves, trial, self.input, start, event + half + QUICK, self.cell.name)),
             }
         return result
 

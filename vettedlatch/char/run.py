@@ -12,6 +12,7 @@ from .pulse import leakage as pulse_leakage
 
 BUDGET = 500
 DEFAULT_PULSE_GUESS = 100e-12
+SWEEP_PARTS = 4
 
 
 class CharacterisationError(Exception):
@@ -36,7 +37,8 @@ def jobs(cell_path, netlist, corner, folder):
         found.append(common | {"kind": "constraints", "row": row, "slew": slew})
     found.append(common | {"kind": "pulse"})
     found.append(common | {"kind": "passive"})
-    found.append(common | {"kind": "sweep"})
+    for part in range(SWEEP_PARTS):
+        found.append(common | {"kind": "sweep", "row": part})
     return named(found, folder)
 
 
@@ -80,6 +82,8 @@ def work(job):
             guesses = values
             point = {f"{kind}_{value}": time for (kind, value), time in values.items()}
             points.append(point | {f"ahead_{value}": delay for value, delay in ahead.items()})
+        if job["row"] == 0:
+            result["hold_excursions"] = latch.hold_excursions(job["slew"], timing.pulse_slews[0], holds_of(points[0]))
         result["points"] = points
     elif job["kind"] == "pulse":
         guess, points = DEFAULT_PULSE_GUESS, []
@@ -92,11 +96,15 @@ def work(job):
         result["values"] = latch.passive()
         result["states"] = leakage(cell, corner, job["netlist"], Path(job["folder"]) / "leakage")
     elif job["kind"] == "sweep":
-        rows, _ = latch.sweep(timing.constraint_slews[0], timing.pulse_slews[0], *timing.sweep)
+        rows, _ = latch.sweep(timing.constraint_slews[0], timing.pulse_slews[0], *timing.sweep, part=job["row"], parts=SWEEP_PARTS)
         result["rows"] = rows
     result["runs"] = bench.runs
     bench.session.close()
     return result
+
+
+def holds_of(point):
+    return {("hold", value): point[f"hold_{value}"] for value in (1, 0)}
 
 
 def workers():

@@ -160,6 +160,9 @@ def assemble(cell, corner, results, lef):
     constraints = {
         key: grid(constraint_rows, key, shape_constraint) for key in ("setup_1", "setup_0", "hold_1", "hold_0")
     }
+    if "hold_excursions" not in constraint_rows[0]:
+        raise CharacterisationError(f"{cell.name} at {corner.name} has no excursions of its hold race at the first table point")
+    excursions = {str(value): shares for value, shares in constraint_rows[0]["hold_excursions"].items()}
     pulse = single(results, "pulse")["points"]
     if len(pulse) != len(timing.pulse_slews):
         raise CharacterisationError("the pulse width has a value for each pulse slew")
@@ -178,7 +181,10 @@ def assemble(cell, corner, results, lef):
         },
     }
     states = passive["states"]
-    sweep = single(results, "sweep")["rows"]
+    sweep = sorted((row for part in rows_of(results, "sweep") for row in part["rows"]), key=lambda row: row["gap"])
+    expected = int(round((timing.sweep[1] - timing.sweep[0]) / SWEEP_STEP)) + 1
+    if len(sweep) != expected:
+        raise CharacterisationError(f"{cell.name} at {corner.name}: the setup sweep has {len(sweep)} rows of its {expected}")
     ahead = {key: grid(constraint_rows, key, shape_constraint) for key in ("ahead_1", "ahead_0")}
     if abs(timing.data_slews[0] - timing.constraint_slews[0]) > 1e-15:
         raise CharacterisationError(f"{cell.name}: the first D slew of the arcs and of the constraints differ, so the delay with the data well ahead has no arc to agree with")
@@ -201,6 +207,7 @@ def assemble(cell, corner, results, lef):
         "constraint_slews": timing.constraint_slews,
         "arcs": arcs,
         "constraints": constraints,
+        "hold_excursions": excursions,
         "pulse": pulse,
         "capacitance": capacitance,
         "energy": energy,

@@ -2,6 +2,7 @@ import numpy
 
 SLEW_LOWER, SLEW_UPPER = 0.2, 0.8
 THRESHOLD = 0.5
+GUARD = 10e-12
 
 
 def ramp(slew):
@@ -29,6 +30,24 @@ class Trial:
             self.edges.append((pin, time, slew, self.levels[pin]))
         return time
 
+    def following(self, start):
+        """Start of the first edge that begins after start, or None where none does."""
+        later = [time - ramp(slew) / 2 for _, time, slew, _ in self.edges if time - ramp(slew) / 2 > start + 1e-15]
+        return min(later, default=None)
+
+    def quiet_end(self, start, stop):
+        """End of the window of an edge that starts at start: GUARD before the next edge begins, or stop after the last."""
+        following = self.following(start)
+        return stop if following is None else following - GUARD
+
+    def window_is_quiet(self, start, stop):
+        """Refuses a window from start to stop that runs into the next edge or its guard."""
+        following = self.following(start)
+        if following is not None and stop > following - GUARD + 1e-15:
+            pins = sorted({pin for pin, time, slew, _ in self.edges if abs(time - ramp(slew) / 2 - following) < 1e-15})
+            raise ValueError(f"the window from {start:.6g} s to {stop:.6g} s runs into the edge of {' and '.join(pins)} "
+                             f"that starts at {following:.6g} s")
+
     def end(self):
         return max((time + ramp(slew) / 2 for _, time, slew, _ in self.edges), default=0.0)
 
@@ -38,7 +57,8 @@ class Trial:
         times = {0.0, stop}
         for time, slew, _ in edges:
             times |= {time - ramp(slew) / 2, time + ramp(slew) / 2}
-        times = numpy.array(sorted(t for t in times if 0 <= t <= stop))
+        # source times are written to femtoseconds, so points closer than that are one point
+        times = numpy.array(sorted({round(t * 1e15) for t in times if 0 <= t <= stop})) * 1e-15
         share = numpy.full(times.shape, float(self.start[pin]))
         for time, slew, level in edges:
             half = ramp(slew) / 2

@@ -16,9 +16,9 @@ module ve_latq_x1 (D, CLK, CLKB, Q);
 
     specify
         (D => Q) = (0.093303, 0.0930662);
-        (posedge CLK => (Q +: D)) = (0.0995001, 0.0969796);
-        $setuphold (negedge CLK, posedge D, 0.0645, 0.0004375, notifier);
-        $setuphold (negedge CLK, negedge D, 0.067625, -0.0026875, notifier);
-        $width (posedge CLK, 0.0581812);
+        (posedge CLK => (Q +: D)) = (0.0995, 0.0969841);
+        $setuphold (negedge CLK, posedge D, 0.0645, -0.023, notifier);
+        $setuphold (negedge CLK, negedge D, 0.067625, -0.0245625, notifier);
+        $width (posedge CLK, 0.0581815);
     endspecify
 endmodule

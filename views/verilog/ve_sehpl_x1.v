@@ -15,10 +15,10 @@ module ve_sehpl_x1 (D, CLK, CLKB, Q_N);
     not (Q_N, state);
 
     specify
-        (D => Q_N) = (0.587678, 0.49343);
-        (posedge CLK => (Q_N -: D)) = (0.558332, 0.436565);
-        $setuphold (negedge CLK, posedge D, 0.328562, -0.00425, notifier);
-        $setuphold (negedge CLK, negedge D, 0.337938, -0.026125, notifier);
+        (D => Q_N) = (0.587759, 0.49343);
+        (posedge CLK => (Q_N -: D)) = (0.558378, 0.436573);
+        $setuphold (negedge CLK, posedge D, 0.325437, -0.063625, notifier);
+        $setuphold (negedge CLK, negedge D, 0.336375, -0.0870625, notifier);
         $width (posedge CLK, 0.2695);
     endspecify
 endmodule
