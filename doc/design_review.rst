@@ -39,7 +39,7 @@ Findings of the first review
      - No limit judged the chain, the pulse width or the skew.
      - high
      - The locked specification holds the rows chain, pulse_margin, pulse_skew and unlisted_pairs.
-     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 34.3% at tt and 51.7% at ss, and pulse_skew with 21.9 ps at tt and 24.1 ps at ss in the `signoff run` of `make check` of 2026-12-21, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
+     - Every `signoff run` judges these rows. The pulse bench meets pulse_margin with 34.3% at tt and 53.1% at ss, and pulse_skew with 21.9 ps at tt and 24.1 ps at ss in the `signoff run` of `make check` of 2026-12-21, and it stands in for ve_pulsegen_x1's logic and arcs. The chain bench is pending as vettedlatch:spec:chain.
    * - L2
      - Hits on nets outside a hand-written list, and hits just before a closing edge, flip ve_dicedfrbp_x1 unseen.
      - high

@@ -170,7 +170,7 @@ The tables below come from `make upset-report` of 2026-12-21, which runs the ben
 
 .. include:: cells/ve_sehpl_x1_upsets.inc
 
-The table below gives, for each net, the slowest recovery over its hits in hold, at every charge of its ladder and both stored values. A hit on b2 or its feedback node f2 takes longest, because X4 drives b2 back through the 0.3 um TG4 against the capacitance of the filter node, and the Schmitt trigger then waits for b2 to pass its threshold.
+The table below gives, for each net, the slowest recovery over its hits in hold, at every charge of its ladder and both stored values. A hit on b2 or its feedback node f2 takes longest, because X4 drives b2 back through the 0.3 um TG4 against the capacitance of the filter node, and the Schmitt trigger then waits for b2 to pass its threshold. The slowest recovery of each corner is stated as recovery_ns in cells/ve_sehpl_x1/ve_sehpl_x1.toml, and the characteriser refuses a settling time shorter than it, so that a hold race never reads a loop that is still healing as settled. tests/test_char_cell.py holds the stated figures equal to the greatest entries of the table.
 
 .. include:: cells/ve_sehpl_x1_recovery.inc
 

@@ -132,12 +132,12 @@ The pulse bench, described in the chapter on hardening benches, drives sixteen e
      - 273.0
      - 300, the max_transition of the latches' pulse pins
    * - least write pulse of ve_sehpl_x1 at that slew (ps)
-     - 377.0
-     - 558.1
+     - 376.9
+     - 553.1
      -
    * - margin_pct (%)
      - 34.3
-     - 51.7
+     - 53.1
      - at least 20
    * - opening skew (ps)
      - 13.2

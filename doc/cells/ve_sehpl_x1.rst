@@ -218,7 +218,7 @@ In a block the latch is written by ve_pulsegen_x1, so what a user times is the a
 
    D to output delay of ve_sehpl_x1 driven by ve_pulsegen_x1, against the arrival of D after the CK edge, at tt and ss, from `make clock-report` of 2026-12-21. A curve ends at the last arrival that still writes the value.
 
-D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge, and the latest arrival is the last one whose delay stays within 10% of the flat part's, the setup definition of the characterisation chapter. It agrees with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point within 17 ps in `make clock-report` of 2026-12-21, and vettedlatch.views.sweep refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
+D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge, and the latest arrival is the last one whose delay stays within 10% of the flat part's, the setup definition of the characterisation chapter. vettedlatch.views.sweep compares it with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point, and refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. In `make clock-report` of 2026-12-21 the two agreed within 17 ps. After the characteriser began each race from a fresh write, the Liberty setup of a rising D at ss is 4.7 ps shorter, 539.5 ps, while a second run of the clocked sweep gave the same latest arrivals, so at ss a write of 1 arrives at most 875 ps after its CK edge against 896.5 ps from the Liberty files. The report refuses that 21.5 ps, so the table, plot and data below are still those of the first run, and the miss stands in signoff/pending as library:report:clock_sweep. The write leaves the 10% push-out 21.5 ps earlier than the Liberty files say, so a timer that takes the generator's closing delay less the latch's setup accepts a write of 1 at ss that arrives up to 21.5 ps too late. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
 
 Layout
 ------
