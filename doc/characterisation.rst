@@ -83,7 +83,7 @@ Setup, hold and pulse width
 
 A capture that is right 1 ns after the last edge is not enough for a setup. Near that boundary the latch resolves late, so a timer that adds the table's delay to a path that just meets the setup would be optimistic. The setup is therefore taken where the delay has grown by the stated push-out of 10%, which is how library characterisation usually states it. The delay with the data well ahead is measured once for each table point, in a transient of its own before the search, with D changing half its ramp, half the CLK ramp and the cell's settling time ahead of the closing edge, so that the output has settled before CLK starts to close. At the first table point that delay must agree with the D to output arc at the same slew and load within 2% or 2 ps, or the run fails, since with the data that far ahead the latch is simply transparent.
 
-A storage node that a change of D kicks and that comes back has captured nothing, so movement alone does not refuse a hold. A node that crosses mid-rail has flipped its loop. In ve_latq_x1 the output then follows, but in ve_sehpl_x1 the C-element holds m while the guard gate of the flipped loop drives it back, which takes up to 1.0 ns at tt and 1.5 ns at ss. Until then the cell runs with its loops disagreeing, and one hit on m, b2 or c2 flips it (design review R4 and P2). For a hardened cell the hold therefore keeps every loop from flipping at all. The hold race watches the output and every storage node from the start of its first edge, of D or of CLK, to its check, which comes 1 ns or the cell's settling time, whichever is longer, after the last edge, so a loop that is still healing is not read as settled. `make setup-report` gives each storage node's greatest move at the hold of the first table point in the cell's page, as information.
+A storage node that a change of D kicks and that comes back has captured nothing, so movement alone does not refuse a hold. A node that crosses mid-rail has left its loop on the way to flipping. When a loop of ve_sehpl_x1 flips, the C-element holds m while the guard gate of that loop drives it back, which takes up to 1.0 ns at tt and 1.5 ns at ss. Until then the cell runs with its loops disagreeing, and one hit on m, b2 or c2 flips it (design review R4 and P2). For a hardened cell the hold therefore keeps every loop from flipping at all, and the same rule holds for every cell. In ve_latq_x1 at ss and a D slew of 1263 ps, node b crosses mid-rail and comes back while c does not, so `signoff run`, which judges the output, accepts a hold 105 ps shorter than the table's. Each such item stands in signoff/pending under a reason that starts with 'tool:' and names the nodes that cross, and tests/test_char_hold.py runs its race at both holds. The hold race watches the output and every storage node from the start of its first edge, of D or of CLK, to its check, which comes 1 ns or the cell's settling time, whichever is longer, after the last edge, so a loop that is still healing is not read as settled. `make setup-report` gives each storage node's greatest move at the hold of the first table point in the cell's page, as information.
 
 Each constraint is the least value of a bisection on these verdicts. One transient holds four races, the setup and the hold of a rising and of a falling D. A net that floats in some state, such as the stack node of a C-element or a guard gate's output during a write, keeps the charge of the last edge that drove it, so a race could depend on the race before. Each race therefore first opens the latch, writes the opposite of the old value and then the old value, and waits the cell's settling time after each write. A race whose output and storage nodes have not settled at the old value when its first edge starts fails the run, and so does one in which any internal net of the extracted cell moved by more than 1% of the swing over the 200 ps before that start. The four searches move in lockstep, each on its own bracket. A search starts from the value of the neighbouring table point with a bracket of 10 ps, widens the bracket by doubling until one end fails and the other passes, and halves it to 2 ps. The table holds the passing end plus one further step of 2 ps. A search whose bracket reaches 3 ns without a failing and a passing end is undecided and fails the run.
 

@@ -153,7 +153,7 @@ Cases of the review after the healing redesign
    * - H8
      - A hold that refuses any change of D moving a storage node by 10% of the swing, even when the node comes back, lies far above the holds at which `signoff` finds both latches working, and makes the greatest hold of ve_sehpl_x1 0.219 ns, past the block's hold budget.
      - Hold is the earliest change of D after the closing edge at which no storage node crosses mid-rail, every storage node ends within 10% of its rail after a settling time that covers the slowest recovery of the upset bench, and the output moves by at most 10% of the swing.
-     - The characteriser takes this definition, and ve_sehpl_x1 states a settling time of 1.6 ns against its slowest recovery of 1.471 ns at ss. Three of the four hold items of ve_latq_x1 pass in `signoff run` of 2026-12-21. The fourth, at ss with a D slew of 1263 ps, is accepted by `signoff` 105 ps shorter, where node b crosses mid-rail and comes back while c does not, and stands in signoff/pending. The four hold items of ve_sehpl_x1 stand under 'tool:' rows (R4).
+     - The characteriser takes this definition, and ve_sehpl_x1 states a settling time of 1.6 ns against its slowest recovery of 1.471 ns at ss. Three of the four hold items of ve_latq_x1 pass in `signoff run` of 2026-12-21. The fourth, at ss with a D slew of 1263 ps, is accepted by `signoff` 105 ps shorter, where node b crosses mid-rail and comes back while c does not. It stands under a 'tool:' row, as do the four hold items of ve_sehpl_x1 (R4), and tests/test_char_hold.py runs each of these races at both holds.
    * - H9
      - The CLK to Q energy is integrated up to the next opening, so it takes in the closing CLK edge and a D edge, and the standing current is read where the next ramp has begun.
      - Each arc's energy runs from the start of its edge to 10 ps before the next edge of any input, with the standing current taken there and source times written to the femtosecond. The closing edge belongs to CLK's internal power.

@@ -151,7 +151,7 @@ The Liberty files views/lib/tt/vettedlatch_tt.lib and views/lib/ss/vettedlatch_s
 
 ve_latq_x1 takes CLKB from outside, where sg13g2_dlhq_1 makes its own clock complement, so it has fewer devices and a shorter clock path. D sees the whole of node b while the latch is open, which is why its capacitance is larger.
 
-Setup, hold and the least pulse follow the definitions of the characterisation chapter. In the setup sweep of `make liberty` of 2026-12-21 at tt, a rising D that arrives 50 ps before the closing edge is still stored, but Q then rises 212 ps after D, against 93 ps with the data well ahead. The delay stays within 10% of that from 65 ps, which is the setup. D reaches node b through TG1 alone, so b follows any change of D while CLK is high, and the hold is the time after the closing edge from which a change of D no longer takes b across mid-rail. TG1 is closing while D changes, so b moves by up to 46% of the swing at the hold of the first table point and comes back, while Q hardly moves. The table below gives each node's greatest move there. The hold is negative at every point of the table, -23.0 ps at its greatest at tt and -32.4 ps at ss, both at the fastest D and CLK. In sg13g2_dlhq_1 D passes an inverter and a clocked inverter of the kit's netlist before it reaches the storage node, and its Liberty states a negative hold. At CLK slews of 174 and 329 ps the least pulse is the least width that reaches within 5% of the rail, 0.95 of the edge's full ramp, and every such pulse writes the latch.
+Setup, hold and the least pulse follow the definitions of the characterisation chapter. In the setup sweep of `make liberty` of 2026-12-21 at tt, a rising D that arrives 50 ps before the closing edge is still stored, but Q then rises 212 ps after D, against 93 ps with the data well ahead. The delay stays within 10% of that from 65 ps, which is the setup. D reaches node b through TG1 alone, so b follows any change of D while CLK is high, and the hold is the time after the closing edge from which a change of D no longer takes b across mid-rail. TG1 is closing while D changes, so b moves by up to 46% of the swing at the hold of the first table point and comes back, while Q hardly moves. The table below gives each node's greatest move there. The hold is negative at every point of the table, -23.0 ps at its greatest at tt and -32.4 ps at ss, both at the fastest D and CLK. At ss, a CLK slew of 174 ps and a D slew of 1263 ps, `signoff run` accepts a hold 105 ps shorter than the table's, at which b crosses mid-rail and comes back while c does not. That item stands in signoff/pending under a 'tool:' row, and tests/test_char_hold.py runs the race at both holds. In sg13g2_dlhq_1 D passes an inverter and a clocked inverter of the kit's netlist before it reaches the storage node, and its Liberty states a negative hold. At CLK slews of 174 and 329 ps the least pulse is the least width that reaches within 5% of the rail, 0.95 of the edge's full ramp, and every such pulse writes the latch.
 
 .. include:: ve_latq_x1_hold.inc
 
