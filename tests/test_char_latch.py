@@ -138,8 +138,8 @@ def held(output=0.0, nodes=None):
 @pytest.mark.parametrize("peak, end, passes", [(0.45, 0.099, True), (0.55, 0.0, False), (0.45, 0.101, False)])
 @pytest.mark.parametrize("first", [True, False])
 def test_a_hold_race_refuses_a_node_that_crosses_mid_rail_or_ends_off_its_rail(peak, end, passes, first):
-    """A kicked node that comes back has captured nothing, one that crosses mid-rail has flipped its loop, and one
-    that ends past 10% of its rail has not settled."""
+    """A kicked node that comes back has captured nothing, one that crosses mid-rail has left its loop on the way to
+    flipping, and one that ends past 10% of its rail has not settled."""
     moving, still = ("xdut.b", (peak, end)), ("xdut.c", (0.0, 0.0))
     nodes = dict([moving, still] if first else [still, moving])
     waves = held(nodes=nodes)
