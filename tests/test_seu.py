@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +15,7 @@ from vettedlatch.char.waves import Waves
 from vettedlatch.hardening import hit as hits
 from vettedlatch.hardening import upset
 from vettedlatch.hardening.netlist import NetlistError, internal_nets
+import plain_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -396,11 +396,7 @@ def recovery_by_ngspice(tmp_path, work, net):
         lines += [f"meas tran back{index} when v({node})={edge} {sense}=last td={hit}",
                   f"meas tran extreme{index} {extreme} v({node}) from={hit} to={read}"]
     lines += [".endc", ".end"]
-    deck = tmp_path / "second.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.MULTILINE)}
-    log = done.stdout[-2000:] + done.stderr[-2000:]
+    found, log = plain_ngspice.run(tmp_path, lines)
 
     # the last return of every node that left its band
     last = hit
