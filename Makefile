@@ -20,7 +20,7 @@ CORNERS := tt ss
 SWEPT := ve_latq_x1 ve_sehpl_x1
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/vettedlatch_$(corner).lib)
 
-.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report upset-report loops-study commit-views check test signoff sizing clean \
+.PHONY: all venv views gds cdl lef extract liberty verilog setup-report clock-report upset-report pair-report loops-study commit-views check test signoff sizing clean \
 	block block-report block-picture pin-access
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -93,7 +93,16 @@ UPSET_RUN := build/signoff/vettedlatch.sim.seu_ve_sehpl_x1/spec/seu_ve_sehpl_x1
 # signoff sim exits 1 on a missed row, and the report refuses a corner whose bench left no record
 upset-report: gds cdl | $(INSTALLED)
 	-signoff sim signoff/vettedlatch.toml seu_ve_sehpl_x1
-	$(PYTHON) -m vettedlatch.views.upsets $(UPSET_RUN) doc/cells/ve_sehpl_x1_upsets.inc doc/cells/ve_sehpl_x1_recovery.inc
+	$(PYTHON) -m vettedlatch.views.upsets $(UPSET_RUN) doc/cells/ve_sehpl_x1_upsets.inc doc/cells/ve_sehpl_x1_recovery.inc \
+		doc/cells/ve_sehpl_x1_keeper.inc
+
+# pair tables of the pulsed latch, with the least charge of each flipping pair at tt
+PAIR_RUN := build/signoff/vettedlatch.sim.pairs_ve_sehpl_x1/spec/pairs_ve_sehpl_x1
+
+pair-report: gds cdl | $(INSTALLED)
+	-signoff sim signoff/vettedlatch.toml pairs_ve_sehpl_x1
+	$(PYTHON) -m benches.pair_charges $(PAIR_RUN)/tt
+	$(PYTHON) -m vettedlatch.views.upsets --pairs $(PAIR_RUN) doc/cells/ve_sehpl_x1_pairs.inc
 
 # loop schemes of ve_sehpl_x1, each in a copy of the working tree with its patch on the schematic alone
 LOOPS := build/loops

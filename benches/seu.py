@@ -11,10 +11,11 @@ from vettedlatch.char import cell as cells
 from vettedlatch.char.bench import LARGEST_STEP, OPTIONS, BenchError, levels, osdi, settled
 from vettedlatch.char.ngspice import Session, SimulationError
 from vettedlatch.char.run import workers
+from vettedlatch.char.trial import THRESHOLD
 from vettedlatch.char.waves import MeasureError
 from vettedlatch.hardening import hit as hits
 from vettedlatch.hardening import upset
-from vettedlatch.hardening.netlist import NetlistError, internal_nets
+from vettedlatch.hardening.netlist import NetlistError, diffusions, internal_nets
 
 ROOT = Path(__file__).resolve().parents[1]
 DRIVER = "sg13g2_inv_1"
@@ -32,22 +33,33 @@ STATIC_AMPS = 2e-6
 STATIC_TIME = 5e-9
 STATIC_RAMP = 50e-12
 
+# The keeper's strength is read from a ramp slow enough that the current into the node's few
+# femtofarad is under a thousandth of the ramp's.
+HELD_START = 0.5e-9
+RAMP_AMPS = 60e-6
+RAMP_TIME = 20e-9
+
 
 class UpsetBenchError(Exception):
     pass
 
 
 def hardening(path):
-    """Storage nodes, listed redundant pairs and the keeper node of a cell, from its description."""
+    """Storage nodes, listed redundant pairs, keeper node and the nets held wrong in turn against it, from a cell's description."""
     table = cells.read_toml(path).get("storage", {})
     nodes = table.get("nodes", [])
     listed = table.get("redundant_pairs", [])
     keeper = table.get("keeper")
-    if any(len(pair) != 2 or any(node not in nodes for node in pair) for pair in listed):
-        raise UpsetBenchError(f"{path}: every redundant pair must name two storage nodes")
+    held = table.get("held_wrong", [])
+    if any(len(pair) != 2 or pair[0] == pair[1] or not all(isinstance(net, str) for net in pair) for pair in listed):
+        raise UpsetBenchError(f"{path}: every redundant pair must name two different nets")
     if keeper is not None and keeper not in nodes:
         raise UpsetBenchError(f"{path}: the keeper node {keeper!r} is not a storage node")
-    return nodes, [tuple(pair) for pair in listed], keeper
+    if held and keeper is None:
+        raise UpsetBenchError(f"{path}: nets to hold wrong against the keeper, but no keeper node")
+    if any(net not in nodes or net == keeper for net in held):
+        raise UpsetBenchError(f"{path}: every net held wrong against the keeper must be another storage node")
+    return nodes, [tuple(pair) for pair in listed], keeper, held
 
 
 def replay(waves, rows, vdd):
@@ -108,7 +120,7 @@ class Deck:
         lines.append(f"cload {timing.output} 0 {LOAD:.3g}")
         for net in job["nets"]:
             lines.append(hits.source(net, f"xdut.{net}", self.shape))
-        if job["keeper"]:
+        if job["keeper"] and job["static"]:
             lines.append(f"istatic xdut.{job['keeper']} 0 pwl(0 0 1 0)")
         for node, level in levels(self.cell, 1 - stored).items():
             lines.append(f".ic v(xdut.{node})={vdd * level}")
@@ -123,7 +135,7 @@ class Deck:
     def static(self, read, stop):
         """Pushes the keeper node away from its level from the read to stop."""
         keeper = self.job["keeper"]
-        if not keeper:
+        if not (keeper and self.job["static"]):
             return
         level = levels(self.cell, self.job["stored"])[keeper]
         amps = STATIC_AMPS if level else -STATIC_AMPS
@@ -133,7 +145,7 @@ class Deck:
     def run(self, case, at):
         """One transient with case's hit at time at; None hits nothing."""
         read = at + upset.READ_AFTER
-        stop = read + STATIC_TIME
+        stop = read + STATIC_TIME if self.job["static"] else read
         self.static(read, stop)
         if case is not None:
             charge = self.shape.charge * case.fraction
@@ -145,6 +157,80 @@ class Deck:
             if case is not None:
                 for net in case.nets:
                     self.session.command(hits.alter(net, 0.0, at, self.shape))
+
+
+class Held:
+    """A cell in hold with one storage net forced to its wrong level by a source and a current into the keeper node.
+
+    With one loop held wrong the C-element drives the keeper node neither way,
+    so the keeper alone holds it.
+    """
+
+    def __init__(self, job):
+        self.job = job
+        self.cell = cells.load(job["cell"])
+        timing = self.cell.timing
+        vdd, stored, held, keeper = job["vdd"], job["stored"], job["held"], job["keeper"]
+        netlist = job["netlist"]
+        self.expected = levels(self.cell, stored, timing.output.lower(), "xdut.")
+        self.level = self.expected[f"xdut.{keeper}"]
+        lines = [
+            f"* keeper bench, {self.cell.name} holding {stored} with {held} held wrong",
+            f".include {Path(job['header']).resolve()}",
+            f".include {Path(netlist).resolve()}",
+            f".option {OPTIONS}",
+            f"vvdd VDD 0 {vdd}",
+            "vvss VSS 0 0",
+            f"vd D 0 {vdd * stored}",
+            "vclk CLK 0 0",
+            f"vclkb CLKB 0 {vdd}",
+        ]
+        nets = {timing.data: "D", timing.enable: "CLK", timing.complement: "CLKB", timing.output: timing.output, "VDD": "VDD", "VSS": "VSS"}
+        lines.append(instance("xdut", self.cell.name, netlist, nets))
+        lines.append(f"cload {timing.output} 0 {LOAD:.3g}")
+        lines.append(f"vheld xdut.{held} 0 {vdd * (1 - self.expected[f'xdut.{held}'])}")
+        lines.append(f"istatic xdut.{keeper} 0 pwl(0 0 1 0)")
+        for node, level in self.expected.items():
+            if node.startswith("xdut.") and node != f"xdut.{held}":
+                lines.append(f".ic v({node})={vdd * level}")
+        lines.append(".end")
+        self.deck = "\n".join(lines) + "\n"
+        self.names = list(self.expected)
+
+    def push(self, session, amps, ramp, stop):
+        """Runs to stop with the current into the keeper node rising to amps over ramp from HELD_START, away from its level."""
+        sign = 1 if self.level else -1
+        points = [(0.0, 0.0), (HELD_START, 0.0), (HELD_START + ramp, sign * amps), (stop, sign * amps)]
+        session.alter_source("istatic", points)
+        return session.transient(stop, LARGEST_STEP, self.names)
+
+
+def held(job):
+    """Whether the keeper keeps its node and the output through the static current with one net held wrong, and the current it holds.
+
+    The held current is where the keeper node crosses mid-rail under a slow
+    ramp. A ramp that never takes the node leaves the current undecided, which
+    fails.
+    """
+    deck = Held(job)
+    vdd, keeper = job["vdd"], f"xdut.{job['keeper']}"
+    session = Session(deck.deck, job["folder"], osdi())
+    try:
+        stop = HELD_START + STATIC_RAMP + STATIC_TIME
+        waves = deck.push(session, STATIC_AMPS, STATIC_RAMP, stop)
+        loss = any((waves.at(name, stop) >= THRESHOLD * vdd) != bool(level) for name, level in deck.expected.items()
+                   if name in (keeper, deck.cell.timing.output.lower()))
+        stop = HELD_START + RAMP_TIME
+        waves = deck.push(session, RAMP_AMPS, RAMP_TIME, stop)
+        try:
+            crossing = waves.crossing(keeper, THRESHOLD * vdd, not deck.level, HELD_START)
+        except MeasureError:
+            raise UpsetBenchError(f"the keeper holds {job['keeper']} of {deck.cell.name} with {job['held']} held wrong past "
+                                  f"{RAMP_AMPS * 1e6:g} uA, so its current is undecided") from None
+    finally:
+        session.close()
+    amps = (crossing - HELD_START) / RAMP_TIME * RAMP_AMPS
+    return [{"held": job["held"], "stored": job["stored"], "loss": loss, "held_ua": amps * 1e6}], session.runs
 
 
 def wire(segment):
@@ -230,17 +316,20 @@ def inputs(environment):
     return place, header, netlist, folder, rc, shape
 
 
-def bench(name, environment, processes=None):
-    start = time.monotonic()
+def prepare(name, environment):
+    """The cell, its hardening and nets, the far-end pulse replayed and the unhit references of a bench run, with its base job."""
     place, header, netlist, folder, rc, shape = inputs(environment)
     cell_path = ROOT / "cells" / name / f"{name}.toml"
     cell = cells.load(cell_path)
-    storage, listed, keeper = hardening(cell_path)
+    storage, listed, keeper, held_wrong = hardening(cell_path)
     nets = internal_nets(netlist, name)
+    kinds = diffusions(netlist, name)
     missing = [node for node in storage if node not in nets]
     if missing:
         raise UpsetBenchError(f"storage nodes {', '.join(missing)} are no internal nets of {name} in {netlist}")
-    processes = processes or workers()
+    strays = sorted({net for pair in listed for net in pair if net not in nets})
+    if strays:
+        raise UpsetBenchError(f"listed pairs name {', '.join(strays)}, which are no internal nets of {name} in {netlist}")
 
     # far-end pulse of the rated load
     load = pulse.Load(header, netlist, cells.load(pulse.LATCH_CELL), rc, place.vdd)
@@ -248,35 +337,70 @@ def bench(name, environment, processes=None):
     rows = pulse.measure(load_waves, load.stimulus.edges, load.stimulus.ends, place.vdd)
     played = replay(load_waves, rows, place.vdd)
     times = upset.moments(played["closing"], played["end"])
-    runs = 1
 
     base = {"cell": str(cell_path), "netlist": str(netlist), "header": str(header), "vdd": place.vdd, "rc": rc,
-            "shape": (shape.charge, shape.rise, shape.fall), "nets": nets, "keeper": keeper, "replay": played, "times": times}
-    references, writes = {}, {}
+            "shape": (shape.charge, shape.rise, shape.fall), "nets": nets, "keeper": keeper, "replay": played, "times": times,
+            "static": True}
+    return {"place": place, "folder": folder, "cell": cell, "shape": shape, "nets": nets, "kinds": kinds, "listed": listed,
+            "keeper": keeper, "held_wrong": held_wrong, "played": played, "times": times, "base": base, "runs": 1}
+
+
+def references(setup, base):
+    """The unhit run of each stored value with the times at which its nodes are written, and the transients they took."""
+    found, writes, runs = {}, {}, 0
     for stored in (0, 1):
-        references[stored], count = reference(base | {"stored": stored, "cases": [], "folder": str(folder / f"reference_{stored}")}, times)
-        writes[stored] = written(references[stored], cell, stored, place.vdd)
+        found[stored], count = reference(base | {"stored": stored, "cases": [], "folder": str(setup["folder"] / f"reference_{stored}")},
+                                         setup["times"])
+        writes[stored] = written(found[stored], setup["cell"], stored, setup["place"].vdd)
         runs += count
+    return found, writes, runs
+
+
+def outcome_records(outcomes):
+    return [asdict(outcome.case) | {"kind": outcome.kind(), "wrong": list(outcome.wrong), "recovery_ps": picoseconds(outcome.recovery)}
+            for outcome in outcomes]
+
+
+def bench(name, environment, processes=None):
+    start = time.monotonic()
+    setup = prepare(name, environment)
+    place, folder, cell, base, keeper = setup["place"], setup["folder"], setup["cell"], setup["base"], setup["keeper"]
+    processes = processes or workers()
+    waves, writes, runs = references(setup, base)
+    runs += setup["runs"]
+
+    # the keeper with each loop held wrong, both stored values
+    jobs = [base | {"held": net, "stored": stored, "folder": str(folder / f"held_{net}_{stored}")}
+            for net in setup["held_wrong"] for stored in (0, 1)]
+    upset.within_budget(runs + 2 * len(jobs))
+    keeps, count = upset.pooled(held, jobs, processes) if jobs else ([], 0)
+    runs += count
 
     # every net at the full charge, then the smaller charges where that did not simply hold
-    first = upset.singles(nets, references, times, place.vdd) + upset.pairs(storage, references, times, place.vdd)
+    first = upset.singles(setup["nets"], setup["kinds"], waves, setup["times"], place.vdd)
     outcomes, runs = upset.staged(first, runs, lambda cases, stage: upset.pooled(work, chunks(base, cases, folder / stage, processes), processes))
 
     good, broken = upset.monotone(outcomes)
     if broken:
-        shown = ", ".join(f"{nets[0]} holding {stored} at {moment}" for nets, stored, moment in broken[:4])
+        shown = ", ".join(f"{nets[0]} pulled {'down' if senses[0] == 1 else 'up'} holding {stored} at {moment}"
+                          for nets, senses, stored, moment in broken[:4])
         raise UpsetBenchError(f"{len(broken)} charge ladders fail below a charge that holds ({shown}), "
                               "so a net that holds at the full charge may not hold below it")
-    found = upset.tally(outcomes, listed)
-    found |= {"runs": runs, "nets": len(nets), "monotone_nets": len(good), "pulse_width_ps": played["width"] * 1e12,
+    found = upset.tally(outcomes)
+    losses = sum(keep["loss"] for keep in keeps)
+    found["upsets"] += losses
+    found |= {"keeper_losses": losses, "keeper_checks": len(keeps), "runs": runs, "nets": len(setup["nets"]),
+              "monotone_nets": len(good), "pulse_width_ps": setup["played"]["width"] * 1e12,
               "recovery_ps": upset.slowest_recovery(outcomes) * 1e12}
+    if keeps:
+        found["keeper_least_ua"] = min(keep["held_ua"] for keep in keeps)
     if keeper:
-        found["write_margin_ps"] = (played["closing"] - max(writes[stored][keeper] for stored in writes)) * 1e12
-    record = {"cell": name, "corner": place.name, "netlist": str(netlist), "nets": nets, "listed_pairs": listed, "keeper": keeper,
-              "times": times, "closing": played["closing"], "written": writes, "ck_edge": played["ck_edge"], "charge_fc": shape.charge * 1e15, "figures": found,
-              "seconds": round(time.monotonic() - start, 1), "processes": processes,
-              "outcomes": [asdict(outcome.case) | {"kind": outcome.kind(), "wrong": list(outcome.wrong), "recovery_ps": picoseconds(outcome.recovery)}
-                           for outcome in outcomes]}
+        found["write_margin_ps"] = (setup["played"]["closing"] - max(writes[stored][keeper] for stored in writes)) * 1e12
+    record = {"cell": name, "corner": place.name, "netlist": base["netlist"], "nets": setup["nets"],
+              "diffusions": {net: sorted(kinds) for net, kinds in setup["kinds"].items()}, "listed_pairs": setup["listed"],
+              "keeper": keeper, "held": keeps, "times": setup["times"], "closing": setup["played"]["closing"], "written": writes,
+              "ck_edge": setup["played"]["ck_edge"], "charge_fc": setup["shape"].charge * 1e15, "figures": found,
+              "seconds": round(time.monotonic() - start, 1), "processes": processes, "outcomes": outcome_records(outcomes)}
     (folder / "seu.json").write_text(json.dumps(record, indent=1) + "\n")
     return found
 

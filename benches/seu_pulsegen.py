@@ -17,7 +17,7 @@ from vettedlatch.char.trial import THRESHOLD
 from vettedlatch.char.waves import MeasureError
 from vettedlatch.hardening import hit as hits
 from vettedlatch.hardening import upset
-from vettedlatch.hardening.netlist import NetlistError, internal_nets
+from vettedlatch.hardening.netlist import NetlistError, diffusions, internal_nets
 
 HIT = 1e-9
 READ = HIT + upset.READ_AFTER
@@ -100,12 +100,12 @@ def tally(outcomes):
 
 
 def least_writes(outcomes):
-    """The least fraction of the charge that writes, for each hit that writes at the full charge."""
+    """The least fraction of the charge that writes, for each hit, a net in one sense, that writes at the full charge."""
     found = {}
     for outcome in outcomes:
         case = outcome.case
         if outcome.written:
-            key = (case.nets[0], case.stored, case.moment)
+            key = (case.nets[0], case.senses[0], case.stored, case.moment)
             found[key] = min(found.get(key, 1.0), case.fraction)
     return found
 
@@ -175,12 +175,13 @@ def reference(job):
     return {net: waves.at(f"xgen.{net}", HIT) for net in job["nets"]}, session.runs
 
 
-def singles(nets, references, vdd):
-    """Every internal net alone at the full charge, in the sense that pushes it away from its level in the reference."""
+def singles(nets, kinds, references, vdd):
+    """Every internal net alone at the full charge, in each sense that a strike can give it at its level in the reference."""
     found = []
     for (stored, ck), volts in sorted(references.items()):
         for net in nets:
-            found.append(upset.Case((net,), (upset.sense(volts[net], vdd),), stored, ck))
+            for direction in upset.senses(volts[net], vdd, kinds[net]):
+                found.append(upset.Case((net,), (direction,), stored, ck))
     return found
 
 
@@ -207,6 +208,7 @@ def pool_run(function, jobs, processes):
 def bench(environment, processes=None):
     place, header, netlist, folder, rc, shape = seu.inputs(environment)
     nets = internal_nets(netlist, pulse.GENERATOR)
+    kinds = diffusions(netlist, pulse.GENERATOR)
     latch = cells.load(pulse.LATCH_CELL)
     missing = [node for node in latch.storage if node not in internal_nets(netlist, pulse.LATCH)]
     if missing:
@@ -227,13 +229,14 @@ def bench(environment, processes=None):
         runs += count
 
     # every net at the full charge, then the smaller charges of the hits that write
-    first = singles(nets, references, place.vdd)
+    first = singles(nets, kinds, references, place.vdd)
     outcomes, runs = upset.staged(first, runs, lambda cases, stage: upset.pooled(work, chunks(base, cases, folder / stage, processes), processes),
                                   BUDGET)
 
     _, broken = upset.monotone(outcomes)
     if broken:
-        shown = ", ".join(f"{hit[0]} with {moment}, latches holding {stored}" for hit, stored, moment in broken[:4])
+        shown = ", ".join(f"{hit[0]} pulled {'down' if senses[0] == 1 else 'up'} with {moment}, latches holding {stored}"
+                          for hit, senses, stored, moment in broken[:4])
         raise PulsegenBenchError(f"{len(broken)} charge ladders write below a charge that does not ({shown}), "
                                  "so a hit that does not write at the full charge may write below it")
     least = least_writes(outcomes)
@@ -241,8 +244,8 @@ def bench(environment, processes=None):
     record = {"cell": pulse.GENERATOR, "corner": place.name, "netlist": str(netlist), "nets": nets, "taps": pulse.TAPS,
               "hit_time": HIT, "read_time": READ, "charge_fc": shape.charge * 1e15, "figures": found,
               "references": [{"stored": stored, "ck": ck, "levels": volts} for (stored, ck), volts in sorted(references.items())],
-              "least_writes": [{"net": net, "stored": stored, "ck": ck, "fraction": fraction}
-                               for (net, stored, ck), fraction in sorted(least.items())],
+              "least_writes": [{"net": net, "sense": sense, "stored": stored, "ck": ck, "fraction": fraction}
+                               for (net, sense, stored, ck), fraction in sorted(least.items())],
               "outcomes": [asdict(outcome.case) | {"charge_fc": shape.charge * outcome.case.fraction * 1e15, "kind": outcome.kind(),
                                                    "written": list(outcome.written), "pulsed": list(outcome.pulsed)}
                            for outcome in outcomes]}
@@ -260,8 +263,9 @@ def main(environment=None):
             MeasureError, cells.CellError, BrokenProcessPool, OSError) as error:
         print(f"pulse generator upset bench failed: {error}", file=sys.stderr)
         return 1
-    for (net, stored, ck), fraction in sorted(least.items()):
-        print(f"a hit on {net} with {ck} writes latches holding {stored} from {fraction:g} of qhit_fc", file=sys.stderr)
+    for (net, sense, stored, ck), fraction in sorted(least.items()):
+        print(f"a hit pulling {net} {'down' if sense == 1 else 'up'} with {ck} writes latches holding {stored} from {fraction:g} of qhit_fc",
+              file=sys.stderr)
     pulse.print_figures(found)
     print(f"pulse generator upset bench took {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0

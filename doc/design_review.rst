@@ -95,7 +95,7 @@ Cases of the second review
    * - R1
      - After one hit flips a loop of ve_sehpl_x1, node m holds only by charge while the C-element's inputs disagree, and leakage loses the value long after the bench reads it at 3 ns.
      - Node m gets a weak static keeper that the C-element overpowers at both corners. After every latent flip the bench checks that m is held statically, and counts a loss as an upset.
-     - The keeper on m is in ve_sehpl_x1. The upset bench pushes m away from its level with 2 uA for 5 ns after every hit and counts a loss as an upset. `make upset-report` of 2026-12-21 found no static loss at tt or ss, and tests/test_seu.py shows the loss on a copy of the cell without the keeper and with its loops closed on themselves. Since the guard gates heal a flipped loop, the C-element drives m again within the read, and the keeper holds m alone only while a loop heals.
+     - The keeper on m is in ve_sehpl_x1. The upset bench pushes m away from its level with 2 uA for 5 ns after every hit and counts a loss as an upset. `make upset-report` of 2026-12-21 found no static loss at tt or ss, and tests/test_seu.py shows the loss on a copy of the cell without the keeper and with its loops closed on themselves. Since the guard gates heal a flipped loop, the C-element drives m again within the read, so the bench also loads the keeper alone, with c1 and then c2 held wrong by a source while the 2 uA push m, at both stored values and corners. tests/test_seu.py catches a copy without the keeper's NMOS MMNW with that check alone, at tt and ss.
    * - R2
      - A hit on one write node of a DICE or of ve_sehpl_x1 drags the shared D net through its open transmission gate, and the other write path then writes the wrong value into the partner node.
      - Each redundant write path has its own input inverter inside the cell. Every upset bench drives D from the weakest permitted kit gate through routed wire, never from an ideal source.
@@ -103,7 +103,7 @@ Cases of the second review
    * - R3
      - A glitch on D or a hit during the pulse leaves too little of the pulse to write ve_sehpl_x1, and a filter bench that only asks for an unchanged output counts the missed write as filtered.
      - The pulse covers a write despite a 100 ps glitch or a hit 200 ps before closing. The filter and upset benches use the generator's far-end pulse, write the opposite of the stored value and require the new value.
-     - The upset bench writes the opposite value with the far-end pulse and requires the new value. It finds the write of ve_sehpl_x1 blocked by single hits 200, 100 and 50 ps before closing, 79 at tt and 55 at ss in `make upset-report` of 2026-12-21, pending as vettedlatch:spec:seu_sehpl_x1. The transient filter bench is not written yet. Both stand as review:case3:write_under_glitch.
+     - The upset bench writes the opposite value with the far-end pulse and requires the new value. It finds the write of ve_sehpl_x1 blocked by single hits 200, 100 and 50 ps before closing, 77 at tt and 53 at ss in `make upset-report` of 2026-12-21, pending as vettedlatch:spec:seu_sehpl_x1. The transient filter bench is not written yet. Both stand as review:case3:write_under_glitch.
    * - R4
      - A hold time judged at the output accepts a capture in which the fast loop of ve_sehpl_x1 takes the new value and the filtered loop keeps the old one.
      - A capture is correct only when every storage node (b1, c1, b2, c2 and m) has settled at the written value, for setup, hold and pulse width, and the chain bench checks the same nodes.

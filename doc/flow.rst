@@ -57,7 +57,12 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
    * - upset report
      - GDS and CDL of ve_sehpl_x1, ve_pulsegen_x1 and the kit's sg13g2_inv_1
      - benches/seu.py through `signoff sim`, and vettedlatch.views.upsets, `make upset-report`
-     - doc/cells/ve_sehpl_x1_upsets.inc and ve_sehpl_x1_recovery.inc
+     - doc/cells/ve_sehpl_x1_upsets.inc, ve_sehpl_x1_recovery.inc and ve_sehpl_x1_keeper.inc
+     - yes
+   * - pair report
+     - GDS and CDL of ve_sehpl_x1, ve_pulsegen_x1 and the kit's sg13g2_inv_1
+     - benches/pairs.py through `signoff sim`, benches/pair_charges.py and vettedlatch.views.upsets, `make pair-report`
+     - doc/cells/ve_sehpl_x1_pairs.inc
      - yes
    * - loop study
      - the schematic of ve_sehpl_x1 and the patches of its loop schemes
@@ -81,7 +86,7 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
      - yes
    * - benches
      - extracted netlists and the platform's setRC.tcl
-     - benches/pulse.py and benches/seu.py, run by `signoff run`
+     - benches/pulse.py, benches/seu.py, benches/pairs.py and benches/seu_pulsegen.py, run by `signoff run`
      - figures in build/signoff/vettedlatch/report.json
      - never
    * - sign-off

@@ -1,7 +1,7 @@
 Hardening benches
 =================
 
-The hardening benches are `signoff` [[bench]] entries in signoff/vettedlatch.toml. `signoff run` runs each at both corners on the extracted netlists and judges the figures it prints against the rows of the locked specification. The pulse bench and the upset bench of ve_sehpl_x1 are written. The critical-charge, transient filter, spacing and chain benches, and the upset benches of the cells not yet drawn, are rows of signoff/pending until they are written.
+The hardening benches are `signoff` [[bench]] entries in signoff/vettedlatch.toml. `signoff run` runs each at both corners on the extracted netlists and judges the figures it prints against the rows of the locked specification. The pulse bench and the upset and pair benches of ve_sehpl_x1 are written. The critical-charge, transient filter, spacing and chain benches, and the upset benches of the cells not yet drawn, are rows of signoff/pending until they are written.
 
 Pulse bench
 -----------
@@ -77,7 +77,35 @@ Design
 
 benches/seu.py hits every internal net of a latch with the specification's particle current and reads what the cell stores 3 ns later. `signoff run` runs it as seu_ve_sehpl_x1 at tt and ss on the extracted netlists of ve_sehpl_x1, ve_pulsegen_x1 and sg13g2_inv_1, which `signoff` extracts from the kit as well.
 
-A hit is the current I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) into one net, with I0 = Q / (tau_fall - tau_rise), so that it carries the charge Q. Q, tau_rise and tau_fall are the corner parameters qhit_fc, tau_rise_ps and tau_fall_ps of the locked specification, 100 fC, 5 ps and 50 ps at both corners. vettedlatch/hardening/hit.py writes the hit as one ngspice exponential source whose second delay equals its first, which gives exactly that difference of two exponentials. A hit draws charge out of a net at or above mid-rail and puts charge into a net below it, so it pushes the net away from its level at the moment of the hit. A net that rests between the rails, as the stack nodes sp and sn of the Schmitt trigger can, is pushed towards the farther rail only.
+A hit is the current I(t) = I0 (exp(-t/tau_fall) - exp(-t/tau_rise)) into one net, with I0 = Q / (tau_fall - tau_rise), so that it carries the charge Q. Q, tau_rise and tau_fall are the corner parameters qhit_fc, tau_rise_ps and tau_fall_ps of the locked specification, 100 fC, 5 ps and 50 ps at both corners. vettedlatch/hardening/hit.py writes the hit as one ngspice exponential source whose second delay equals its first, which gives exactly that difference of two exponentials.
+
+A strike collects charge through the diffusions of a net. An n+ diffusion in the substrate collects electrons and pulls the net down, and a p+ diffusion in the n-well collects holes and pulls it up. So a net is hit only in a sense that moves it off its level, and only where it has the diffusion that collects that charge. A net at or above 90% of the supply is pulled down, where it has an n+ diffusion, and a net at or below 10% is pulled up, where it has a p+ one. A net resting between, as the stack node sp of the Schmitt trigger does, is hit once in each sense that its diffusions allow. A net with no diffusion that can move it off its level is not hit at that moment. The bench reads the diffusion types from the drains and sources of the transistors of the netlist that `signoff` hands it, n for sg13_lv_nmos and p for sg13_lv_pmos, so no list of nets is kept by hand. In ve_sehpl_x1, x3p, x4p, sp and pm touch p+ diffusions only, x3n, x4n, sn and nm n+ diffusions only, and the other ten nets both.
+
+.. list-table:: Single-net hits under the earlier sense and under the diffusion rule
+   :header-rows: 1
+
+   * - figure
+     - earlier sense, tt
+     - diffusion rule, tt
+     - earlier sense, ss
+     - diffusion rule, ss
+   * - single_hits
+     - 268
+     - 212
+     - 236
+     - 183
+   * - upsets
+     - 79
+     - 77
+     - 55
+     - 53
+   * - latent
+     - 0
+     - 0
+     - 0
+     - 0
+
+The earlier sense pushed every net away from the side of mid-rail it stood on, whatever its diffusions, so a p+ node such as pm was pulled down and an n+ node such as nm pulled up. Pulled that way, nothing clamps such a node, and one went to -23 V in a probe at review. The earlier counts come from the `signoff run` of 2026-12-21 before the change, and the new ones from `make upset-report` of 2026-12-21, both on the extracted netlists. The upsets under the diffusion rule include the keeper checks below, which lost nothing.
 
 The nets are every net of the cell's subcircuit in the netlist that `signoff` hands the bench, less its ports (vettedlatch/hardening/netlist.py). ve_sehpl_x1 has 18 of them. A line inside the subcircuit that the reader does not know, a missing subcircuit and a missing .ends each stop the bench.
 
@@ -117,11 +145,13 @@ Each net is hit at four moments: 1 ns after the pulse has ended, with CLK and CL
    * - held
      - none of these
 
-The static check answers design review R1. While one loop is wrong the C-element leaves m undriven, and only the weak keeper holds it. In ve_sehpl_x1 the guard gates heal a flipped loop within the read, so the check mostly guards against a cell whose loops stay apart. The steady current of 2 uA is some two thousand times the 1 nA of leakage that moves a floating m at 125 C, and within the 5 ns it moves a node of up to 9 fF, held by charge alone, across the whole supply at ss. The keeper holds m against at least 7.4 uA at ss (tests/test_seu.py, on the schematic), so a sound keeper passes the check with a margin of three. The check runs after every hit, not only after latent flips, and cells/NAME/NAME.toml names the keeper node.
+The static check answers design review R1. While one loop is wrong the C-element leaves m undriven, and only the weak keeper holds it. In ve_sehpl_x1 the guard gates heal a flipped loop within the read, so after a hit the check mostly guards against a cell whose loops stay apart. The steady current of 2 uA is some two thousand times the 1 nA of leakage that moves a floating m at 125 C, and within the 5 ns it moves a node of up to 9 fF, held by charge alone, across the whole supply at ss. The check runs after every hit, not only after latent flips, and cells/NAME/NAME.toml names the keeper node.
+
+Since the guard gates have healed both loops by the time the static current starts, the check after a hit never leaves the keeper alone under the load. So the bench also runs the keeper loaded, once for each net that cells/NAME/NAME.toml names under held_wrong, c1 and c2 for ve_sehpl_x1, and each stored value. The cell sits in hold with its storage nodes at the stored value, a voltage source forces the named net to the opposite level, and the 2 uA push m away from its level for 5 ns. Q_N or m on the wrong side of mid-rail at the end is a loss, and each loss counts as an upset. In the same deck a current rising from 0 to 60 uA over 20 ns then gives the current that the keeper holds, read where m crosses mid-rail. A keeper that holds past 60 uA leaves that current undecided and stops the bench. doc/cells/ve_sehpl_x1.rst gives the held currents.
 
 Before the hits, one unhit run of each stored value gives every net's level at each hit time, from which the sense of each hit is taken. That run must hold the old value before the pulse, the new value at every read and against the static current, or the bench stops.
 
-Pairs of storage nodes are hit together with the full charge, both nets at once, at every stored value and hit time. A pair counts as flipping the cell only where neither of its nodes flips the cell alone at the same value and time, since a single-node flip is already an upset. pair_flips counts the flipping pairs that cells/NAME/NAME.toml lists as redundant, and unlisted_pair_flips the flipping pairs it does not list, which keeps the list true.
+The pair bench below hits the pairs of nets, so the upset bench, and with it every fault run that simulates latent_sehpl_x1, holds single hits alone.
 
 Every net is hit with the full charge, and the charges of 1/16, 1/8, 1/4 and 1/2 of it follow only for the single-net hits that did not hold at the full charge. This rests on the premise that a hit that holds at a charge holds at every smaller one. The bench tests it on every charge ladder that it runs, and a ladder that fails at one charge and holds at a larger one stops the bench. monotone_nets counts the nets whose ladders all pass that test. The bench counts its transient runs, the pulse bench's load and the unhit runs included, and stops before a stage that would take it past 600 at a corner. The runs go to a pool of one process per core, each with its own folder, its own libngspice and one thread.
 
@@ -132,7 +162,7 @@ Every net is hit with the full charge, and the charges of 1/16, 1/8, 1/4 and 1/2
      - definition
      - row of the specification
    * - upsets
-     - single-net hits, at any charge, moment and stored value, that end in an upset
+     - single-net hits, at any charge, moment and stored value, that end in an upset, and loaded keeper checks that lose
      - seu_sehpl_x1, at most 0
    * - latent
      - single-net hits that end in a latent flip
@@ -140,13 +170,13 @@ Every net is hit with the full charge, and the charges of 1/16, 1/8, 1/4 and 1/2
    * - transients, static_losses
      - single-net hits that end in a transient, and the upsets that are static losses
      -
-   * - pair_flips
-     - listed redundant pairs that flip the cell together
-     - pair_sehpl_x1, at least 1
-   * - unlisted_pair_flips
-     - pairs of storage nodes that flip the cell together and are not listed
-     - unlisted_pairs_sehpl_x1, at most 0
-   * - single_hits, pair_hits, runs, nets, monotone_nets
+   * - keeper_losses, keeper_checks
+     - loaded keeper checks that lost m or Q_N, counted in upsets as well, and the checks run
+     -
+   * - keeper_least_ua
+     - least current that the keeper holds over the loaded checks
+     -
+   * - single_hits, runs, nets, monotone_nets
      - counts of the run
      -
    * - pulse_width_ps
@@ -178,12 +208,54 @@ No single-net hit in hold changes the stored value of ve_sehpl_x1 at either corn
 
 Every upset falls during a write, 200, 100 or 50 ps before the closing edge. In the unhit runs the normal loop takes the new value early, but c2 follows only after TG2, the filter and the Schmitt trigger. At tt c2 crosses 109 ps and m 19 ps before the far-end pulse closes, and mb only after it. A hit in the last 200 ps of the pulse that sets one loop back leaves it at the old value when the pulse closes, with m still old. The guard gate of the other loop then sees that loop and mb agree on the old value and drives its loop there too, so the cell keeps the old value. So the far-end pulse of ve_pulsegen_x1 does not complete a write of ve_sehpl_x1 under a hit 200 ps before closing, which design review R3 requires. A pulse longer than the write by some 250 ps, or a faster filtered path, would remedy it.
 
-Thirteen pairs of storage nodes flip the cell together where neither node alone flips it, twelve at each corner, and cells/ve_sehpl_x1/ve_sehpl_x1.toml lists all thirteen, so unlisted_pair_flips is 0. c1 and m flip it only at tt. b1 and c1, both of loop 1, flip it only at ss and only when both are hit 200 ps before the closing edge. The charge ladders rose monotonically on every net that had one, 11 nets at tt and 10 at ss.
+The charge ladders rose monotonically on every net that had one, 9 nets at tt and 8 at ss.
 
 Tests
 ^^^^^
 
-tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 18 nets of the schematic netlist, takes in a 19th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold heals with a recovery time, and the same hit leaves a latent flip that the keeper holds on a copy whose guard gates are gated by their own loop, made by the patch tests/cases/upset/loops_self_closed.patch. On that copy without the keeper as well, made by tests/cases/upset/keeper_removed.patch, the hit ends in a static loss. c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss, on the copy with its loops closed on themselves, where loop 1 stays flipped. The recovery time is checked on waveforms made for the purpose, with a node coming back just after a given time, a node 1 mV either side of its band at the read, and the later of two nodes taken in both orders. The figure takes the greatest recovery in hold with unequal values in both orders, and a run with no recovery in hold fails. As its second source, the recovery of a hit on m of the schematic netlist in hold at tt from the bench's own deck and judge agrees within 10% with a plain ngspice deck whose .meas lines find the last return of each node into its band. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator, and that a record without its recovery times fails.
+tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 18 nets of the schematic netlist, takes in a 19th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The diffusion reader finds the four p+ nets, the four n+ nets and the ten with both in the schematic netlist, the same types in the extracted netlist that `make` writes, and no diffusion on a net that only gates a device, and it fails on a transistor model of no known type, an instance that is no four-terminal transistor and a device short of terminals. The sense rule is checked for nets with one and both diffusion types just inside and just outside the 10% and 90% bands. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, a garbled pair, keeper or held net in the cell's description, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold heals with a recovery time, and the same hit leaves a latent flip that the keeper holds on a copy whose guard gates are gated by their own loop, made by the patch tests/cases/upset/loops_self_closed.patch. On that copy without the keeper as well, made by tests/cases/upset/keeper_removed.patch, the hit ends in a static loss. c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss, on the copy with its loops closed on themselves, where loop 1 stays flipped. The loaded keeper check holds with c1 and with c2 held wrong, both stored values, at tt and ss. On a copy without the keeper's NMOS MMNW, made by tests/cases/upset/keeper_nmos_removed.patch, it loses m with a stored 1 at tt and ss, and keeps the stored 0 that the PMOS holds. As the second source of the held current, the loaded check with c1 held wrong and a stored 0 at tt agrees within 10% with the ramp on the copy whose loops are closed on themselves. A keeper that holds past the ramp fails as undecided. Two more drawing faults stand as listed misses, marked xfail. With MMPX1 at half width (tests/cases/upset/loop_one_pmos_half.patch), c1 and m hit in hold with a stored 1 flip the cell at 100 fC where the drawn cell holds, but the pair rows count pairs and c1 and m is a listed pair, so they pass. tests/test_pulse_bench.py applies tests/cases/upset/write_two_pmos_half.patch, MMPT2 at half width, and finds a longer least write pulse that the pulse margin still clears. Both stand in signoff/pending under library:draw: with their figures. The recovery time is checked on waveforms made for the purpose, with a node coming back just after a given time, a node 1 mV either side of its band at the read, and the later of two nodes taken in both orders. The figure takes the greatest recovery in hold with unequal values in both orders, and a run with no recovery in hold fails. As its second source, the recovery of a hit on m of the schematic netlist in hold at tt from the bench's own deck and judge agrees within 10% with a plain ngspice deck whose .meas lines find the last return of each node into its band. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator, and that a record without its recovery times fails.
+
+Pair bench
+----------
+
+Design
+^^^^^^
+
+benches/pairs.py hits every pair of internal nets of a latch together, both with qhit_fc at once. `signoff run` runs it as pairs_ve_sehpl_x1 at tt and ss on the same extracted netlists and deck as the upset bench, with the same replayed far-end pulse, D drive, hit sources and diffusion rule. Each pair is hit at both stored values, in hold and 200 ps before the closing edge, each net in every sense that the rule allows it there, so a pair of two nets resting between the rails is hit four ways. Before closing, the pair hits come during a write of the opposite value, as the single hits do, so a pair of the two write paths, such as d1 and d2, is a glitch on both paths while the pulse is open. Every net is also hit alone at the same moments and in the same senses. A pair counts as flipping the cell only where neither of its nets flips the cell alone at the same value, moment and sense, since a single flip is already an upset. The cell is read 3 ns after the hit, as in the upset bench, without the static current, so a pair hit ends either flipped or not.
+
+pair_flips counts the flipping pairs that cells/NAME/NAME.toml lists as redundant, and unlisted_pair_flips the flipping pairs that it does not list. The list holds every pair that flips the cell at either corner, so unlisted_pair_flips stays at 0 because the list is true, and the spacing rows read the same list. The bench counts its transient runs, the pulse bench's load and the unhit runs included, and stops before it would pass 700 at a corner. It writes every hit and the flipping hits of each pair to pairs.json in its run folder.
+
+.. list-table:: Figures of the pair bench
+   :header-rows: 1
+
+   * - figure
+     - definition
+     - row of the specification
+   * - pair_flips
+     - listed pairs that flip the cell together where neither net flips it alone
+     - pair_sehpl_x1, at least 1
+   * - unlisted_pair_flips
+     - pairs that flip the cell together and are not listed
+     - unlisted_pairs_sehpl_x1, at most 0
+   * - pair_hits, flipping_pair_hits, single_hits, runs, budget, nets
+     - counts of the run
+     -
+
+`make pair-report` runs the bench through `signoff sim`, and then benches/pair_charges.py on the run at tt. That search takes each flipping pair's flipping hits in turn and bisects the charge between 0 and qhit_fc seven times, to within 0.8 fC. A later hit of the same pair is first run at the least charge found so far and searched only where it flips there, so the result is the least over the pair's hits. The search rests on the same premise as the charge ladders, that a hit that holds at a charge holds at every smaller one.
+
+Results on ve_sehpl_x1
+^^^^^^^^^^^^^^^^^^^^^^
+
+The tables below come from `make pair-report` of 2026-12-21 on a machine of 8 cores. The bench took 302 transient runs at tt and 314 at ss, and the charge search 588 at tt.
+
+.. include:: cells/ve_sehpl_x1_pairs.inc
+
+31 pairs flip the cell at tt and 35 at ss, 38 in all, and cells/ve_sehpl_x1/ve_sehpl_x1.toml lists all 38. Under the earlier bench, which hit the six storage nodes alone, the list held 13. The pairs outside the storage nodes are write and feedback nodes that stand for a storage node. d1 and d2 reach b1 and b2 through TG1 and TG2 while the pulse is open, and in hold a hit that pulls d1 below ground can turn on the NMOS of TG1, whose gate is at ground. f1 and f2 drive b1 and b2 through TG3 and TG4 in hold. sn, the NMOS stack node of loop 2's Schmitt trigger, flips the cell with b1, b2 or d2, only 200 ps before closing at ss. b1 with c1 and b1 with f1 lie within loop 1 and flip the cell only when hit 200 ps before closing at ss. Most least charges at tt fall 200 ps before closing, where the far-end pulse leaves the write no margin (the upsets of seu_sehpl_x1 above), and b1 with b2 then flips the cell from 3.9 fC. In hold the least is 11.7 fC, for b1 with m and for f1 with f2.
+
+Tests
+^^^^^
+
+tests/test_pairs.py checks the charge search on a runner with known thresholds, with a threshold found within one step, one just under the full charge, the lesser of two hits taken in both orders, a later hit not searched where it holds at the least so far, a hit that holds at the full charge and no hit at all, which must fail, and a missing, unreadable or garbled pairs.json. It checks that the record keeps every flipping hit of a counted pair and drops a pair whose net flips alone, and the budget at 700 and 701 runs. tests/test_seu.py checks the plan of senses and pairs, and that a net flipping alone in one sense leaves its pair counted in the other, with the outcomes in both orders. tests/test_views_upsets.py checks the pair tables.
 
 Pulse generator hits
 --------------------

@@ -1,5 +1,6 @@
 import json
 import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -14,6 +15,7 @@ from vettedlatch.char.waves import MeasureError, Waves
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pulse"
+UPSET_CASES = Path(__file__).parent / "cases" / "upset"
 VDD = 1.2
 EDGES = [(1e-9, True), (5e-9, False)]
 ENDS = [3e-9, 7e-9]
@@ -290,3 +292,38 @@ def test_near_end_opening_skew_follows_the_output_paths(schematic_run, stages, e
     expected = stages[edge]["opening_skew"]
     assert numpy.sign(measured) == numpy.sign(expected)
     assert measured == pytest.approx(expected, abs=SKEW_TOLERANCE)
+
+
+def narrow_write_path(tmp_path):
+    """The schematic netlist of ve_sehpl_x1 with the test bug write_two_pmos_half of tests/cases/upset applied."""
+    shutil.copy(UPSET_CASES.parent / "extracted" / "ve_sehpl_x1.spice", tmp_path / "ve_sehpl_x1.spice")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(UPSET_CASES / "write_two_pmos_half.patch")], cwd=tmp_path, check=True)
+    return tmp_path / "ve_sehpl_x1.spice"
+
+
+@pytest.fixture(scope="module")
+def narrow_least_write(schematic_run, tmp_path_factory):
+    folder, record = schematic_run
+    tmp_path = tmp_path_factory.mktemp("narrow")
+    place = pulse.corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25"})
+    least, _ = pulse.least_write(cells.load(pulse.LATCH_CELL), place, folder / "header.spice", narrow_write_path(tmp_path),
+                                 record["far_slew"], tmp_path / "least_write")
+    print(f"least write pulse at tt on the schematic: {record['least_write'] * 1e12:.1f} ps drawn, "
+          f"{least * 1e12:.1f} ps with MMPT2 at half width")
+    return least
+
+
+def test_a_write_gate_at_half_width_needs_a_longer_pulse(schematic_run, narrow_least_write):
+    _, record = schematic_run
+    assert narrow_least_write > record["least_write"] + 10e-12
+
+
+@pytest.mark.xfail(reason="the write pulse still clears the pulse margin with MMPT2 at half width; the upset gate would show the "
+                          "added upsets before closing once it passes", strict=False)
+def test_the_pulse_margin_catches_a_write_gate_at_half_width(schematic_run, narrow_least_write):
+    _, record = schematic_run
+    found = pulse.figures(record["rows"], record["far_slew"], narrow_least_write)
+    limit = tomllib.loads((ROOT / "signoff" / "vettedlatch.limits.toml").read_text())
+    bound = next(row["min"] for row in limit["spec"] if row["name"] == "pulse_margin")
+    print(f"pulse margin at tt on the schematic with MMPT2 at half width: {found['margin_pct']:.1f}% against at least {bound}%")
+    assert found["margin_pct"] < bound

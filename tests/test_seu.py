@@ -2,19 +2,20 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
 import pytest
 
-from benches import seu
+from benches import pair_charges, seu
 from vettedlatch.char import cell as cells
 from vettedlatch.char.bench import kit
 from vettedlatch.char.ngspice import Session
 from vettedlatch.char.waves import Waves
 from vettedlatch.hardening import hit as hits
 from vettedlatch.hardening import upset
-from vettedlatch.hardening.netlist import NetlistError, internal_nets
+from vettedlatch.hardening.netlist import NetlistError, diffusions, internal_nets
 import plain_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,6 +110,39 @@ def test_a_missing_netlist_fails(tmp_path):
         internal_nets(tmp_path / "none.spice", "ve_sehpl_x1")
 
 
+def test_the_diffusion_types_are_read_from_the_devices():
+    kinds = diffusions(LATCH, "ve_sehpl_x1")
+    assert len(kinds) == 18
+    assert {net for net, found in kinds.items() if found == {"p"}} == {"x3p", "x4p", "sp", "pm"}
+    assert {net for net, found in kinds.items() if found == {"n"}} == {"x3n", "x4n", "sn", "nm"}
+    assert all(found == {"n", "p"} for net, found in kinds.items() if net not in ("x3p", "x4p", "sp", "pm", "x3n", "x4n", "sn", "nm"))
+
+
+# make check extracts the cell before the tests run
+def test_the_extracted_netlist_gives_the_same_diffusion_types():
+    extracted = ROOT / "build" / "extracted" / "ve_sehpl_x1.spice"
+    assert diffusions(extracted, "ve_sehpl_x1") == diffusions(LATCH, "ve_sehpl_x1")
+
+
+def test_a_net_that_only_gates_collects_nothing(tmp_path):
+    path = tmp_path / "gated.spice"
+    path.write_text(LATCH.read_text().replace(".ends", "XMMPG VDD gate_only VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1\n.ends", 1))
+    kinds = diffusions(path, "ve_sehpl_x1")
+    assert kinds["gate_only"] == set()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("sg13_lv_nmos", "sg13_nokit_nmos", 1), "diffusion type this reader does not know"),
+    (lambda text: text.replace(".ends", "Xinv a b ve_inverter\n.ends", 1), "no four-terminal transistor"),
+    (lambda text: text.replace(".ends", "C1 m\n.ends"), "fewer than 2 terminals"),
+])
+def test_a_garbled_device_fails_the_diffusion_reader(tmp_path, change, message):
+    path = tmp_path / "garbled.spice"
+    path.write_text(change(LATCH.read_text()))
+    with pytest.raises(NetlistError, match=message):
+        diffusions(path, "ve_sehpl_x1")
+
+
 # judging one hit
 
 def flat(value):
@@ -194,8 +228,32 @@ def test_the_hit_times_fall_before_closing_and_in_hold():
     assert times == pytest.approx({"hold": 2.3e-9, "close-200": 1.0e-9, "close-100": 1.1e-9, "close-50": 1.15e-9})
 
 
-def test_each_hit_pushes_its_net_away_from_its_level():
-    assert upset.sense(0.6, VDD) == 1 and upset.sense(0.59, VDD) == -1
+@pytest.mark.parametrize("volts, kinds, found", [
+    (1.09, {"n", "p"}, (1,)),
+    (1.07, {"n", "p"}, (1, -1)),
+    (0.6, {"n", "p"}, (1, -1)),
+    (0.13, {"n", "p"}, (1, -1)),
+    (0.11, {"n", "p"}, (-1,)),
+    (1.3, {"n"}, (1,)),
+    (0.13, {"n"}, (1,)),
+    (0.11, {"n"}, ()),
+    (-0.1, {"p"}, (-1,)),
+    (1.07, {"p"}, (-1,)),
+    (1.09, {"p"}, ()),
+    (0.6, set(), ()),
+])
+def test_a_strike_pulls_down_through_n_and_up_through_p_and_only_off_the_level(volts, kinds, found):
+    assert upset.senses(volts, VDD, kinds) == found
+
+
+def test_each_net_is_planned_in_every_sense_it_allows():
+    waves = Waves(TIMES, {"xdut.b1": flat(VDD), "xdut.sp": flat(0.5), "xdut.sn": flat(0.0)})
+    kinds = {"b1": {"n", "p"}, "sp": {"p"}, "sn": {"n"}}
+    single = upset.singles(["b1", "sp", "sn"], kinds, {0: waves}, {"hold": 1e-9}, VDD)
+    assert [(each.nets, each.senses) for each in single] == [(("b1",), (1,)), (("sp",), (-1,))]
+    kinds["sp"] = {"n", "p"}
+    double = upset.pairs(["b1", "sp", "sn"], kinds, {0: waves}, {"hold": 1e-9}, VDD)
+    assert [(each.nets, each.senses) for each in double] == [(("b1", "sp"), (1, 1)), (("b1", "sp"), (1, -1))]
 
 
 def test_smaller_charges_follow_only_where_the_full_charge_did_not_hold():
@@ -215,7 +273,15 @@ def test_a_ladder_that_holds_above_a_failing_charge_is_not_monotone():
     assert good == ["b1"] and broken == []
     bent = [outcome(kind, ("c1",), fraction=fraction) for kind, fraction in zip(["held", "latent", "held", "latent", "latent"], upset.FRACTIONS)]
     good, broken = upset.monotone(rising + bent)
-    assert good == ["b1"] and broken == [(("c1",), 0, "hold")]
+    assert good == ["b1"] and broken == [(("c1",), (1,), 0, "hold")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_two_senses_of_one_net_are_two_ladders(order):
+    down = [outcome("upset", ("c2",), fraction=fraction) for fraction in upset.FRACTIONS]
+    up = [upset.Outcome(upset.Case(("c2",), (-1,), 0, "hold", fraction), False, False, False, False) for fraction in upset.FRACTIONS]
+    mixed = [item for pair in zip(down, up) for item in pair][::order]
+    assert upset.monotone(mixed) == (["c2"], [])
 
 
 def test_a_pair_counts_only_where_neither_node_flips_alone():
@@ -223,6 +289,14 @@ def test_a_pair_counts_only_where_neither_node_flips_alone():
              outcome("upset", ("b1",), moment="close-200"), outcome("upset", ("b1", "m"), moment="close-200"),
              outcome("upset", ("b2", "m"), stored=1)]
     assert upset.pair_flips(found) == {frozenset({"c1", "c2"}), frozenset({"b2", "m"})}
+
+
+def test_a_net_that_flips_alone_in_one_sense_leaves_the_pair_in_the_other():
+    alone = upset.Outcome(upset.Case(("sp",), (-1,), 0, "hold"), True, False, False, False)
+    same = upset.Outcome(upset.Case(("sp", "b1"), (-1, 1), 0, "hold"), True, False, False, False)
+    other = upset.Outcome(upset.Case(("sp", "c1"), (1, 1), 0, "hold"), True, False, False, False)
+    assert upset.pair_flips([alone, same, other]) == {frozenset({"sp", "c1"})}
+    assert upset.pair_flips([other, same, alone]) == {frozenset({"sp", "c1"})}
 
 
 @pytest.mark.parametrize("listed, flips, unlisted", [
@@ -233,14 +307,15 @@ def test_a_pair_counts_only_where_neither_node_flips_alone():
 ])
 def test_pair_flips_are_split_by_the_list(listed, flips, unlisted):
     found = [outcome("upset", ("c1", "c2")), outcome("upset", ("b2", "m"), stored=1), outcome("held", ("b1", "b2"))]
-    figures = upset.tally(found, listed)
+    figures = upset.pair_tally(found, listed)
     assert (figures["pair_flips"], figures["unlisted_pair_flips"]) == (flips, unlisted)
+    assert (figures["pair_hits"], figures["flipping_pair_hits"], figures["single_hits"]) == (3, 2, 0)
 
 
 def test_single_figures_keep_upsets_apart_from_latent_flips_and_transients():
     found = [outcome("upset"), outcome("static"), outcome("latent"), outcome("glitch"), outcome("held"),
              upset.Outcome(case(), False, False, True, True)]
-    figures = upset.tally(found, [])
+    figures = upset.tally(found)
     assert {key: figures[key] for key in ("upsets", "static_losses", "latent", "transients", "single_hits")} == \
         {"upsets": 2, "static_losses": 1, "latent": 2, "transients": 2, "single_hits": 6}
 
@@ -263,10 +338,13 @@ def test_a_bench_with_no_recovery_in_hold_fails():
 
 # the bench's description and pulse
 
-def test_a_pair_or_keeper_outside_the_storage_nodes_is_refused(tmp_path):
+def test_a_garbled_pair_or_keeper_is_refused(tmp_path):
     for storage, message in ((
-            'nodes = ["b1", "c1"]\ninverted = ["b1"]\nredundant_pairs = [["b1", "q"]]\n', "two storage nodes"), (
-            'nodes = ["b1", "c1"]\ninverted = ["b1"]\nkeeper = "m"\n', "keeper node")):
+            'nodes = ["b1", "c1"]\ninverted = ["b1"]\nredundant_pairs = [["b1", "b1"]]\n', "two different nets"), (
+            'nodes = ["b1", "c1"]\ninverted = ["b1"]\nredundant_pairs = [["b1", "c1", "m"]]\n', "two different nets"), (
+            'nodes = ["b1", "c1"]\ninverted = ["b1"]\nkeeper = "m"\n', "keeper node"), (
+            'nodes = ["b1", "c1", "m"]\ninverted = ["b1"]\nkeeper = "m"\nheld_wrong = ["x3p"]\n', "another storage node"), (
+            'nodes = ["b1", "c1", "m"]\ninverted = ["b1"]\nheld_wrong = ["c1"]\n', "no keeper node")):
         path = tmp_path / "ve_sehpl_x1.toml"
         path.write_text(CELL.read_text().split("[storage]")[0] + "[storage]\n" + storage)
         with pytest.raises(seu.UpsetBenchError, match=message):
@@ -323,7 +401,7 @@ def job(tmp_path, netlist, stored, cases):
     played = ideal_pulse(corner.vdd)
     return {"cell": str(CELL), "netlist": str(combined), "header": str(header), "vdd": corner.vdd, "rc": (2.0, 0.17e-15),
             "shape": (SHAPE.charge, SHAPE.rise, SHAPE.fall), "nets": internal_nets(netlist, "ve_sehpl_x1"), "keeper": "m",
-            "replay": played, "times": upset.moments(played["closing"], played["end"]), "stored": stored, "cases": cases,
+            "replay": played, "times": upset.moments(played["closing"], played["end"]), "stored": stored, "cases": cases, "static": True,
             "folder": str(tmp_path / f"run_{stored}")}
 
 
@@ -358,8 +436,50 @@ def test_a_pair_that_flips_only_together_is_counted(tmp_path):
     found, runs = seu.work(job(tmp_path, LATCH, 1, cases))
     assert runs == 3
     assert [outcome.flipped for outcome in found] == [False, False, True]
-    assert upset.tally(found, [("c1", "c2")])["pair_flips"] == 1
-    assert upset.tally(found, [])["unlisted_pair_flips"] == 1
+    assert upset.pair_tally(found, [("c1", "c2")])["pair_flips"] == 1
+    assert upset.pair_tally(found, [])["unlisted_pair_flips"] == 1
+
+
+def pair_hit(tmp_path, netlist):
+    """The pair c1 and m in hold with a stored 1, each pulled off its level, at the full charge on the schematic at tt."""
+    found, _ = seu.work(job(tmp_path, netlist, 1, [upset.Case(("c1", "m"), (1, -1), 1, "hold")]) | {"folder": str(tmp_path / "pair")})
+    return found[0]
+
+
+def test_a_loop_inverter_at_half_width_flips_a_pair_that_the_drawn_cell_holds(tmp_path):
+    assert not pair_hit(tmp_path, LATCH).flipped
+    assert pair_hit(tmp_path, patched(tmp_path, "loop_one_pmos_half")).flipped
+
+
+def least_pair_charge(tmp_path, netlist, ceiling=200e-15):
+    """The least charge in fC at which c1 and m in hold with a stored 1 flip the cell, by bisection up to ceiling."""
+    work = job(tmp_path, netlist, 1, []) | {"folder": str(tmp_path / f"least_{netlist.parent.name}"),
+                                            "shape": (ceiling, SHAPE.rise, SHAPE.fall)}
+    deck = seu.Deck(work)
+    session = deck.open(work["folder"])
+
+    def flips(each, fraction):
+        moved = upset.Case(each.nets, each.senses, each.stored, each.moment, fraction)
+        waves, stop = deck.run(moved, work["times"]["hold"])
+        return upset.judge(moved, waves, work["vdd"], deck.cell, work["times"]["hold"], stop, "m").flipped
+
+    try:
+        fraction, _, _ = pair_charges.least([upset.Case(("c1", "m"), (1, -1), 1, "hold")], flips, steps=6)
+    finally:
+        session.close()
+    return fraction * ceiling * 1e15
+
+
+@pytest.mark.xfail(reason="the pair rows count pairs and not their charges, and c1 and m is a listed pair, so a loop inverter at "
+                          "half width passes them; pair charges from the critical-charge search would show it", strict=False)
+def test_the_pair_rows_catch_a_loop_inverter_at_half_width(tmp_path):
+    netlist = patched(tmp_path, "loop_one_pmos_half")
+    print(f"least charge of c1 and m in hold holding 1 at tt on the schematic: {least_pair_charge(tmp_path, LATCH):.0f} fC drawn, "
+          f"{least_pair_charge(tmp_path, netlist):.0f} fC with MMPX1 at half width")
+    _, listed, _, _ = seu.hardening(CELL)
+    figures = upset.pair_tally([pair_hit(tmp_path, netlist)], listed)
+    limits = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "vettedlatch.limits.toml").read_text())["spec"]}
+    assert figures["pair_flips"] < limits["pair_sehpl_x1"]["min"] or figures["unlisted_pair_flips"] > limits["unlisted_pairs_sehpl_x1"]["max"]
 
 
 def recovery_by_ngspice(tmp_path, work, net):
@@ -483,6 +603,51 @@ def test_the_keeper_holds_m_well_past_the_static_current(tmp_path, corner_name, 
     amps = crossing / 20e-9 * 60e-6
     print(f"keeper of m holding {keeper} at {corner_name}: {amps * 1e6:.1f} uA")
     assert amps > 3 * seu.STATIC_AMPS
+
+
+def held_job(tmp_path, netlist, corner_name, held, stored):
+    corner = cells.corners()[corner_name]
+    header = tmp_path / f"header_{corner_name}.spice"
+    header.write_text(f".lib {kit()}/models/cornerMOSlv.lib mos_{corner.process}\n.temp {corner.temp}\n")
+    return {"cell": str(CELL), "netlist": str(netlist), "header": str(header), "vdd": corner.vdd, "keeper": "m", "held": held,
+            "stored": stored, "folder": str(tmp_path / f"held_{corner_name}_{held}_{stored}")}
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+@pytest.mark.parametrize("held", ["c1", "c2"])
+@pytest.mark.parametrize("stored", [0, 1])
+def test_the_keeper_holds_m_with_either_loop_held_wrong(tmp_path, corner_name, held, stored):
+    found, runs = seu.held(held_job(tmp_path, LATCH, corner_name, held, stored))
+    print(f"keeper of m at {corner_name} with {held} held wrong, holding {stored}: {found[0]['held_ua']:.1f} uA")
+    assert runs == 2 and not found[0]["loss"]
+    assert found[0]["held_ua"] > seu.STATIC_AMPS * 1e6
+
+
+# with the keeper's NMOS gone a low m floats, so the static current takes it
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+def test_the_static_check_with_a_loop_held_wrong_catches_the_keeper_without_its_nmos(tmp_path, corner_name):
+    netlist = patched(tmp_path, "keeper_nmos_removed")
+    found, _ = seu.held(held_job(tmp_path, netlist, corner_name, "c1", 1))
+    assert found[0]["loss"]
+    found, _ = seu.held(held_job(tmp_path, netlist, corner_name, "c1", 0))
+    assert not found[0]["loss"]
+
+
+def test_the_held_keeper_current_agrees_with_a_loop_closed_on_itself(tmp_path):
+    found, _ = seu.held(held_job(tmp_path, LATCH, "tt", "c1", 0))
+    lines, corner, keeper = keeper_current(patched(tmp_path, "loops_self_closed"), "tt", 0)
+    session = Session("* keeper strength\n" + "\n".join(lines) + "\n", tmp_path, seu.osdi())
+    waves = session.transient(20e-9, 20e-12, ["xdut.m"])
+    session.close()
+    second = waves.crossing("xdut.m", corner.vdd / 2, not keeper, 0) / 20e-9 * 60e-6 * 1e6
+    print(f"keeper of m at tt holding 0: {found[0]['held_ua']:.1f} uA with c1 held, {second:.1f} uA with loop 1 closed on itself")
+    assert found[0]["held_ua"] == pytest.approx(second, rel=0.1)
+
+
+def test_a_keeper_that_holds_past_the_ramp_is_undecided(tmp_path, monkeypatch):
+    monkeypatch.setattr(seu, "RAMP_AMPS", 1e-6)
+    with pytest.raises(seu.UpsetBenchError, match="undecided"):
+        seu.held(held_job(tmp_path, LATCH, "tt", "c1", 0))
 
 
 def test_the_ladder_stage_is_refused_before_it_runs_past_the_budget():

@@ -12,7 +12,7 @@ from vettedlatch.char import cell as cells
 from vettedlatch.char.bench import kit
 from vettedlatch.char.waves import MeasureError, Waves
 from vettedlatch.hardening import upset
-from vettedlatch.hardening.netlist import internal_nets
+from vettedlatch.hardening.netlist import diffusions, internal_nets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -102,7 +102,7 @@ def test_smaller_charges_only_for_hits_that_write():
     assert {rung.nets for rung in ladder} == {("xb",)}
     assert sorted(rung.fraction for rung in ladder) == [1 / 16, 1 / 8, 1 / 4, 1 / 2]
     rungs = [bench.Outcome(rung, (2,) if rung.fraction >= 1 / 4 else (), ()) for rung in ladder]
-    assert bench.least_writes([writes, *rungs]) == {("xb", 0, "ck low"): 1 / 4}
+    assert bench.least_writes([writes, *rungs]) == {("xb", 1, 0, "ck low"): 1 / 4}
     assert bench.tally([writes, pulses, *rungs])["false_writes"] == 1
 
 
@@ -167,29 +167,30 @@ def runs(tmp_path_factory):
     netlist.write_text(schematics())
     settings = environment(folder, netlist)
     nets = internal_nets(netlist, pulse.GENERATOR)
+    kinds = diffusions(netlist, pulse.GENERATOR)
     job = {"netlist": str(netlist), "header": settings["SIGNOFF_HEADER"], "vdd": VDD,
            "rc": pulse.wire_rc(CASES / "pulse" / "known" / pulse.SETRC), "shape": (100e-15, 5e-12, 50e-12), "nets": nets,
            "stored": 0, "ck": "ck low"}
     levels, count = bench.reference(job | {"folder": str(folder / "reference")})
-    hit = next(single for single in bench.singles(nets, {(0, "ck low"): levels}, VDD) if single.nets == ("xn",))
+    hit = next(single for single in bench.singles(nets, kinds, {(0, "ck low"): levels}, VDD) if single.nets == ("xn",))
     deck = bench.Deck(job)
     session = deck.open(folder / "hits")
     try:
         waves = [deck.run(hit), deck.run(None)]
     finally:
         session.close()
-    return {"levels": levels, "senses": bench.singles(nets, {(0, "ck low"): levels}, VDD), "hit": hit,
+    return {"levels": levels, "kinds": kinds, "senses": bench.singles(nets, kinds, {(0, "ck low"): levels}, VDD), "hit": hit,
             "outcome": bench.judge(hit, waves[0], deck.latch, VDD), "after": bench.judge(hit, waves[1], deck.latch, VDD),
             "runs": count + session.runs}
 
 
-def test_the_reference_holds_and_each_hit_pushes_its_net_away_from_its_level(runs):
+def test_the_reference_holds_and_each_hit_pulls_its_net_off_its_level(runs):
     assert runs["runs"] == 3
     levels = runs["levels"]
     assert levels["xn"] > 0.9 * VDD and levels["x"] < 0.1 * VDD and levels["xb"] > 0.9 * VDD
-    senses = {single.nets[0]: single.senses[0] for single in runs["senses"]}
-    assert senses == {net: 1 if volts >= VDD / 2 else -1 for net, volts in levels.items()}
-    assert senses["xn"] == 1 and senses["x"] == -1
+    planned = sorted((single.nets[0], single.senses[0]) for single in runs["senses"])
+    assert planned == sorted((net, sense) for net, volts in levels.items() for sense in upset.senses(volts, VDD, runs["kinds"][net]))
+    assert ("xn", 1) in planned and ("x", -1) in planned and ("xn", -1) not in planned
 
 
 def test_a_hit_on_xn_pulses_the_generator_output_and_is_silent_after(runs):

@@ -150,7 +150,16 @@ Pins
      - supply
      - 1.2 V and ground
 
-The storage nodes b1, c1, b2, c2, m and mb are named in lower case in the schematic, so that benches find them in the extracted netlist. cells/ve_sehpl_x1/ve_sehpl_x1.toml lists them, the keeper node m, and the thirteen redundant pairs that the upset bench finds flipping the cell together. Four of them, b1 or c1 with b2 or c2, flip both loops. Eight pair one node of either loop with m or mb. The flipped loop and the flipped state then agree at the guard gate of the other loop, which drives that loop to their value too. The thirteenth, b1 with c1, lies within loop 1 and flips the cell only when both are hit late in a write at ss, so the spacing between the nodes of one loop counts as well as that between the loops.
+The storage nodes b1, c1, b2, c2, m and mb are named in lower case in the schematic, so that benches find them in the extracted netlist. cells/ve_sehpl_x1/ve_sehpl_x1.toml lists them, the keeper node m, the nets c1 and c2 that the upset bench holds wrong against the keeper, and the 38 redundant pairs that the pair bench finds flipping the cell together. The hardening chapter gives the pairs and the least charge of each.
+
+Keeper
+------
+
+The weak keeper MPW and MNW holds m whenever the C-element's inputs disagree. The upset bench loads it alone: a source holds c1, or c2, at the wrong level while a steady current pushes m away from its level. The table gives the current at which m crosses mid-rail under a slow ramp, from `make upset-report` of 2026-12-21 on the extracted netlist. The bench's static current is 2 uA.
+
+.. include:: ve_sehpl_x1_keeper.inc
+
+The keeper holds a low m, with a stored 1, through its NMOS, which is some 2.5 times stronger than its PMOS at tt. Without MNW a low m floats, and 2 uA takes it and Q_N at tt and ss.
 
 Timing
 ------

@@ -82,3 +82,37 @@ def internal_nets(path, cell):
     if any(not re.fullmatch(r"[A-Za-z0-9_#.\[\]<>]+", net) for net in found):
         raise NetlistError(f"{path}: .subckt {cell} has a net name ngspice cannot take")
     return found
+
+
+def diffusion_type(model):
+    """The diffusion type of a kit MOSFET model, n for sg13_*_nmos and p for sg13_*_pmos."""
+    found = re.fullmatch(r"sg13_(lv|hv)_(n|p)mos", model.lower())
+    if not found:
+        raise NetlistError(f"a transistor model whose diffusion type this reader does not know: {model!r}")
+    return found.group(2)
+
+
+def diffusions(path, cell):
+    """The diffusion types, a set of n and p, that touch each internal net of cell through a drain or source.
+
+    A net that only gates devices or joins capacitors and resistors collects
+    no charge from a strike, so it gets an empty set.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    ports, lines = body(text, cell)
+    found = {net: set() for net in internal_nets(path, cell)}
+    for line in lines:
+        if line.split()[0][0].lower() != "x":
+            continue
+        words = [word for word in line.split() if "=" not in word]
+        terminals = nodes(line)
+        if len(terminals) != 4:
+            raise NetlistError(f"{path}: an instance in .subckt {cell} that is no four-terminal transistor: {line!r}")
+        kind = diffusion_type(words[-1])
+        for net in (terminals[0], terminals[2]):
+            if net in found:
+                found[net].add(kind)
+    return found

@@ -70,29 +70,43 @@ def moments(closing, end):
     return found
 
 
-def sense(volts, vdd):
-    """The sense that pushes a net away from its level: out of a net at or above mid-rail, into one below."""
-    return 1 if volts >= THRESHOLD * vdd else -1
+def senses(volts, vdd, kinds):
+    """The senses in which a strike can hit a net at volts whose drains and sources have the diffusion types kinds.
+
+    A strike pulls a net down through an n+ diffusion (sense 1) and up through
+    a p+ one (sense -1), and is hit only where that moves it off its level. A
+    net at or above 90% of the swing can only be pulled down, one at or below
+    10% only up, and one between is hit in each sense that its diffusions
+    allow.
+    """
+    found = []
+    if "n" in kinds and volts > BAND * vdd:
+        found.append(1)
+    if "p" in kinds and volts < (1 - BAND) * vdd:
+        found.append(-1)
+    return tuple(found)
 
 
-def singles(nets, references, times, vdd):
-    """Every internal net alone, both stored values, every hit time, at the full charge."""
+def singles(nets, kinds, references, times, vdd):
+    """Every internal net alone in each sense a strike can give, both stored values, every hit time, at the full charge."""
     found = []
     for stored, waves in sorted(references.items()):
         for moment, time in times.items():
             for net in nets:
-                found.append(Case((net,), (sense(waves.at(f"xdut.{net}", time), vdd),), stored, moment))
+                for direction in senses(waves.at(f"xdut.{net}", time), vdd, kinds[net]):
+                    found.append(Case((net,), (direction,), stored, moment))
     return found
 
 
-def pairs(storage, references, times, vdd):
-    """Every pair of storage nodes hit together, both stored values, every hit time, at the full charge."""
+def pairs(nets, kinds, references, times, vdd):
+    """Every pair of nets hit together in each pair of senses a strike can give, both stored values, every hit time, at the full charge."""
     found = []
     for stored, waves in sorted(references.items()):
         for moment, time in times.items():
-            for first, second in itertools.combinations(storage, 2):
-                senses = tuple(sense(waves.at(f"xdut.{net}", time), vdd) for net in (first, second))
-                found.append(Case((first, second), senses, stored, moment))
+            allowed = {net: senses(waves.at(f"xdut.{net}", time), vdd, kinds[net]) for net in nets}
+            for first, second in itertools.combinations(nets, 2):
+                for both in itertools.product(allowed[first], allowed[second]):
+                    found.append(Case((first, second), both, stored, moment))
     return found
 
 
@@ -145,14 +159,15 @@ def staged(first, runs, run, budget=BUDGET):
 def monotone(outcomes):
     """Nets whose every charge ladder holds below some charge and fails from it on, and the ladders that do not.
 
-    A ladder that fails at a charge and holds at a larger one breaks the
-    premise that a net holding at the full charge holds at every smaller one.
+    A ladder is one net hit in one sense at one stored value and time. One
+    that fails at a charge and holds at a larger one breaks the premise that a
+    net holding at the full charge holds at every smaller one.
     """
     ladders = {}
     for outcome in outcomes:
         case = outcome.case
         if not case.pair:
-            ladders.setdefault((case.nets, case.stored, case.moment), []).append(outcome)
+            ladders.setdefault((case.nets, case.senses, case.stored, case.moment), []).append(outcome)
     good, broken = set(), []
     for key, rungs in ladders.items():
         if len(rungs) < 2:
@@ -239,30 +254,38 @@ def slowest_recovery(outcomes):
 
 
 def pair_flips(outcomes):
-    """Pairs that flip the cell together where neither node flips it alone, at the same value, time and charge."""
-    alone = {(outcome.case.nets[0], outcome.case.stored, outcome.case.moment, outcome.case.fraction)
+    """Pairs that flip the cell together where neither net flips it alone, in the same sense, at the same value, time and charge."""
+    alone = {(outcome.case.nets[0], outcome.case.senses[0], outcome.case.stored, outcome.case.moment, outcome.case.fraction)
              for outcome in outcomes if not outcome.case.pair and outcome.flipped}
     found = set()
     for outcome in outcomes:
         case = outcome.case
-        if case.pair and outcome.flipped and not any((net, case.stored, case.moment, case.fraction) in alone for net in case.nets):
+        if case.pair and outcome.flipped and not any((net, direction, case.stored, case.moment, case.fraction) in alone
+                                                     for net, direction in zip(case.nets, case.senses)):
             found.add(frozenset(case.nets))
     return found
 
 
-def tally(outcomes, listed_pairs):
-    """The bench's figures from every outcome."""
+def tally(outcomes):
+    """The single-hit figures from every outcome."""
     single = [outcome for outcome in outcomes if not outcome.case.pair]
-    double = [outcome for outcome in outcomes if outcome.case.pair]
-    listed = {frozenset(pair) for pair in listed_pairs}
-    flipping = pair_flips(outcomes)
     return {
         "upsets": sum(outcome.flipped for outcome in single),
         "static_losses": sum(outcome.static_loss and not outcome.upset for outcome in single),
         "latent": sum(outcome.latent and not outcome.flipped for outcome in single),
         "transients": sum(outcome.glitch and not outcome.flipped for outcome in single),
         "single_hits": len(single),
-        "pair_hits": len(double),
+    }
+
+
+def pair_tally(outcomes, listed_pairs):
+    """The pair figures from every outcome, the single hits among them serving to tell which nets flip the cell alone."""
+    listed = {frozenset(pair) for pair in listed_pairs}
+    flipping = pair_flips(outcomes)
+    return {
+        "single_hits": sum(not outcome.case.pair for outcome in outcomes),
+        "pair_hits": sum(outcome.case.pair for outcome in outcomes),
+        "flipping_pair_hits": sum(outcome.case.pair and outcome.flipped for outcome in outcomes),
         "pair_flips": len(flipping & listed),
         "unlisted_pair_flips": len(flipping - listed),
     }

@@ -1,0 +1,85 @@
+import argparse
+import json
+import os
+import sys
+import time
+
+from benches import pulse
+from benches import seu
+from vettedlatch.char import cell as cells
+from vettedlatch.char.bench import BenchError
+from vettedlatch.char.ngspice import SimulationError
+from vettedlatch.char.run import workers
+from vettedlatch.char.waves import MeasureError
+from vettedlatch.hardening import hit as hits
+from vettedlatch.hardening import upset
+from vettedlatch.hardening.netlist import NetlistError
+
+MOMENTS = ("hold", "close-200")
+BUDGET = 700
+
+
+def plan(setup, references):
+    """Every net alone and every pair of nets, in each sense a strike can give, at the full charge and the bench's hit times."""
+    times = {moment: setup["times"][moment] for moment in MOMENTS}
+    vdd = setup["place"].vdd
+    return (upset.singles(setup["nets"], setup["kinds"], references, times, vdd)
+            + upset.pairs(setup["nets"], setup["kinds"], references, times, vdd))
+
+
+def flipping(outcomes):
+    """The pair hits that flip the cell where neither net flips it alone, by pair."""
+    pairs = upset.pair_flips(outcomes)
+    found = {}
+    for outcome in outcomes:
+        case = outcome.case
+        if case.pair and outcome.flipped and frozenset(case.nets) in pairs:
+            found.setdefault(" ".join(sorted(case.nets)), []).append(
+                {"nets": list(case.nets), "senses": list(case.senses), "stored": case.stored, "moment": case.moment})
+    return found
+
+
+def bench(name, environment, processes=None, budget=BUDGET):
+    start = time.monotonic()
+    setup = seu.prepare(name, environment)
+    base = setup["base"] | {"static": False, "times": {moment: setup["times"][moment] for moment in MOMENTS}}
+    setup["times"] = base["times"]
+    processes = processes or workers()
+    references, _, runs = seu.references(setup, base)
+    runs += setup["runs"]
+
+    cases = plan(setup, references)
+    upset.within_budget(runs + len(cases), budget)
+    outcomes, count = upset.pooled(seu.work, seu.chunks(base, cases, setup["folder"] / "pairs", processes), processes)
+    runs += count
+
+    found = upset.pair_tally(outcomes, setup["listed"]) | {"runs": runs, "budget": budget, "nets": len(setup["nets"])}
+    record = {"cell": name, "corner": setup["place"].name, "netlist": base["netlist"], "header": str(pulse.setting(environment, "SIGNOFF_HEADER")),
+              "nets": setup["nets"], "diffusions": {net: sorted(kinds) for net, kinds in setup["kinds"].items()},
+              "listed_pairs": setup["listed"], "times": base["times"], "charge_fc": setup["shape"].charge * 1e15, "figures": found,
+              "flipping": flipping(outcomes), "job": base, "seconds": round(time.monotonic() - start, 1), "processes": processes,
+              "outcomes": seu.outcome_records(outcomes)}
+    (setup["folder"] / "pairs.json").write_text(json.dumps(record, indent=1) + "\n")
+    return found
+
+
+def main(argv=None, environment=None):
+    parser = argparse.ArgumentParser(description="every pair of internal nets of a latch hit together")
+    parser.add_argument("cell")
+    arguments = parser.parse_args(argv)
+    environment = os.environ if environment is None else environment
+    start = time.monotonic()
+    try:
+        found = bench(arguments.cell, environment)
+        pulse.finite_figures(found)
+    except (seu.UpsetBenchError, upset.UpsetError, hits.HitError, NetlistError, pulse.PulseError, BenchError, SimulationError,
+            MeasureError, cells.CellError, OSError) as error:
+        print(f"pair bench failed: {error}", file=sys.stderr)
+        return 1
+    pulse.print_figures(found)
+    print(f"pair bench took {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,7 @@ make          # builds every view of every cell and the routed block
 make check    # the project's own tests and the block's timing and simulation, then signoff run on what was just built
 ```
 
-`make CELL=ve_latq_x1 gds` and the targets `cdl`, `lef`, `extract` and `verilog` take `CELL=NAME` to limit the work to one cell. `make liberty` characterises every cell at both corners. `make setup-report` and `make clock-report` write the setup sweeps of the latches, and each storage node's move at the hold, into their pages under doc/cells/, `make upset-report` runs the upset bench of ve_sehpl_x1 at both corners and writes its tables into doc/cells/ve_sehpl_x1_upsets.inc and ve_sehpl_x1_recovery.inc, and `make loops-study` runs the same bench and the characteriser on the schematic of each loop scheme of ve_sehpl_x1 and writes doc/cells/ve_sehpl_x1_loops.inc. `make block` runs the flow of the routed block into build/block/, `make block-report` times it with OpenSTA and simulates its chain in Icarus Verilog, and `make block-picture` draws doc/block_hk_regbank.png.
+`make CELL=ve_latq_x1 gds` and the targets `cdl`, `lef`, `extract` and `verilog` take `CELL=NAME` to limit the work to one cell. `make liberty` characterises every cell at both corners. `make setup-report` and `make clock-report` write the setup sweeps of the latches, and each storage node's move at the hold, into their pages under doc/cells/, `make upset-report` runs the upset bench of ve_sehpl_x1 at both corners and writes its tables into doc/cells/ve_sehpl_x1_upsets.inc, ve_sehpl_x1_recovery.inc and ve_sehpl_x1_keeper.inc, `make pair-report` runs its pair bench and the least charge of each flipping pair at tt and writes doc/cells/ve_sehpl_x1_pairs.inc, and `make loops-study` runs the same bench and the characteriser on the schematic of each loop scheme of ve_sehpl_x1 and writes doc/cells/ve_sehpl_x1_loops.inc. `make block` runs the flow of the routed block into build/block/, `make block-report` times it with OpenSTA and simulates its chain in Icarus Verilog, and `make block-picture` draws doc/block_hk_regbank.png.
 
 ## Sign-off
 
