@@ -1,19 +1,10 @@
-import argparse
 import json
-import os
-import sys
 import time
 
 from benches import pulse
 from benches import seu
-from vettedlatch.char import cell as cells
-from vettedlatch.char.bench import BenchError
-from vettedlatch.char.ngspice import SimulationError
 from vettedlatch.char.run import workers
-from vettedlatch.char.waves import MeasureError
-from vettedlatch.hardening import hit as hits
 from vettedlatch.hardening import upset
-from vettedlatch.hardening.netlist import NetlistError
 
 MOMENTS = ("hold", "close-200")
 BUDGET = 700
@@ -64,22 +55,8 @@ def bench(name, environment, processes=None, budget=BUDGET):
 
 
 def main(argv=None, environment=None):
-    parser = argparse.ArgumentParser(description="every pair of internal nets of a latch hit together")
-    parser.add_argument("cell")
-    arguments = parser.parse_args(argv)
-    environment = os.environ if environment is None else environment
-    start = time.monotonic()
-    try:
-        found = bench(arguments.cell, environment)
-        pulse.finite_figures(found)
-    except (seu.UpsetBenchError, upset.UpsetError, hits.HitError, NetlistError, pulse.PulseError, BenchError, SimulationError,
-            MeasureError, cells.CellError, OSError) as error:
-        print(f"pair bench failed: {error}", file=sys.stderr)
-        return 1
-    pulse.print_figures(found)
-    print(f"pair bench took {time.monotonic() - start:.1f} s", file=sys.stderr)
-    return 0
+    return seu.command(bench, "every pair of internal nets of a latch hit together", "pair bench", argv, environment)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    raise SystemExit(main())

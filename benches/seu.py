@@ -405,22 +405,27 @@ def bench(name, environment, processes=None):
     return found
 
 
-def main(argv=None, environment=None):
-    parser = argparse.ArgumentParser(description="single-node and pair hits on every internal net of a latch")
+def command(run, description, label, argv=None, environment=None):
+    """Runs a bench on one cell named on the command line, and prints its figures, or its failure and exits 1."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cell")
     arguments = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
     start = time.monotonic()
     try:
-        found = bench(arguments.cell, environment)
+        found = run(arguments.cell, environment)
         pulse.finite_figures(found)
     except (UpsetBenchError, upset.UpsetError, hits.HitError, NetlistError, pulse.PulseError, BenchError, SimulationError,
             MeasureError, cells.CellError, OSError) as error:
-        print(f"upset bench failed: {error}", file=sys.stderr)
+        print(f"{label} failed: {error}", file=sys.stderr)
         return 1
     pulse.print_figures(found)
-    print(f"upset bench took {time.monotonic() - start:.1f} s", file=sys.stderr)
+    print(f"{label} took {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
+
+
+def main(argv=None, environment=None):
+    return command(bench, "single-node hits on every internal net of a latch", "upset bench", argv, environment)
 
 
 if __name__ == "__main__":

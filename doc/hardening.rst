@@ -265,7 +265,7 @@ Design
 
 benches/seu_pulsegen.py hits every internal net of ve_pulsegen_x1 while it drives its rated load, and counts the hits after which a latch holds a value that was never written. `signoff run` runs it as seu_ve_pulsegen_x1 at tt and ss on the extracted netlists of ve_pulsegen_x1 and ve_sehpl_x1, for the stretch row pulsegen_hits_stretch.
 
-The deck is the pulse bench's load, ve_pulsegen_x1 into two ladders of 550 um with sixteen ve_sehpl_x1, with CK and D held steady. All sixteen latches hold one value and D stands at the other, so any pulse that reaches a latch writes it. CK is held low or high, and the latches hold 0 or 1, which gives four settings. One unhit run of each setting must write nothing and move CLK and CLKB nowhere through mid-rail, and it gives the level of each net at the hit time. Each of the generator's 12 internal nets is hit alone with qhit_fc at 1 ns, away from its level, and every latch is read 3 ns later. A latch is written when its output or any of its storage nodes has left the 10% band of the held value.
+The deck is the pulse bench's load, ve_pulsegen_x1 into two ladders of 550 um with sixteen ve_sehpl_x1, with CK and D held steady. All sixteen latches hold one value and D stands at the other, so any pulse that reaches a latch writes it. CK is held low or high, and the latches hold 0 or 1, which gives four settings. One unhit run of each setting must write nothing and move CLK and CLKB nowhere through mid-rail, and it gives the level of each net at the hit time. Each of the generator's 12 internal nets is hit alone with qhit_fc at 1 ns, in each sense that the diffusion rule of the upset bench allows it, and every latch is read 3 ns later. A latch is written when its output or any of its storage nodes has left the 10% band of the held value.
 
 .. list-table:: Figures of the pulse generator bench
    :header-rows: 1
@@ -288,9 +288,9 @@ The hits that write at the full charge are repeated at 1/16, 1/8, 1/4 and 1/2 of
 Results on ve_pulsegen_x1
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
-`signoff run` of 2026-12-21 found 20 of the 48 hits writing latches at tt and 16 at ss, in 132 and 116 transient runs. Hits on ckdb, n1 and n2 write in all four settings at both corners, mostly all sixteen latches, and 12.5 fC on ckdb with CK low is enough at both corners. A hit on xn writes in all four settings at tt, three latches where they hold 1, and at ss only where they hold 0. The generator has no hardening of its own, and a single hit on a node of its delay path or its XNOR makes a pulse at its outputs. With the first drawing of ve_sehpl_x1 the bench found 29 and 33. That fewer pulses now write fits the guard gates undoing a short pulse that reaches only the normal loop, but no run has separated that cause. This stays a stretch row until the generator is hardened.
+`signoff run` of 2026-12-21, with each net hit in the senses its diffusions allow, found 20 of the 40 hits writing latches at tt and 16 at ss, in 124 and 108 transient runs. The earlier sense gave 20 of 48 and 16 of 48. Hits on ckdb, n1 and n2 write in all four settings at both corners, mostly all sixteen latches, and 12.5 fC on ckdb with CK low is enough at both corners. A hit on xn writes in all four settings at tt, three latches where they hold 1, and at ss only where they hold 0. The generator has no hardening of its own, and a single hit on a node of its delay path or its XNOR makes a pulse at its outputs. With the first drawing of ve_sehpl_x1 the bench found 29 and 33. That fewer pulses now write fits the guard gates undoing a short pulse that reaches only the normal loop, but no run has separated that cause. This stays a stretch row until the generator is hardened.
 
 Tests
 ^^^^^
 
-tests/test_seu_pulsegen.py judges false writes on waveforms made for the purpose, with a storage node or the output 1 mV past and inside the 10% band for both held values, one written latch among sixteen placed first and last, a pulse 10 mV either side of mid-rail and a missing vector. It checks the least writing charge of a ladder, the budget at 300 and 301 runs, and that a missing netlist and four garbled ones make the bench exit with an error. On the schematic netlists at tt it checks that the unhit run holds and that each hit points away from its net's level, and that a hit on xn pulses the generator's outputs while the next unhit run is clean. Its test that a hit on xn with CK low writes no latch is a listed miss, marked xfail, because that hit writes all sixteen latches.
+tests/test_seu_pulsegen.py judges false writes on waveforms made for the purpose, with a storage node or the output 1 mV past and inside the 10% band for both held values, one written latch among sixteen placed first and last, a pulse 10 mV either side of mid-rail and a missing vector. It checks the least writing charge of a ladder, the budget at 300 and 301 runs, and that a missing netlist and four garbled ones make the bench exit with an error. On the schematic netlists at tt it checks that the unhit run holds and that the hits follow the diffusion rule, and that a hit on xn pulses the generator's outputs while the next unhit run is clean. Its test that a hit on xn with CK low writes no latch is a listed miss, marked xfail, because that hit writes all sixteen latches.

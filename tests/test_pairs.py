@@ -1,9 +1,15 @@
 import json
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from benches import pair_charges, pairs
 from vettedlatch.hardening import upset
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def case(nets=("c1", "m"), senses=(1, -1), stored=1, moment="hold"):
@@ -108,3 +114,14 @@ def test_the_pair_budget_holds_700_runs_and_refuses_701():
     assert upset.within_budget(700, pairs.BUDGET) == 700
     with pytest.raises(upset.UpsetError, match="701"):
         upset.within_budget(701, pairs.BUDGET)
+
+
+def test_the_bench_fails_without_a_netlist(tmp_path):
+    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="25",
+                       SIGNOFF_QHIT_FC="100", SIGNOFF_TAU_RISE_PS="5", SIGNOFF_TAU_FALL_PS="50",
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "none.spice"),
+                       SIGNOFF_DIR=str(tmp_path / "run"))
+    (tmp_path / "header.spice").write_text("* no models\n")
+    result = subprocess.run([sys.executable, "-m", "benches.pairs", "ve_sehpl_x1"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1 and "pair bench failed: no file" in result.stderr and " = " not in result.stdout

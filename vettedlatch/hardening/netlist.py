@@ -29,6 +29,13 @@ def logical_lines(text):
     return lines
 
 
+def read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+
+
 def body(text, cell):
     """Ports and device lines of one .subckt."""
     lines = logical_lines(text)
@@ -65,11 +72,7 @@ def internal_nets(path, cell):
 
     Nets are compared as written, except that ground is never internal.
     """
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error}") from error
-    ports, lines = body(text, cell)
+    ports, lines = body(read(path), cell)
     found = []
     for line in lines:
         if line.startswith("."):
@@ -98,11 +101,7 @@ def diffusions(path, cell):
     A net that only gates devices or joins capacitors and resistors collects
     no charge from a strike, so it gets an empty set.
     """
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error}") from error
-    ports, lines = body(text, cell)
+    _, lines = body(read(path), cell)
     found = {net: set() for net in internal_nets(path, cell)}
     for line in lines:
         if line.split()[0][0].lower() != "x":
