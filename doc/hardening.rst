@@ -213,7 +213,7 @@ The charge ladders rose monotonically on every net that had one, 9 nets at tt an
 Tests
 ^^^^^
 
-tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 18 nets of the schematic netlist, takes in a 19th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The diffusion reader finds the four p+ nets, the four n+ nets and the ten with both in the schematic netlist, the same types in the extracted netlist that `make` writes, and no diffusion on a net that only gates a device, and it fails on a transistor model of no known type, an instance that is no four-terminal transistor and a device short of terminals. The sense rule is checked for nets with one and both diffusion types just inside and just outside the 10% and 90% bands. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, a garbled pair, keeper or held net in the cell's description, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold heals with a recovery time, and the same hit leaves a latent flip that the keeper holds on a copy whose guard gates are gated by their own loop, made by the patch tests/cases/upset/loops_self_closed.patch. On that copy without the keeper as well, made by tests/cases/upset/keeper_removed.patch, the hit ends in a static loss. c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss, on the copy with its loops closed on themselves, where loop 1 stays flipped. The loaded keeper check holds with c1 and with c2 held wrong, both stored values, at tt and ss. On a copy without the keeper's NMOS MMNW, made by tests/cases/upset/keeper_nmos_removed.patch, it loses m with a stored 1 at tt and ss, and keeps the stored 0 that the PMOS holds. As the second source of the held current, the loaded check with c1 held wrong and a stored 0 at tt agrees within 10% with the ramp on the copy whose loops are closed on themselves. A keeper that holds past the ramp fails as undecided. Two more drawing faults stand as listed misses, marked xfail. With MMPX1 at half width (tests/cases/upset/loop_one_pmos_half.patch), c1 and m hit in hold with a stored 1 flip the cell at 100 fC where the drawn cell holds, but the pair rows count pairs and c1 and m is a listed pair, so they pass. tests/test_pulse_bench.py applies tests/cases/upset/write_two_pmos_half.patch, MMPT2 at half width, and finds a longer least write pulse that the pulse margin still clears. Both stand in signoff/pending under library:draw: with their figures. The recovery time is checked on waveforms made for the purpose, with a node coming back just after a given time, a node 1 mV either side of its band at the read, and the later of two nodes taken in both orders. The figure takes the greatest recovery in hold with unequal values in both orders, and a run with no recovery in hold fails. As its second source, the recovery of a hit on m of the schematic netlist in hold at tt from the bench's own deck and judge agrees within 10% with a plain ngspice deck whose .meas lines find the last return of each node into its band. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator, and that a record without its recovery times fails.
+tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 18 nets of the schematic netlist, takes in a 19th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The diffusion reader finds the four p+ nets, the four n+ nets and the ten with both in the schematic netlist, the same types in the extracted netlist that `make` writes, and no diffusion on a net that only gates a device, and it fails on a transistor model of no known type, an instance that is no four-terminal transistor and a device short of terminals. The sense rule is checked for nets with one and both diffusion types just inside and just outside the 10% and 90% bands. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, a garbled pair, keeper or held net in the cell's description, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold heals with a recovery time, and the same hit leaves a latent flip that the keeper holds on a copy whose guard gates are gated by their own loop, made by the patch tests/cases/upset/loops_self_closed.patch. On that copy without the keeper as well, made by tests/cases/upset/keeper_removed.patch, the hit ends in a static loss. c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss, on the copy with its loops closed on themselves, where loop 1 stays flipped. The loaded keeper check holds with c1 and with c2 held wrong, both stored values, at tt and ss. On a copy without the keeper's NMOS MMNW, made by tests/cases/upset/keeper_nmos_removed.patch, it loses m with a stored 1 at tt and ss, and keeps the stored 0 that the PMOS holds. As the second source of the held current, the loaded check with c1 held wrong and a stored 0 at tt agrees within 10% with the ramp on the copy whose loops are closed on themselves. A keeper that holds past the ramp fails as undecided. Two more drawing faults stand as listed misses, marked xfail. With MMPX1 at half width (tests/cases/upset/loop_one_pmos_half.patch), c1 and m hit in hold with a stored 1 flip the cell at 100 fC where the drawn cell holds, but the pair rows count pairs and c1 and m is a listed pair, so they pass. tests/test_pulse_bench.py applies tests/cases/upset/write_two_pmos_half.patch, MMPT2 at half width, and finds a longer least write pulse that the pulse margin still clears. Both stand in signoff/pending under library:draw: with their figures. The recovery time is checked on waveforms made for the purpose, with a node coming back just after a given time, a node 1 mV either side of its band at the read, and the later of two nodes taken in both orders. The figure takes the greatest recovery in hold with unequal values in both orders, and a run with no recovery in hold fails. As its second source, the recovery of a hit on m of the schematic netlist in hold at tt from the bench's own deck and judge agrees within 10% with a plain ngspice deck whose .meas lines find the last return of each node into its band. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator. A net not hit at some moment reads so, and a net hit in both senses gives both summaries, down before up, with its outcomes in either order. A record without its recovery times, without its keeper checks or with a garbled one fails, and so do corners that hold different nets wrong against the keeper.
 
 Pair bench
 ----------
@@ -255,7 +255,7 @@ The tables below come from `make pair-report` of 2026-12-21 on a machine of 8 co
 Tests
 ^^^^^
 
-tests/test_pairs.py checks the charge search on a runner with known thresholds, with a threshold found within one step, one just under the full charge, the lesser of two hits taken in both orders, a later hit not searched where it holds at the least so far, a hit that holds at the full charge and no hit at all, which must fail, and a missing, unreadable or garbled pairs.json. It checks that the record keeps every flipping hit of a counted pair and drops a pair whose net flips alone, and the budget at 700 and 701 runs. tests/test_seu.py checks the plan of senses and pairs, and that a net flipping alone in one sense leaves its pair counted in the other, with the outcomes in both orders. tests/test_views_upsets.py checks the pair tables.
+tests/test_pairs.py checks the charge search on a runner with known thresholds, with a threshold found within one step, one just under the full charge, the lesser of two hits taken in both orders, a later hit not searched where it holds at the least so far, a hit that holds at the full charge and no hit at all, which must fail, and a missing, unreadable or garbled pairs.json. It checks that the record keeps every flipping hit of a counted pair and drops a pair whose net flips alone, the budget at 700 and 701 runs, and that the bench exits with an error and prints no figure without a netlist. tests/test_seu.py checks the plan of senses and pairs, that a net flipping alone in one sense leaves its pair counted in the other, with the outcomes in both orders, and that the two senses of one net are two charge ladders. As the second source of a pair flip and of its least charge, the least charge of c1 and c2 pulled down together in hold with a stored 1 on the schematic at tt, from the bench's deck and the charge search, is run again in a plain ngspice deck. Both hits at 1.1 times that charge flip Q_N at the read, and at 0.8 times it they do not. tests/test_views_upsets.py checks the pair tables, in which a pair that flips only at ss has no least charge, and a pair that flips at tt without one, or a missing pairs.json, fails.
 
 Pulse generator hits
 --------------------

@@ -482,17 +482,14 @@ def test_the_pair_rows_catch_a_loop_inverter_at_half_width(tmp_path):
     assert figures["pair_flips"] < limits["pair_sehpl_x1"]["min"] or figures["unlisted_pair_flips"] > limits["unlisted_pairs_sehpl_x1"]["max"]
 
 
-def recovery_by_ngspice(tmp_path, work, net):
-    """Recovery after the hit on net in hold, from the ngspice program and its .meas lines on the job's netlist, drive and hit."""
+def plain_deck(work, hits, stop, title):
+    """The job's netlist, drive and pulse as a deck for the ngspice program, with hits given as (net, sense, charge) at the hold time."""
     cell = cells.load(CELL)
     vdd, stored, hit = work["vdd"], work["stored"], work["times"]["hold"]
-    read = hit + upset.READ_AFTER
     ohms, farads = (value * 100 / 4 for value in work["rc"])
     wire = ["w0", "w1", "w2", "w3", "D"]
-    nodes = {cell.timing.output.lower(): stored ^ cell.timing.output_inverted}
-    nodes |= {f"xdut.{node}": stored ^ (node in cell.inverted) for node in cell.storage}
-    lines = [
-        "* recovery after one hit",
+    return [
+        f"* {title}",
         f".include {work['header']}",
         f".include {work['netlist']}",
         f".option {seu.OPTIONS}",
@@ -505,12 +502,23 @@ def recovery_by_ngspice(tmp_path, work, net):
         *(f"v{pin.lower()} {pin} 0 pwl({' '.join(f'{time} {volts}' for time, volts in work['replay']['points'][pin])})" for pin in ("CLK", "CLKB")),
         "xdut D CLK CLKB Q_N VDD VSS ve_sehpl_x1",
         "cload Q_N 0 5f",
-        f"ihit xdut.{net} 0 exp(0 {SHAPE.charge / (SHAPE.fall - SHAPE.rise)} {hit} {SHAPE.rise} {hit} {SHAPE.fall})",
+        *(f"ihit{index} xdut.{net} 0 exp(0 {sense * charge / (SHAPE.fall - SHAPE.rise)} {hit} {SHAPE.rise} {hit} {SHAPE.fall})"
+          for index, (net, sense, charge) in enumerate(hits)),
         ".ic " + " ".join(f"v(xdut.{node})={vdd * ((1 - stored) ^ (node in cell.inverted))}" for node in cell.storage),
         ".control",
         *(f"pre_osdi {model}" for model in seu.osdi()),
-        f"tran 1p {read} 0 5p",
+        f"tran 1p {stop} 0 5p",
     ]
+
+
+def recovery_by_ngspice(tmp_path, work, net):
+    """Recovery after the hit on net in hold, from the ngspice program and its .meas lines on the job's netlist, drive and hit."""
+    cell = cells.load(CELL)
+    vdd, stored, hit = work["vdd"], work["stored"], work["times"]["hold"]
+    read = hit + upset.READ_AFTER
+    nodes = {cell.timing.output.lower(): stored ^ cell.timing.output_inverted}
+    nodes |= {f"xdut.{node}": stored ^ (node in cell.inverted) for node in cell.storage}
+    lines = plain_deck(work, [(net, 1, SHAPE.charge)], read, "recovery after one hit")
     for index, (node, level) in enumerate(nodes.items()):
         edge, sense, extreme = (0.9 * vdd, "rise", "min") if level else (0.1 * vdd, "fall", "max")
         lines += [f"meas tran back{index} when v({node})={edge} {sense}=last td={hit}",
@@ -538,6 +546,38 @@ def test_the_recovery_agrees_with_a_second_simulation(tmp_path):
     print(f"recovery after a hit on m in hold at tt: {found[0].recovery * 1e12:.0f} ps in the bench, {second * 1e12:.0f} ps in ngspice")
     assert second > 0
     assert found[0].recovery == pytest.approx(second, rel=0.1)
+
+
+def output_by_ngspice(tmp_path, work, hits):
+    """Q_N at the read after hits in hold, from the ngspice program and a .meas line on the job's netlist, drive and pulse."""
+    read = work["times"]["hold"] + upset.READ_AFTER
+    lines = plain_deck(work, hits, read, "pair hit") + [f"meas tran output find v(q_n) at={read}", ".endc", ".end"]
+    folder = tmp_path / f"plain_{len(list(tmp_path.iterdir()))}"
+    folder.mkdir()
+    return plain_ngspice.measures(folder, lines, ["output"])["output"]
+
+
+# c1 and c2 pulled down together with a stored 1 flip both loops at once, so the guard gates have nothing to restore.
+def test_the_least_pair_charge_agrees_with_a_second_simulation(tmp_path):
+    work = job(tmp_path, LATCH, 1, []) | {"folder": str(tmp_path / "least")}
+    deck = seu.Deck(work)
+    session = deck.open(work["folder"])
+
+    def flips(each, fraction):
+        moved = upset.Case(each.nets, each.senses, each.stored, each.moment, fraction)
+        waves, stop = deck.run(moved, work["times"]["hold"])
+        return upset.judge(moved, waves, work["vdd"], deck.cell, work["times"]["hold"], stop, "m").flipped
+
+    try:
+        fraction, _, _ = pair_charges.least([upset.Case(("c1", "c2"), (1, 1), 1, "hold")], flips, steps=5)
+    finally:
+        session.close()
+    least = fraction * SHAPE.charge
+    above = output_by_ngspice(tmp_path, work, [("c1", 1, least * 1.1), ("c2", 1, least * 1.1)])
+    below = output_by_ngspice(tmp_path, work, [("c1", 1, least * 0.8), ("c2", 1, least * 0.8)])
+    print(f"least charge of c1 and c2 in hold holding 1 at tt: {least * 1e15:.1f} fC; Q_N in ngspice at the read "
+          f"{above:.2f} V at 1.1 times it and {below:.2f} V at 0.8 times it")
+    assert above > work["vdd"] / 2 > below
 
 
 def environment(tmp_path, netlist):
