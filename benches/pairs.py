@@ -18,6 +18,13 @@ def plan(setup, references):
             + upset.pairs(setup["nets"], setup["kinds"], references, times, vdd))
 
 
+def listed_nets(listed, nets, where):
+    """Refuses a list of redundant pairs that names a net the netlist does not have, which the bench could never hit."""
+    strays = sorted({net for pair in listed for net in pair if net not in nets})
+    if strays:
+        raise seu.UpsetBenchError(f"listed pairs name {', '.join(strays)}, which are no internal nets of {where}")
+
+
 def flipping(outcomes):
     """The pair hits that flip the cell where neither net flips it alone, by pair."""
     pairs = upset.pair_flips(outcomes)
@@ -33,6 +40,7 @@ def flipping(outcomes):
 def bench(name, environment, processes=None, budget=BUDGET):
     start = time.monotonic()
     setup = seu.prepare(name, environment)
+    listed_nets(setup["listed"], setup["nets"], f"{name} in {setup['base']['netlist']}")
     base = setup["base"] | {"static": False, "times": {moment: setup["times"][moment] for moment in MOMENTS}}
     setup["times"] = base["times"]
     processes = processes or workers()

@@ -327,9 +327,6 @@ def prepare(name, environment):
     missing = [node for node in storage if node not in nets]
     if missing:
         raise UpsetBenchError(f"storage nodes {', '.join(missing)} are no internal nets of {name} in {netlist}")
-    strays = sorted({net for pair in listed for net in pair if net not in nets})
-    if strays:
-        raise UpsetBenchError(f"listed pairs name {', '.join(strays)}, which are no internal nets of {name} in {netlist}")
 
     # far-end pulse of the rated load
     load = pulse.Load(header, netlist, cells.load(pulse.LATCH_CELL), rc, place.vdd)

@@ -110,6 +110,12 @@ def test_the_record_keeps_every_flipping_hit_of_a_counted_pair():
     assert [hit["stored"] for hit in record["d1 d2"]] == [0, 1]
 
 
+def test_a_listed_pair_outside_the_netlist_is_refused():
+    pairs.listed_nets([("b1", "c1"), ("d1", "f1")], ["b1", "c1", "d1", "f1"], "ve_sehpl_x1")
+    with pytest.raises(pairs.seu.UpsetBenchError, match="name f1, which are no internal nets"):
+        pairs.listed_nets([("b1", "c1"), ("d1", "f1")], ["b1", "c1", "d1"], "ve_sehpl_x1")
+
+
 def test_the_pair_budget_holds_700_runs_and_refuses_701():
     assert upset.within_budget(700, pairs.BUDGET) == 700
     with pytest.raises(upset.UpsetError, match="701"):
