@@ -131,6 +131,6 @@ The characterisation of 2026-12-21 ran 1472 transients for the three cells at bo
 
 On two cores, a clean clone with the upset benches ran .ci/run under `taskset -c 0,1` (nproc 2) on 2026-12-20 in 3875 s, with `make` in 1181 s, its characterisation in 829 s on two workers, and `make check` in 2694 s. In `make check` the own tests took 141 s, the pin-access array's OpenROAD 197 s, and the spec check of `signoff run` 2347 s. There seu_ve_sehpl_x1 took 826 s at tt and 847 s at ss, and seu_ve_pulsegen_x1 1344 s and 1292 s, sharing the two cores with each other and with the drc and routed checks. That is 65 minutes against the plan's 58 minutes on two cores, within the 120 minutes that a CI run may take. The flow of the routed block alone took 241 s under `taskset -c 0,1` with NUM_CORES=2 in an earlier run. That run had one fault. The second fault, added on 2026-12-21, runs the upset bench of ve_sehpl_x1 again at both corners, and .ci/run has not been timed on two cores since.
 
-`make clock-report` is a design run outside CI. On 2026-12-21 it took 40 minutes for its 642 transients on two workers, while `make` and `make check` shared the machine's cores. `make loops-study` is one too. On 2026-12-21 it took about 20 minutes for four schemes at both corners on eight cores, while a characterisation and an upset bench shared them.
+`make clock-report` is a design run outside CI. On 2026-12-21 it took 40 minutes for its 642 transients on two workers, while `make` and `make check` shared the machine's cores. `make loops-study` is one too. Its run of 2026-12-21 with the diffusion rule took 11.5 minutes for four schemes at both corners on eight cores. `make pair-report` is a design run as well. On 2026-12-21 it took 3.8 minutes on eight cores, 616 transients of the pair bench at both corners and 588 of the charge search at tt.
 
 `make sizing` is a design run outside CI. It took 80 s for both netlists at both corners on the same machine.

@@ -123,7 +123,7 @@ Three ways of closing the loops were compared with the choice on the schematic, 
 
 .. include:: ve_sehpl_x1_loops.inc
 
-The loops closed on themselves leave a latent flip after most hits in hold, and at ss the ladders of their latent flips take the bench past its budget. Feeding both loops from m heals every loop, but a hit on m or on the C-element's stack node pm then reaches both loops before the C-element has restored m, and flips the cell at ss, in hold from 25 fC on m. At tt the same scheme gives a charge ladder on m, hit 100 ps before closing, that fails below a charge that holds, which the bench refuses. The clocked guard heals every loop as the guard gates do, but its stacks load b1 and b2, which slows the write, so more hits before the closing edge upset it and D to Q_N is 7% longer. The guard gates heal every loop with the fewest upsets and the same 38 devices, so they are drawn. Their upsets, like those of the clocked guard, are all hits in the last 200 ps of a write.
+The table comes from `make loops-study` of 2026-12-21, with each net hit in the senses its diffusions allow. The loops closed on themselves leave a latent flip after most hits in hold, 164 at tt and 230 at ss. Feeding both loops from m heals every loop, but a hit on m then reaches both loops before the C-element has restored m, and flips the cell at ss, in hold from 25 fC. At tt the same scheme gives a charge ladder on m, pulled up 100 ps before closing, that fails below a charge that holds, which the bench refuses. The clocked guard heals every loop as the guard gates do, but its stacks load b1 and b2, which slows the write, so more hits before the closing edge upset it, 65 at tt and 11 at ss against 33 and none, and D to Q_N is 7% longer. The guard gates heal every loop with the fewest upsets and the same 38 devices, so they are drawn. On the schematic their upsets all fall 200 ps before closing, and those of the clocked guard 200 or 100 ps before it.
 
 Pins
 ----
