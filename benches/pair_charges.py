@@ -67,17 +67,22 @@ def least(cases, flips, steps=STEPS):
     return best, chosen, runs
 
 
-def search(job):
-    """The least charge of one pair over its flipping hits, in its own folder and libngspice."""
-    deck = seu.Deck(job)
-    session = deck.open(job["folder"])
-    cell = deck.cell
+def runner(deck, job):
+    """flips(case, fraction) for least: whether the case's hit at that fraction of the full charge flips the cell on deck."""
 
     def flips(case, fraction):
         moved = upset.Case(case.nets, case.senses, case.stored, case.moment, fraction)
         waves, stop = deck.run(moved, job["times"][case.moment])
-        return upset.judge(moved, waves, job["vdd"], cell, job["times"][case.moment], stop, job["keeper"]).flipped
+        return upset.judge(moved, waves, job["vdd"], deck.cell, job["times"][case.moment], stop, job["keeper"]).flipped
 
+    return flips
+
+
+def search(job):
+    """The least charge of one pair over its flipping hits, in its own folder and libngspice."""
+    deck = seu.Deck(job)
+    session = deck.open(job["folder"])
+    flips = runner(deck, job)
     try:
         cases = [upset.Case(tuple(hit["nets"]), tuple(hit["senses"]), hit["stored"], hit["moment"]) for hit in job["hits"]]
         found = {}

@@ -451,31 +451,26 @@ def test_a_loop_inverter_at_half_width_flips_a_pair_that_the_drawn_cell_holds(tm
     assert pair_hit(tmp_path, patched(tmp_path, "loop_one_pmos_half")).flipped
 
 
-def least_pair_charge(tmp_path, netlist, ceiling=200e-15):
-    """The least charge in fC at which c1 and m in hold with a stored 1 flip the cell, by bisection up to ceiling."""
-    work = job(tmp_path, netlist, 1, []) | {"folder": str(tmp_path / f"least_{netlist.parent.name}"),
-                                            "shape": (ceiling, SHAPE.rise, SHAPE.fall)}
+def least_pair_charge(tmp_path, netlist, case, ceiling, steps):
+    """The least charge in coulomb at which case flips the cell in hold on the schematic at tt, by bisection up to ceiling."""
+    work = job(tmp_path, netlist, case.stored, []) | {"folder": str(tmp_path / f"least_{netlist.parent.name}_{'_'.join(case.nets)}"),
+                                                      "shape": (ceiling, SHAPE.rise, SHAPE.fall)}
     deck = seu.Deck(work)
     session = deck.open(work["folder"])
-
-    def flips(each, fraction):
-        moved = upset.Case(each.nets, each.senses, each.stored, each.moment, fraction)
-        waves, stop = deck.run(moved, work["times"]["hold"])
-        return upset.judge(moved, waves, work["vdd"], deck.cell, work["times"]["hold"], stop, "m").flipped
-
     try:
-        fraction, _, _ = pair_charges.least([upset.Case(("c1", "m"), (1, -1), 1, "hold")], flips, steps=6)
+        fraction, _, _ = pair_charges.least([case], pair_charges.runner(deck, work), steps=steps)
     finally:
         session.close()
-    return fraction * ceiling * 1e15
+    return fraction * ceiling
 
 
 @pytest.mark.xfail(reason="the pair rows count pairs and not their charges, and c1 and m is a listed pair, so a loop inverter at "
                           "half width passes them; pair charges from the critical-charge search would show it", strict=False)
 def test_the_pair_rows_catch_a_loop_inverter_at_half_width(tmp_path):
     netlist = patched(tmp_path, "loop_one_pmos_half")
-    print(f"least charge of c1 and m in hold holding 1 at tt on the schematic: {least_pair_charge(tmp_path, LATCH):.0f} fC drawn, "
-          f"{least_pair_charge(tmp_path, netlist):.0f} fC with MMPX1 at half width")
+    pair = upset.Case(("c1", "m"), (1, -1), 1, "hold")
+    drawn, narrow = (least_pair_charge(tmp_path, path, pair, 200e-15, 6) * 1e15 for path in (LATCH, netlist))
+    print(f"least charge of c1 and m in hold holding 1 at tt on the schematic: {drawn:.0f} fC drawn, {narrow:.0f} fC with MMPX1 at half width")
     _, listed, _, _ = seu.hardening(CELL)
     figures = upset.pair_tally([pair_hit(tmp_path, netlist)], listed)
     limits = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "vettedlatch.limits.toml").read_text())["spec"]}
@@ -559,20 +554,8 @@ def output_by_ngspice(tmp_path, work, hits):
 
 # c1 and c2 pulled down together with a stored 1 flip both loops at once, so the guard gates have nothing to restore.
 def test_the_least_pair_charge_agrees_with_a_second_simulation(tmp_path):
-    work = job(tmp_path, LATCH, 1, []) | {"folder": str(tmp_path / "least")}
-    deck = seu.Deck(work)
-    session = deck.open(work["folder"])
-
-    def flips(each, fraction):
-        moved = upset.Case(each.nets, each.senses, each.stored, each.moment, fraction)
-        waves, stop = deck.run(moved, work["times"]["hold"])
-        return upset.judge(moved, waves, work["vdd"], deck.cell, work["times"]["hold"], stop, "m").flipped
-
-    try:
-        fraction, _, _ = pair_charges.least([upset.Case(("c1", "c2"), (1, 1), 1, "hold")], flips, steps=5)
-    finally:
-        session.close()
-    least = fraction * SHAPE.charge
+    work = job(tmp_path, LATCH, 1, [])
+    least = least_pair_charge(tmp_path, LATCH, upset.Case(("c1", "c2"), (1, 1), 1, "hold"), SHAPE.charge, 5)
     above = output_by_ngspice(tmp_path, work, [("c1", 1, least * 1.1), ("c2", 1, least * 1.1)])
     below = output_by_ngspice(tmp_path, work, [("c1", 1, least * 0.8), ("c2", 1, least * 0.8)])
     print(f"least charge of c1 and c2 in hold holding 1 at tt: {least * 1e15:.1f} fC; Q_N in ngspice at the read "
