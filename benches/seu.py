@@ -26,18 +26,21 @@ LOAD = 5e-15
 LEAD = 0.2e-9
 
 # A steady current that pushes the keeper node away from its level after the read. It is some
-# two thousand times the 1 nA of leakage that moves a floating m at 125 C, a quarter of the least
-# that the keeper of ve_sehpl_x1 holds against at ss, and within the window it moves a node of
-# up to 9 fF, held by charge alone, across the whole supply at ss.
+# two thousand times the 1 nA of leakage that moves a floating m at 125 C, under half of the 4.5 uA
+# that the keeper of ve_sehpl_x1 holds at ss with a loop held wrong, and within the window it moves
+# a node of up to 9 fF, held by charge alone, across the whole supply at ss.
 STATIC_AMPS = 2e-6
 STATIC_TIME = 5e-9
 STATIC_RAMP = 50e-12
 
-# The keeper's strength is read from a ramp slow enough that the current into the node's few
-# femtofarad is under a thousandth of the ramp's.
+# The keeper's strength is the greatest steady current that it holds for 20 ns, bisected up to
+# 60 uA. A ramp reads it high: near the fold the node moves slowly, so it crosses mid-rail after
+# the fold by a current that shrinks only slowly with the ramp's length.
 HELD_START = 0.5e-9
-RAMP_AMPS = 60e-6
-RAMP_TIME = 20e-9
+HELD_WINDOW = 20e-9
+CEILING_AMPS = 60e-6
+HELD_STEPS = 8
+HELD_RUNS = HELD_STEPS + 2
 
 
 class UpsetBenchError(Exception):
@@ -197,40 +200,42 @@ class Held:
         self.deck = "\n".join(lines) + "\n"
         self.names = list(self.expected)
 
-    def push(self, session, amps, ramp, stop):
-        """Runs to stop with the current into the keeper node rising to amps over ramp from HELD_START, away from its level."""
+    def push(self, session, amps, window):
+        """Whether the keeper node and the output keep their levels through a current of amps from HELD_START for window, away from the keeper node's level."""
         sign = 1 if self.level else -1
-        points = [(0.0, 0.0), (HELD_START, 0.0), (HELD_START + ramp, sign * amps), (stop, sign * amps)]
+        stop = HELD_START + STATIC_RAMP + window
+        points = [(0.0, 0.0), (HELD_START, 0.0), (HELD_START + STATIC_RAMP, sign * amps), (stop, sign * amps)]
         session.alter_source("istatic", points)
-        return session.transient(stop, LARGEST_STEP, self.names)
+        waves = session.transient(stop, LARGEST_STEP, self.names)
+        vdd = self.job["vdd"]
+        return all((waves.at(name, stop) >= THRESHOLD * vdd) == bool(self.expected[name])
+                   for name in (f"xdut.{self.job['keeper']}", self.cell.timing.output.lower()))
 
 
 def held(job):
     """Whether the keeper keeps its node and the output through the static current with one net held wrong, and the current it holds.
 
-    The held current is where the keeper node crosses mid-rail under a slow
-    ramp. A ramp that never takes the node leaves the current undecided, which
-    fails.
+    The held current is the greatest steady current that the keeper holds for
+    HELD_WINDOW, bisected between 0 and CEILING_AMPS. A keeper that holds the
+    ceiling leaves it undecided, which fails.
     """
     deck = Held(job)
-    vdd, keeper = job["vdd"], f"xdut.{job['keeper']}"
     session = Session(deck.deck, job["folder"], osdi())
     try:
-        stop = HELD_START + STATIC_RAMP + STATIC_TIME
-        waves = deck.push(session, STATIC_AMPS, STATIC_RAMP, stop)
-        loss = any((waves.at(name, stop) >= THRESHOLD * vdd) != bool(level) for name, level in deck.expected.items()
-                   if name in (keeper, deck.cell.timing.output.lower()))
-        stop = HELD_START + RAMP_TIME
-        waves = deck.push(session, RAMP_AMPS, RAMP_TIME, stop)
-        try:
-            crossing = waves.crossing(keeper, THRESHOLD * vdd, not deck.level, HELD_START)
-        except MeasureError:
-            raise UpsetBenchError(f"the keeper holds {job['keeper']} of {deck.cell.name} with {job['held']} held wrong past "
-                                  f"{RAMP_AMPS * 1e6:g} uA, so its current is undecided") from None
+        loss = not deck.push(session, STATIC_AMPS, STATIC_TIME)
+        if deck.push(session, CEILING_AMPS, HELD_WINDOW):
+            raise UpsetBenchError(f"the keeper holds {job['keeper']} of {deck.cell.name} with {job['held']} held wrong against "
+                                  f"{CEILING_AMPS * 1e6:g} uA, so its current is undecided")
+        low, high = 0.0, CEILING_AMPS
+        for _ in range(HELD_STEPS):
+            middle = (low + high) / 2
+            if deck.push(session, middle, HELD_WINDOW):
+                low = middle
+            else:
+                high = middle
     finally:
         session.close()
-    amps = (crossing - HELD_START) / RAMP_TIME * RAMP_AMPS
-    return [{"held": job["held"], "stored": job["stored"], "loss": loss, "held_ua": amps * 1e6}], session.runs
+    return [{"held": job["held"], "stored": job["stored"], "loss": loss, "held_ua": low * 1e6}], session.runs
 
 
 def wire(segment):
@@ -369,7 +374,7 @@ def bench(name, environment, processes=None):
     # the keeper with each loop held wrong, both stored values
     jobs = [base | {"held": net, "stored": stored, "folder": str(folder / f"held_{net}_{stored}")}
             for net in setup["held_wrong"] for stored in (0, 1)]
-    upset.within_budget(runs + 2 * len(jobs))
+    upset.within_budget(runs + HELD_RUNS * len(jobs))
     keeps, count = upset.pooled(held, jobs, processes) if jobs else ([], 0)
     runs += count
 

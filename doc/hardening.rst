@@ -147,7 +147,7 @@ Each net is hit at four moments: 1 ns after the pulse has ended, with CLK and CL
 
 The static check answers design review R1. While one loop is wrong the C-element leaves m undriven, and only the weak keeper holds it. In ve_sehpl_x1 the guard gates heal a flipped loop within the read, so after a hit the check mostly guards against a cell whose loops stay apart. The steady current of 2 uA is some two thousand times the 1 nA of leakage that moves a floating m at 125 C, and within the 5 ns it moves a node of up to 9 fF, held by charge alone, across the whole supply at ss. The check runs after every hit, not only after latent flips, and cells/NAME/NAME.toml names the keeper node.
 
-Since the guard gates have healed both loops by the time the static current starts, the check after a hit never leaves the keeper alone under the load. So the bench also runs the keeper loaded, once for each net that cells/NAME/NAME.toml names under held_wrong, c1 and c2 for ve_sehpl_x1, and each stored value. The cell sits in hold with its storage nodes at the stored value, a voltage source forces the named net to the opposite level, and the 2 uA push m away from its level for 5 ns. Q_N or m on the wrong side of mid-rail at the end is a loss, and each loss counts as an upset. In the same deck a current rising from 0 to 60 uA over 20 ns then gives the current that the keeper holds, read where m crosses mid-rail. A keeper that holds past 60 uA leaves that current undecided and stops the bench. doc/cells/ve_sehpl_x1.rst gives the held currents.
+Since the guard gates have healed both loops by the time the static current starts, the check after a hit never leaves the keeper alone under the load. So the bench also runs the keeper loaded, once for each net that cells/NAME/NAME.toml names under held_wrong, c1 and c2 for ve_sehpl_x1, and each stored value. The cell sits in hold with its storage nodes at the stored value, a voltage source forces the named net to the opposite level, and the 2 uA push m away from its level for 5 ns. Q_N or m on the wrong side of mid-rail at the end is a loss, and each loss counts as an upset. In the same deck the bench then bisects the greatest steady current that the keeper holds for 20 ns, eight times between 0 and 60 uA, to within 0.23 uA. A keeper that holds 60 uA leaves that current undecided and stops the bench. A ramp reads the current high, since near the fold m moves slowly and crosses mid-rail late. The ramp of 20 ns in tests/test_seu.py, on the copy with its loops closed on themselves, reads 11.6 uA at tt with a stored 0, where the bench's steady current with c1 held wrong gives 8.9 uA on the same schematic netlist. doc/cells/ve_sehpl_x1.rst gives the held currents.
 
 Before the hits, one unhit run of each stored value gives every net's level at each hit time, from which the sense of each hit is taken. That run must hold the old value before the pulse, the new value at every read and against the static current, or the bench stops.
 
@@ -213,7 +213,7 @@ The charge ladders rose monotonically on every net that had one, 9 nets at tt an
 Tests
 ^^^^^
 
-tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 18 nets of the schematic netlist, takes in a 19th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The diffusion reader finds the four p+ nets, the four n+ nets and the ten with both in the schematic netlist, the same types in the extracted netlist that `make` writes, and no diffusion on a net that only gates a device, and it fails on a transistor model of no known type, an instance that is no four-terminal transistor and a device short of terminals. The sense rule is checked for nets with one and both diffusion types just inside and just outside the 10% and 90% bands. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, a garbled pair, keeper or held net in the cell's description, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold heals with a recovery time, and the same hit leaves a latent flip that the keeper holds on a copy whose guard gates are gated by their own loop, made by the patch tests/cases/upset/loops_self_closed.patch. On that copy without the keeper as well, made by tests/cases/upset/keeper_removed.patch, the hit ends in a static loss. c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current at tt and ss, on the copy with its loops closed on themselves, where loop 1 stays flipped. The loaded keeper check holds with c1 and with c2 held wrong, both stored values, at tt and ss. On a copy without the keeper's NMOS MMNW, made by tests/cases/upset/keeper_nmos_removed.patch, it loses m with a stored 1 at tt and ss, and keeps the stored 0 that the PMOS holds. As the second source of the held current, the loaded check with c1 held wrong and a stored 0 at tt agrees within 10% with the ramp on the copy whose loops are closed on themselves. A keeper that holds past the ramp fails as undecided. Two more drawing faults stand as listed misses, marked xfail. With MMPX1 at half width (tests/cases/upset/loop_one_pmos_half.patch), c1 and m hit in hold with a stored 1 flip the cell at 100 fC where the drawn cell holds, but the pair rows count pairs and c1 and m is a listed pair, so they pass. tests/test_pulse_bench.py applies tests/cases/upset/write_two_pmos_half.patch, MMPT2 at half width, and finds a longer least write pulse that the pulse margin still clears. Both stand in signoff/pending under library:draw: with their figures. The recovery time is checked on waveforms made for the purpose, with a node coming back just after a given time, a node 1 mV either side of its band at the read, and the later of two nodes taken in both orders. The figure takes the greatest recovery in hold with unequal values in both orders, and a run with no recovery in hold fails. As its second source, the recovery of a hit on m of the schematic netlist in hold at tt from the bench's own deck and judge agrees within 10% with a plain ngspice deck whose .meas lines find the last return of each node into its band. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator. A net not hit at some moment reads so, and a net hit in both senses gives both summaries, down before up, with its outcomes in either order. A record without its recovery times, without its keeper checks or with a garbled one fails, and so do corners that hold different nets wrong against the keeper.
+tests/test_seu.py checks the hit model and its use. The current integrates to its charge, and a hit in ngspice on a resistor and capacitor delivers I0 (tau_fall - tau_rise) within 1%, with its peak at 0.697 I0 and the node pushed in the stated sense, which is the second source for the injected charge. Corner parameters that are missing, not numbers, not finite, not positive or with the time constants swapped fail. The net reader finds the 18 nets of the schematic netlist, takes in a 19th net added to a copy, and fails on a missing .ends or subcircuit, an unknown device, a control line and a device short of terminals. The diffusion reader finds the four p+ nets, the four n+ nets and the ten with both in the schematic netlist, the same types in the extracted netlist that `make` writes, and no diffusion on a net that only gates a device, and it fails on a transistor model of no known type, an instance that is no four-terminal transistor and a device short of terminals. The sense rule is checked for nets with one and both diffusion types just inside and just outside the 10% and 90% bands. The outcome of a hit is judged on waveforms made for the purpose, with a storage node 1 mV past and 1 mV inside its 10% band, Q_N at 10 mV either side of mid-rail at the read, a dip that recovers, an output that was still switching towards its level, and the keeper node 10 mV either side of mid-rail after the static current. The ladder plan, the budget at 600 and 601 runs, a ladder stage refused before it runs past the budget, a ladder that bends, a pair whose node flips alone, the split between listed and unlisted pairs with the list in both orders, a garbled pair, keeper or held net in the cell's description, and the pick of the narrower far-end pulse in both orders are checked without ngspice. On the schematic netlist at tt, a hit on b1 in hold heals with a recovery time, and the same hit leaves a latent flip that the keeper holds on a copy whose guard gates are gated by their own loop, made by the patch tests/cases/upset/loops_self_closed.patch. On that copy without the keeper as well, made by tests/cases/upset/keeper_removed.patch, the hit ends in a static loss. c1 and c2 hit together flip the cell where each alone holds. The keeper holds m against more than three times the static current under a ramp of 20 ns at tt and ss, on the copy with its loops closed on themselves, where loop 1 stays flipped. The loaded keeper check holds with c1 and with c2 held wrong, both stored values, at tt and ss. On a copy without the keeper's NMOS MMNW, made by tests/cases/upset/keeper_nmos_removed.patch, it loses m with a stored 1 at tt and ss, and keeps the stored 0 that the PMOS holds. As the second source of the held current, a plain ngspice deck with c1 held wrong and a stored 0 at tt keeps m and Q_N for 20 ns under 0.9 times the bench's figure and loses both under 1.1 times it. A keeper that holds the ceiling fails as undecided. Two more drawing faults stand as listed misses, marked xfail. With MMPX1 at half width (tests/cases/upset/loop_one_pmos_half.patch), c1 and m hit in hold with a stored 1 flip the cell at 100 fC where the drawn cell holds, but the pair rows count pairs and c1 and m is a listed pair, so they pass. tests/test_pulse_bench.py applies tests/cases/upset/write_two_pmos_half.patch, MMPT2 at half width, and finds a longer least write pulse that the pulse margin still clears. Both stand in signoff/pending under library:draw: with their figures. The recovery time is checked on waveforms made for the purpose, with a node coming back just after a given time, a node 1 mV either side of its band at the read, and the later of two nodes taken in both orders. The figure takes the greatest recovery in hold with unequal values in both orders, and a run with no recovery in hold fails. As its second source, the recovery of a hit on m of the schematic netlist in hold at tt from the bench's own deck and judge agrees within 10% with a plain ngspice deck whose .meas lines find the last return of each node into its band. A missing netlist and a netlist that ngspice refuses make the bench exit with an error and print no figure. tests/test_views_upsets.py checks the report generator. A net not hit at some moment reads so, and a net hit in both senses gives both summaries, down before up, with its outcomes in either order. A record without its recovery times, without its keeper checks or with a garbled one fails, and so do corners that hold different nets wrong against the keeper.
 
 Pair bench
 ----------

@@ -642,7 +642,7 @@ def held_job(tmp_path, netlist, corner_name, held, stored):
 def test_the_keeper_holds_m_with_either_loop_held_wrong(tmp_path, corner_name, held, stored):
     found, runs = seu.held(held_job(tmp_path, LATCH, corner_name, held, stored))
     print(f"keeper of m at {corner_name} with {held} held wrong, holding {stored}: {found[0]['held_ua']:.1f} uA")
-    assert runs == 2 and not found[0]["loss"]
+    assert runs == seu.HELD_RUNS and not found[0]["loss"]
     assert found[0]["held_ua"] > seu.STATIC_AMPS * 1e6
 
 
@@ -656,19 +656,55 @@ def test_the_static_check_with_a_loop_held_wrong_catches_the_keeper_without_its_
     assert not found[0]["loss"]
 
 
-def test_the_held_keeper_current_agrees_with_a_loop_closed_on_itself(tmp_path):
-    found, _ = seu.held(held_job(tmp_path, LATCH, "tt", "c1", 0))
-    lines, corner, keeper = keeper_current(patched(tmp_path, "loops_self_closed"), "tt", 0)
-    session = Session("* keeper strength\n" + "\n".join(lines) + "\n", tmp_path, seu.osdi())
-    waves = session.transient(20e-9, 20e-12, ["xdut.m"])
-    session.close()
-    second = waves.crossing("xdut.m", corner.vdd / 2, not keeper, 0) / 20e-9 * 60e-6 * 1e6
-    print(f"keeper of m at tt holding 0: {found[0]['held_ua']:.1f} uA with c1 held, {second:.1f} uA with loop 1 closed on itself")
-    assert found[0]["held_ua"] == pytest.approx(second, rel=0.1)
+def keeper_by_ngspice(tmp_path, work, amps):
+    """Q_N and m at the end of a steady current of amps out of m with c1 held high and a stored 0, from the ngspice program."""
+    corner = cells.corners()["tt"]
+    stop = seu.HELD_START + seu.STATIC_RAMP + seu.HELD_WINDOW
+    cell = cells.load(CELL)
+    held = {node: 0 ^ (node in cell.inverted) for node in cell.storage}
+    lines = [
+        "* keeper under a steady current",
+        f".include {work['header']}",
+        f".include {work['netlist']}",
+        f".option {seu.OPTIONS}",
+        f"vvdd VDD 0 {corner.vdd}",
+        "vvss VSS 0 0",
+        "vd D 0 0",
+        "vclk CLK 0 0",
+        f"vclkb CLKB 0 {corner.vdd}",
+        "xdut D CLK CLKB Q_N VDD VSS ve_sehpl_x1",
+        "cload Q_N 0 5f",
+        f"vheld xdut.c1 0 {corner.vdd}",
+        f"istatic xdut.m 0 pwl(0 0 {seu.HELD_START} 0 {seu.HELD_START + seu.STATIC_RAMP} {amps} {stop} {amps})",
+        ".ic " + " ".join(f"v(xdut.{node})={corner.vdd * level}" for node, level in held.items() if node != "c1"),
+        ".control",
+        *(f"pre_osdi {model}" for model in seu.osdi()),
+        f"tran 5p {stop} 0 20p",
+        f"meas tran keeper find v(xdut.m) at={stop - 20e-12}",
+        f"meas tran output find v(q_n) at={stop - 20e-12}",
+        ".endc",
+        ".end",
+    ]
+    folder = tmp_path / f"keeper_{amps * 1e9:.0f}"
+    folder.mkdir()
+    return plain_ngspice.measures(folder, lines, ["keeper", "output"])
 
 
-def test_a_keeper_that_holds_past_the_ramp_is_undecided(tmp_path, monkeypatch):
-    monkeypatch.setattr(seu, "RAMP_AMPS", 1e-6)
+# with a stored 0 m is high, so the current draws it down
+def test_the_held_keeper_current_agrees_with_a_second_simulation(tmp_path):
+    work = held_job(tmp_path, LATCH, "tt", "c1", 0)
+    found, _ = seu.held(work)
+    amps = found[0]["held_ua"] * 1e-6
+    holding, losing = keeper_by_ngspice(tmp_path, work, 0.9 * amps), keeper_by_ngspice(tmp_path, work, 1.1 * amps)
+    print(f"keeper of m at tt with c1 held wrong, holding 0: {amps * 1e6:.2f} uA; in ngspice m ends at {holding['keeper']:.2f} V "
+          f"under 0.9 times it and {losing['keeper']:.2f} V under 1.1 times it")
+    vdd = cells.corners()["tt"].vdd
+    assert holding["keeper"] > vdd / 2 > losing["keeper"]
+    assert holding["output"] > vdd / 2 > losing["output"]
+
+
+def test_a_keeper_that_holds_the_ceiling_is_undecided(tmp_path, monkeypatch):
+    monkeypatch.setattr(seu, "CEILING_AMPS", 1e-6)
     with pytest.raises(seu.UpsetBenchError, match="undecided"):
         seu.held(held_job(tmp_path, LATCH, "tt", "c1", 0))
 

@@ -131,7 +131,7 @@ def test_corners_with_different_nets_held_wrong_fail(tmp_path):
     lambda item: item.update(held={"c1": 8.0}),
     lambda item: item["held"][0].pop("loss"),
     lambda item: item["held"][0].update(loss=1),
-    lambda item: item["held"][0].update(held_ua=0.0),
+    lambda item: item["held"][0].update(held_ua=-0.1),
     lambda item: item["held"][0].update(held_ua=float("nan")),
     lambda item: item["held"][0].update(stored=2),
     lambda item: item["held"][0].update(held="z9"),

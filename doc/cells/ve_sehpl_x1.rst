@@ -44,7 +44,7 @@ D drives two input inverters. The first drives node d1, which TG1 passes onto no
 
 So Q_N is the complement of D, which the Liberty function IQN states, and the C-element only drives m when c1 and c2 agree. A hit that flips one loop leaves m held by the keeper until the loop's guard gate has driven it back. The upset bench counts a storage node still wrong 3 ns after a hit as a latent flip, apart from upsets, and the specification allows none.
 
-The keeper on m is sized against the C-element. Its weak feedback inverter MPW, MNW is 0.15 um wide and 0.5 um long, against stacks of two 1.0 um PMOS and two 0.64 um NMOS of 0.13 um in the C-element, so the C-element overturns it in every write at tt and ss, as the logic check of `signoff run` and the characterised least write pulse show at both corners. It has a quarter of the gate area of a 0.3 um by 1 um pair of the same strength, which keeps the load on mb low, and mb feeds the guard gates as well as the output inverter. While the C-element's inputs disagree the keeper alone holds m. It then holds a high m against a steady current of 11.6 uA at tt and 7.4 uA at ss, and a low m against 31.0 uA at tt and 16.5 uA at ss, from the current ramps of tests/test_seu.py on the schematic netlist with its loops closed on themselves, so that loop 1 stays flipped. That is thousands of times the leakage of m at 125 C. The upset bench pushes m with 2 uA after every hit and counts a loss as an upset.
+The keeper on m is sized against the C-element. Its weak feedback inverter MPW, MNW is 0.15 um wide and 0.5 um long, against stacks of two 1.0 um PMOS and two 0.64 um NMOS of 0.13 um in the C-element, so the C-element overturns it in every write at tt and ss, as the logic check of `signoff run` and the characterised least write pulse show at both corners. It has a quarter of the gate area of a 0.3 um by 1 um pair of the same strength, which keeps the load on mb low, and mb feeds the guard gates as well as the output inverter. While the C-element's inputs disagree the keeper alone holds m, against the steady currents of the Keeper section below. They are thousands of times the leakage of m at 125 C. The upset bench pushes m with 2 uA after every hit and counts a loss as an upset.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -155,11 +155,11 @@ The storage nodes b1, c1, b2, c2, m and mb are named in lower case in the schema
 Keeper
 ------
 
-The weak keeper MPW and MNW holds m whenever the C-element's inputs disagree. The upset bench loads it alone: a source holds c1, or c2, at the wrong level while a steady current pushes m away from its level. The table gives the current at which m crosses mid-rail under a slow ramp, from `make upset-report` of 2026-12-21 on the extracted netlist. The bench's static current is 2 uA.
+The weak keeper MPW and MNW holds m whenever the C-element's inputs disagree. The upset bench loads it alone: a source holds c1, or c2, at the wrong level while a steady current pushes m away from its level. The table gives the greatest steady current that the keeper holds for 20 ns, from `make upset-report` of 2026-12-21 on the extracted netlist. The bench's static current is 2 uA.
 
 .. include:: ve_sehpl_x1_keeper.inc
 
-The keeper holds a low m, with a stored 1, through its NMOS, which is some 2.5 times stronger than its PMOS at tt. Without MNW a low m floats, and 2 uA takes it and Q_N at tt and ss.
+The keeper holds a low m, with a stored 1, through its NMOS, which holds some 3.2 times the current of its PMOS at tt. Without MNW a low m floats, and 2 uA takes it and Q_N at tt and ss.
 
 Timing
 ------

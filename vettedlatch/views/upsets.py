@@ -75,7 +75,7 @@ def load(folder, corner):
         if not (isinstance(entry, dict) and all(key in entry for key in HELD)):
             raise ReportError(f"{path}: a net held wrong against the keeper without {', '.join(HELD)}: {entry}")
         if (entry["held"] not in record["nets"] or not stored_value(entry["stored"]) or not isinstance(entry["loss"], bool)
-                or not (number(entry["held_ua"]) and entry["held_ua"] > 0)):
+                or not (number(entry["held_ua"]) and entry["held_ua"] >= 0)):
             raise ReportError(f"{path}: a net held wrong against the keeper with an unknown net, stored value, loss or current: {entry}")
     return record
 
@@ -212,8 +212,8 @@ def report(folder):
     caption = (f"Greatest recovery time of {cell} over the single-net hits in hold on each net, up to {records[0]['charge_fc']:g} fC "
                "and at both stored values (ps)")
     recovery = list_table(note, caption, ["net", *CORNERS], recovery_rows(records))
-    caption = (f"Current into {keeper} that the keeper of {cell} holds against with one loop held wrong, read where {keeper} crosses "
-               "mid-rail under a 20 ns ramp (uA)")
+    caption = (f"Greatest steady current away from its level that the keeper of {cell} holds {keeper} against for 20 ns "
+               "with one loop held wrong (uA)")
     held = list_table(note, caption, ["net held wrong", "stored", *CORNERS], keeper_rows(records))
     return "\n".join(tables), recovery, held
 
