@@ -74,7 +74,10 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_the_stated_recovery_is_the_slowest_of_the_upset_report():
-    """recovery_ns of ve_sehpl_x1 restates the greatest entry of each corner of the committed recovery table."""
+    """recovery_ns of ve_sehpl_x1 restates the greatest entry of each corner of the committed recovery table.
+
+    A net that no strike can move off its level in hold reads not hit there.
+    """
     lines = [line.strip() for line in (ROOT / "doc/cells/ve_sehpl_x1_recovery.inc").read_text().splitlines()]
     rows, row = [], None
     for line in lines:
@@ -85,6 +88,6 @@ def test_the_stated_recovery_is_the_slowest_of_the_upset_report():
             row.append(line[2:])
     header, body = rows[0], rows[1:]
     assert header == ["net", "tt", "ss"] and len(body) >= 14
-    slowest = {corner: max(float(entry[index]) for entry in body) for index, corner in enumerate(header[1:], 1)}
+    slowest = {corner: max(float(entry[index]) for entry in body if entry[index] != "not hit") for index, corner in enumerate(header[1:], 1)}
     recovery = load(ROOT / "cells/ve_sehpl_x1/ve_sehpl_x1.toml").timing.recovery
     assert {corner: round(value * 1e12) for corner, value in recovery.items()} == slowest
