@@ -109,25 +109,27 @@ Normal operation
 Budget
 ------
 
-.. list-table:: Stage times of .ci/run on a clean clone with an empty HOME, 8 cores (nproc 8), 2026-12-21
+.. list-table:: Stage times of .ci/run on a clean clone of commit 3fd51c6 with an empty HOME, 8 cores (nproc 8), 2026-12-21
    :header-rows: 1
 
    * - stage
      - time (s)
      - budget on 8 cores (s)
    * - Debian packages and tool check
-     - 1
+     - 0
      - 120, with `make` less its characterisation and the block
-   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 416 s, and the flow of the routed block
-     - 651
+   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 427 s, and the flow of the routed block
+     - 676
      - 120 and 60 for extraction, 300 for characterisation, 300 for the block
-   * - `make check`, with 466 own tests and two listed misses in 144 s, `make block-report`, `make pin-access` with OpenROAD for 196 s on one thread, and `signoff run` with two faults, the routed check and the pulse and upset benches
-     - 1261
+   * - `make check`, with 543 own tests and four listed misses in 329 s, `make block-report`, `make pin-access` with OpenROAD for 193 s on one thread, and `signoff run` with two faults, the routed check and the pulse, upset and pair benches
+     - 1309
      - 540
 
-The characterisation of 2026-12-21 ran 1472 transients for the three cells at both corners, 808 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. The delay with the data well ahead adds one transient to each table point of setup and hold, and the setup sweep of ve_sehpl_x1 has 161 points. Every race now starts from a fresh write of both values, so each race of ve_sehpl_x1 waits two settling times of 1.6 ns before its edges, where it waited one of 1.2 ns. The setup sweep, which was one job, now runs as four. The characterisation took 416 s in that run, the clean-clone run of commit 2ac3753, and 348 s in the clean-clone run of commit 45e7432 with the same characteriser, against 318 s before.
+The whole run took 1985 s, 33 minutes, within the 40 minutes that CI may take on 8 cores and the 60 that the specification allows. In its `signoff run` the spec check took 578 s and the faults check 205 s. seu_ve_sehpl_x1 took 396 s at tt and 353 s at ss for 255 and 226 transients, pairs_ve_sehpl_x1 388 s and 362 s for 302 and 314, seu_ve_pulsegen_x1 548 s and 500 s for 124 and 108, and the pulse bench 68 s and 190 s, all sharing the eight cores. The upset bench now hits only the senses that a net's diffusions allow and no pairs, and its keeper checks add 40 transients at each corner. The own tests took 329 s against 144 s before, most of the growth in the keeper bisections and pair charges of tests/test_seu.py, and they run on one core while the other seven wait.
 
-`signoff run` starts the benches of both corners at once, and each upset bench takes a pool of one process per core, so in that run they shared the eight cores. seu_ve_sehpl_x1 took 495 s at tt and 464 s at ss for 391 and 359 transients, seu_ve_pulsegen_x1 took 636 and 607 s for 132 and 116 transients of the sixteen-latch load, and the pulse bench 48 and 119 s. The spec check took 652 s in all, and the faults check 264 s, most of it the upset bench at both corners on the copy with its loops closed on themselves. That is past the 480 s that the plan gives the whole of `signoff run` on 8 cores, and the whole .ci/run took 1912 s against the plan's 21 minutes. The run of commit 45e7432 took 1683 s, with `make` in 532 s and `make check` in 1150 s, and its upset benches took 15 to 20% less time for the same transient counts. Most of the excess is the hits inside ve_pulsegen_x1, which serve a stretch row, and the second fault.
+The characterisation of 2026-12-21 ran 1472 transients for the three cells at both corners, 808 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. The delay with the data well ahead adds one transient to each table point of setup and hold, and the setup sweep of ve_sehpl_x1 has 161 points. Every race now starts from a fresh write of both values, so each race of ve_sehpl_x1 waits two settling times of 1.6 ns before its edges, where it waited one of 1.2 ns. The setup sweep, which was one job, now runs as four. The characterisation took 427 s in the clean-clone run of commit 3fd51c6, 416 s in that of commit 2ac3753 and 348 s in that of commit 45e7432 with the same characteriser, against 318 s before.
+
+`signoff run` starts the benches of both corners at once, and each upset or pair bench takes a pool of one process per core, so they share the eight cores. Together the benches and the second fault take more than the 480 s that the plan gives the whole of `signoff run` on 8 cores, and the whole .ci/run more than the plan's 21 minutes. Most of the excess is the hits inside ve_pulsegen_x1, which serve a stretch row, and the second fault. The clean-clone runs before the pair bench took 1683 s for commit 45e7432 and 1912 s for commit 2ac3753.
 
 On two cores, a clean clone with the upset benches ran .ci/run under `taskset -c 0,1` (nproc 2) on 2026-12-20 in 3875 s, with `make` in 1181 s, its characterisation in 829 s on two workers, and `make check` in 2694 s. In `make check` the own tests took 141 s, the pin-access array's OpenROAD 197 s, and the spec check of `signoff run` 2347 s. There seu_ve_sehpl_x1 took 826 s at tt and 847 s at ss, and seu_ve_pulsegen_x1 1344 s and 1292 s, sharing the two cores with each other and with the drc and routed checks. That is 65 minutes against the plan's 58 minutes on two cores, within the 120 minutes that a CI run may take. The flow of the routed block alone took 241 s under `taskset -c 0,1` with NUM_CORES=2 in an earlier run. That run had one fault. The second fault, added on 2026-12-21, runs the upset bench of ve_sehpl_x1 again at both corners, and .ci/run has not been timed on two cores since.
 
