@@ -1,7 +1,5 @@
 import argparse
-import concurrent.futures
 import json
-import multiprocessing
 import sys
 from pathlib import Path
 
@@ -79,23 +77,16 @@ def runner(deck, job):
 
 
 def search(job):
-    """The least charge of one pair over its flipping hits, in its own folder and libngspice."""
+    """The least charge of one pair at one stored value over its flipping hits, in its own folder and libngspice."""
     deck = seu.Deck(job)
     session = deck.open(job["folder"])
-    flips = runner(deck, job)
     try:
         cases = [upset.Case(tuple(hit["nets"]), tuple(hit["senses"]), hit["stored"], hit["moment"]) for hit in job["hits"]]
-        found = {}
-        for stored in (0, 1):
-            mine = [case for case in cases if case.stored == stored]
-            if mine:
-                found[stored] = least(mine, flips)
+        fraction, case, _ = least(cases, runner(deck, job))
     finally:
         session.close()
-    fraction, case, _ = min(found.values(), key=lambda item: item[0])
-    runs = sum(item[2] for item in found.values())
-    return {"pair": job["pair"], "fraction": fraction, "nets": list(case.nets), "senses": list(case.senses), "stored": case.stored,
-            "moment": case.moment, "runs": runs}
+    return [{"pair": job["pair"], "fraction": fraction, "nets": list(case.nets), "senses": list(case.senses), "stored": case.stored,
+             "moment": case.moment}], session.runs
 
 
 def charges(folder, processes=None):
@@ -108,16 +99,13 @@ def charges(folder, processes=None):
             if mine:
                 jobs.append(record["job"] | {"pair": pair, "stored": stored, "hits": mine, "cases": [],
                                              "folder": str(Path(folder) / "charges" / f"{pair.replace(' ', '_')}_{stored}")})
-    context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(processes, mp_context=context, max_tasks_per_child=1) as pool:
-        results = list(pool.map(search, jobs))
+    results, runs = upset.pooled(search, jobs, processes)
     pairs = {}
     for result in results:
         known = pairs.get(result["pair"])
         if known is None or result["fraction"] < known["fraction"]:
             pairs[result["pair"]] = result
-    found = {"cell": record["cell"], "corner": record["corner"], "charge_fc": record["charge_fc"], "steps": STEPS,
-             "runs": sum(result["runs"] for result in results),
+    found = {"cell": record["cell"], "corner": record["corner"], "charge_fc": record["charge_fc"], "steps": STEPS, "runs": runs,
              "pairs": {pair: {"least_fc": item["fraction"] * record["charge_fc"], "nets": item["nets"], "senses": item["senses"],
                               "stored": item["stored"], "moment": item["moment"]} for pair, item in sorted(pairs.items())}}
     (Path(folder) / "pair_charges.json").write_text(json.dumps(found, indent=1) + "\n")

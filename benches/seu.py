@@ -200,13 +200,17 @@ class Held:
         self.deck = "\n".join(lines) + "\n"
         self.names = list(self.expected)
 
-    def push(self, session, amps, window):
+    def open(self, folder):
+        self.session = Session(self.deck, folder, osdi())
+        return self.session
+
+    def push(self, amps, window):
         """Whether the keeper node and the output keep their levels through a current of amps from HELD_START for window, away from the keeper node's level."""
         sign = 1 if self.level else -1
         stop = HELD_START + STATIC_RAMP + window
         points = [(0.0, 0.0), (HELD_START, 0.0), (HELD_START + STATIC_RAMP, sign * amps), (stop, sign * amps)]
-        session.alter_source("istatic", points)
-        waves = session.transient(stop, LARGEST_STEP, self.names)
+        self.session.alter_source("istatic", points)
+        waves = self.session.transient(stop, LARGEST_STEP, self.names)
         vdd = self.job["vdd"]
         return all((waves.at(name, stop) >= THRESHOLD * vdd) == bool(self.expected[name])
                    for name in (f"xdut.{self.job['keeper']}", self.cell.timing.output.lower()))
@@ -220,16 +224,16 @@ def held(job):
     ceiling leaves it undecided, which fails.
     """
     deck = Held(job)
-    session = Session(deck.deck, job["folder"], osdi())
+    session = deck.open(job["folder"])
     try:
-        loss = not deck.push(session, STATIC_AMPS, STATIC_TIME)
-        if deck.push(session, CEILING_AMPS, HELD_WINDOW):
+        loss = not deck.push(STATIC_AMPS, STATIC_TIME)
+        if deck.push(CEILING_AMPS, HELD_WINDOW):
             raise UpsetBenchError(f"the keeper holds {job['keeper']} of {deck.cell.name} with {job['held']} held wrong against "
                                   f"{CEILING_AMPS * 1e6:g} uA, so its current is undecided")
         low, high = 0.0, CEILING_AMPS
         for _ in range(HELD_STEPS):
             middle = (low + high) / 2
-            if deck.push(session, middle, HELD_WINDOW):
+            if deck.push(middle, HELD_WINDOW):
                 low = middle
             else:
                 high = middle
@@ -384,7 +388,7 @@ def bench(name, environment, processes=None):
 
     good, broken = upset.monotone(outcomes)
     if broken:
-        shown = ", ".join(f"{nets[0]} pulled {'down' if senses[0] == 1 else 'up'} holding {stored} at {moment}"
+        shown = ", ".join(f"{nets[0]} pulled {upset.SENSE_NAMES[senses[0]]} holding {stored} at {moment}"
                           for nets, senses, stored, moment in broken[:4])
         raise UpsetBenchError(f"{len(broken)} charge ladders fail below a charge that holds ({shown}), "
                               "so a net that holds at the full charge may not hold below it")

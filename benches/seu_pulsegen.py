@@ -235,7 +235,7 @@ def bench(environment, processes=None):
 
     _, broken = upset.monotone(outcomes)
     if broken:
-        shown = ", ".join(f"{hit[0]} pulled {'down' if senses[0] == 1 else 'up'} with {moment}, latches holding {stored}"
+        shown = ", ".join(f"{hit[0]} pulled {upset.SENSE_NAMES[senses[0]]} with {moment}, latches holding {stored}"
                           for hit, senses, stored, moment in broken[:4])
         raise PulsegenBenchError(f"{len(broken)} charge ladders write below a charge that does not ({shown}), "
                                  "so a hit that does not write at the full charge may write below it")
@@ -264,7 +264,7 @@ def main(environment=None):
         print(f"pulse generator upset bench failed: {error}", file=sys.stderr)
         return 1
     for (net, sense, stored, ck), fraction in sorted(least.items()):
-        print(f"a hit pulling {net} {'down' if sense == 1 else 'up'} with {ck} writes latches holding {stored} from {fraction:g} of qhit_fc",
+        print(f"a hit pulling {net} {upset.SENSE_NAMES[sense]} with {ck} writes latches holding {stored} from {fraction:g} of qhit_fc",
               file=sys.stderr)
     pulse.print_figures(found)
     print(f"pulse generator upset bench took {time.monotonic() - start:.1f} s", file=sys.stderr)

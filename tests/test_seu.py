@@ -650,10 +650,17 @@ def test_the_keeper_holds_m_with_either_loop_held_wrong(tmp_path, corner_name, h
 @pytest.mark.parametrize("corner_name", ["tt", "ss"])
 def test_the_static_check_with_a_loop_held_wrong_catches_the_keeper_without_its_nmos(tmp_path, corner_name):
     netlist = patched(tmp_path, "keeper_nmos_removed")
-    found, _ = seu.held(held_job(tmp_path, netlist, corner_name, "c1", 1))
-    assert found[0]["loss"]
-    found, _ = seu.held(held_job(tmp_path, netlist, corner_name, "c1", 0))
-    assert not found[0]["loss"]
+    kept = {}
+    for stored in (0, 1):
+        work = held_job(tmp_path, netlist, corner_name, "c1", stored)
+        deck = seu.Held(work)
+        session = deck.open(work["folder"])
+        try:
+            kept[stored] = deck.push(seu.STATIC_AMPS, seu.STATIC_TIME)
+        finally:
+            session.close()
+        assert session.runs == 1
+    assert kept == {0: True, 1: False}
 
 
 def keeper_by_ngspice(tmp_path, work, amps):

@@ -72,6 +72,11 @@ def internal_nets(path, cell):
 
     Nets are compared as written, except that ground is never internal.
     """
+    return device_nets(path, cell)[0]
+
+
+def device_nets(path, cell):
+    """The internal nets of cell, as internal_nets gives them, and its device lines."""
     ports, lines = body(read(path), cell)
     found = []
     for line in lines:
@@ -84,7 +89,7 @@ def internal_nets(path, cell):
         raise NetlistError(f"{path}: .subckt {cell} has no internal net")
     if any(not re.fullmatch(r"[A-Za-z0-9_#.\[\]<>]+", net) for net in found):
         raise NetlistError(f"{path}: .subckt {cell} has a net name ngspice cannot take")
-    return found
+    return found, lines
 
 
 def diffusion_type(model):
@@ -101,8 +106,8 @@ def diffusions(path, cell):
     A net that only gates devices or joins capacitors and resistors collects
     no charge from a strike, so it gets an empty set.
     """
-    _, lines = body(read(path), cell)
-    found = {net: set() for net in internal_nets(path, cell)}
+    nets, lines = device_nets(path, cell)
+    found = {net: set() for net in nets}
     for line in lines:
         if line.split()[0][0].lower() != "x":
             continue

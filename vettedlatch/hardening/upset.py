@@ -15,6 +15,7 @@ HOLD_AFTER = 1e-9
 READ_AFTER = 3e-9
 BUDGET = 600
 BAND = 0.1
+SENSE_NAMES = {1: "down", -1: "up"}
 
 
 class UpsetError(Exception):

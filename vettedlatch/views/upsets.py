@@ -4,6 +4,7 @@ import math
 import sys
 from pathlib import Path
 
+from vettedlatch.hardening.upset import SENSE_NAMES
 from vettedlatch.views.sweep import list_table
 
 MOMENTS = ("hold", "close-200", "close-100", "close-50")
@@ -13,7 +14,6 @@ CORNERS = ("tt", "ss")
 FIGURES = ("upsets", "static_losses", "latent", "transients", "single_hits", "keeper_losses", "keeper_checks", "runs", "recovery_ps")
 PAIR_FIGURES = ("pair_hits", "flipping_pair_hits", "pair_flips", "unlisted_pair_flips", "single_hits", "runs", "budget")
 LOST = ("upset", "static loss", "latent")
-SENSES = {1: "down", -1: "up"}
 HELD = ("held", "stored", "loss", "held_ua")
 HIT = ("nets", "senses", "stored", "moment")
 
@@ -95,7 +95,7 @@ def hit(entry, nets, moments):
     names, senses = entry["nets"], entry["senses"]
     if not (isinstance(names, list) and isinstance(senses, list) and len(names) in (1, 2) and len(senses) == len(names)):
         return False
-    return (all(name in nets for name in names) and all(isinstance(sense, int) and not isinstance(sense, bool) and sense in SENSES for sense in senses)
+    return (all(name in nets for name in names) and all(isinstance(sense, int) and not isinstance(sense, bool) and sense in SENSE_NAMES for sense in senses)
             and stored_value(entry["stored"]) and entry["moment"] in moments)
 
 
@@ -117,7 +117,7 @@ def hit_summary(ladders, charge):
         return "not hit"
     if len(ladders) == 1:
         return summary(next(iter(ladders.values())), charge)
-    return "; ".join(f"{SENSES[sense]}: {summary(ladders[sense], charge)}" for sense in SENSES)
+    return "; ".join(f"{SENSE_NAMES[sense]}: {summary(ladders[sense], charge)}" for sense in SENSE_NAMES)
 
 
 def single_rows(record):
