@@ -109,25 +109,25 @@ Normal operation
 Budget
 ------
 
-.. list-table:: Stage times of .ci/run on a clean clone of commit 3fd51c6 with an empty HOME, 8 cores (nproc 8), 2026-12-21
+.. list-table:: Stage times of .ci/run on a clean clone of commit 7882665 with an empty HOME, 8 cores (nproc 8), 2026-12-21
    :header-rows: 1
 
    * - stage
      - time (s)
      - budget on 8 cores (s)
    * - Debian packages and tool check
-     - 0
+     - 1
      - 120, with `make` less its characterisation and the block
-   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 427 s, and the flow of the routed block
-     - 676
+   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 418 s, and the flow of the routed block
+     - 665
      - 120 and 60 for extraction, 300 for characterisation, 300 for the block
-   * - `make check`, with 543 own tests and four listed misses in 329 s, `make block-report`, `make pin-access` with OpenROAD for 193 s on one thread, and `signoff run` with two faults, the routed check and the pulse, upset and pair benches
-     - 1309
+   * - `make check`, with 543 own tests and four listed misses in 288 s, `make block-report`, `make pin-access` with OpenROAD for 200 s on one thread, and `signoff run` with two faults, the routed check and the pulse, upset and pair benches
+     - 1317
      - 540
 
-The whole run took 1985 s, 33 minutes, within the 40 minutes that CI may take on 8 cores and the 60 that the specification allows. In its `signoff run` the spec check took 578 s and the faults check 205 s. seu_ve_sehpl_x1 took 396 s at tt and 353 s at ss for 255 and 226 transients, pairs_ve_sehpl_x1 388 s and 362 s for 302 and 314, seu_ve_pulsegen_x1 548 s and 500 s for 124 and 108, and the pulse bench 68 s and 190 s, all sharing the eight cores. The upset bench now hits only the senses that a net's diffusions allow and no pairs, and its keeper checks add 40 transients at each corner. The own tests took 329 s against 144 s before, most of the growth in the keeper bisections and pair charges of tests/test_seu.py, and they run on one core while the other seven wait.
+The whole run took 1983 s, 33 minutes, within the 40 minutes that CI may take on 8 cores and the 60 that the specification allows. In its `signoff run` the spec check took 627 s and the faults check 198 s. seu_ve_sehpl_x1 took 418 s at tt and 386 s at ss for 255 and 226 transients, pairs_ve_sehpl_x1 395 s and 356 s for 302 and 314, seu_ve_pulsegen_x1 610 s and 579 s for 124 and 108, and the pulse bench 62 s and 213 s, all sharing the eight cores. The upset bench now hits only the senses that a net's diffusions allow and no pairs, and its keeper checks add 40 transients at each corner. The own tests took 288 s against 144 s before, most of the growth in the keeper bisections and pair charges of tests/test_seu.py, and they run on one core while the other seven wait.
 
-The characterisation of 2026-12-21 ran 1472 transients for the three cells at both corners, 808 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. The delay with the data well ahead adds one transient to each table point of setup and hold, and the setup sweep of ve_sehpl_x1 has 161 points. Every race now starts from a fresh write of both values, so each race of ve_sehpl_x1 waits two settling times of 1.6 ns before its edges, where it waited one of 1.2 ns. The setup sweep, which was one job, now runs as four. The characterisation took 427 s in the clean-clone run of commit 3fd51c6, 416 s in that of commit 2ac3753 and 348 s in that of commit 45e7432 with the same characteriser, against 318 s before.
+The characterisation of 2026-12-21 ran 1472 transients for the three cells at both corners, 808 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. The delay with the data well ahead adds one transient to each table point of setup and hold, and the setup sweep of ve_sehpl_x1 has 161 points. Every race now starts from a fresh write of both values, so each race of ve_sehpl_x1 waits two settling times of 1.6 ns before its edges, where it waited one of 1.2 ns. The setup sweep, which was one job, now runs as four. The characterisation took 418 s in the clean-clone run of commit 7882665, 416 s in that of commit 2ac3753 and 348 s in that of commit 45e7432 with the same characteriser, against 318 s before.
 
 `signoff run` starts the benches of both corners at once, and each upset or pair bench takes a pool of one process per core, so they share the eight cores. Together the benches and the second fault take more than the 480 s that the plan gives the whole of `signoff run` on 8 cores, and the whole .ci/run more than the plan's 21 minutes. Most of the excess is the hits inside ve_pulsegen_x1, which serve a stretch row, and the second fault. The clean-clone runs before the pair bench took 1683 s for commit 45e7432 and 1912 s for commit 2ac3753.
 
