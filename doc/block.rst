@@ -74,9 +74,9 @@ Flow
 Constraints
 -----------
 
-block/hk_regbank/constraint.sdc declares CK at 20 ns and a generated clock pulse_clk on the generator's CLK pin, with a rising edge at each CK edge. The generator's Liberty gives a CK to CLK arc for the opening edge (combinational_rise) and one for the closing edge (combinational_fall), and their difference is the pulse_width attribute of the pin. OpenSTA adds each arc to its edge of the generated clock, so the falling edge is shifted by 1 ps and not by the width, which would count the width twice. The pulse at a latch is therefore the generator's Liberty pulse at the load that the SPEF gives. OpenSTA's least pulse at a latch of the routed block, 0.629 ns at tt and 1.007 ns at ss in `make block-report` of 2026-12-21, is within 0.3% of the pulse_width attribute, and tests/test_block_timing.py holds it within 5%, which a width counted twice would break.
+block/hk_regbank/constraint.sdc declares CK at 20 ns and two generated clocks on the generator's CLK pin, pulse_rise with a rising edge at each rising CK edge and pulse_fall with one at each falling CK edge. The generator's Liberty gives each output a positive_unate and a negative_unate arc from CK, so that the opening and closing of each clock come from the arcs of its own CK edge, and the pulse after a rising CK edge is about 100 ps narrower at tt than the one after a falling edge. OpenSTA adds each arc to its edge of a generated clock, so the falling edge of each is shifted by 1 ps and not by the width, which would count the width twice. The pulse at a latch is therefore the generator's Liberty pulse of that CK edge at the load that the SPEF gives. OpenSTA's least pulse at a latch of the routed block, 0.531 ns at tt and 0.876 ns at ss in `make block-report` of 2026-12-21, is that of pulse_rise, within 0.3% of the pulse_width_after_rise attribute, and tests/test_block_timing.py holds it within 5% of the narrower of the two attributes, which a width counted twice would break. The same report checks every latch's min_pulse_width against the pulse of each clock, with 0.237 ns of slack at tt and 0.415 ns at ss.
 
-A stage takes its neighbour's value at the next pulse, not at the pulse that launches it. Two multicycle paths of two pulse periods state this, one between the stages and one from the CK domain into the first stage. Each moves the setup check to the next pulse, and with it the hold check to the closing edge of the launching pulse, which is the race that the hold cells must cover.
+A stage takes its neighbour's value at the next pulse, which belongs to the other pulse clock, not at the pulse that launches it. Between the two pulse clocks the default setup check falls on that next pulse. Within one pulse clock, and from CK into pulse_rise, three multicycle paths of two periods move the setup check a whole period on, and with it the hold check to the closing edge of the launching pulse, which is the race that the hold cells must cover.
 
 Hold budget
 -----------
@@ -91,13 +91,13 @@ A stage launches at the opening edge and must not reach the next stage before th
      - source
    * - pulse width W
      - 0.629
-     - pulse_width of ve_pulsegen_x1 CLK, views/lib/tt/vettedlatch_tt.lib
+     - pulse_width_after_fall of ve_pulsegen_x1 CLK, the wider pulse, views/lib/tt/vettedlatch_tt.lib
    * - hold time h
      - -0.064
      - the greatest entry of the hold tables of ve_sehpl_x1 D, at D and CLK slews of 18.6 ps
    * - near-to-far skew s
      - 0.008
-     - closing skew of pulse_clk over the sixteen CLK pins, OpenSTA on the routed block
+     - closing skew of the pulse clocks over the sixteen CLK pins, OpenSTA on the routed block
    * - clock uncertainty u
      - 0.100
      - constraint.sdc
@@ -113,9 +113,9 @@ A stage launches at the opening edge and must not reach the next stage before th
 
 One sg13g2_dlygate4sd3_1 gives q + d = 0.808 ns. Under the hold definition of the characterisation chapter, where no storage node may cross mid-rail, the greatest hold entry is that of a fast D, -0.064 ns, and W + h + s + u is 0.673 ns. To the picosecond, q + d is 0.4366 + 0.371 = 0.8076 ns against a need of 0.8082 ns, 19.9% over the sum and 0.6 ps short of the 20% that the budget asks, so the budget stands open in signoff/pending. Under the earlier definition, which refused any storage node that moved by 10% of the swing, the greatest entry was 0.219 ns, at a D slew of 2.5 ns. sg13g2_dlygate4sd2_1, the next shorter delay cell, gives about 0.22 ns at the same load, so the chain uses one sg13g2_dlygate4sd3_1 between stages.
 
-The chain input launches from the source's flip-flop at the rising CK edge, and must reach the first stage after the closing edge of the pulse that the same edge starts, 0.897 ns after CK at the first index of the generator's closing arc. At the greatest hold entry the need is 1.2 (0.897 - 0.064 + 0.008 + 0.100) = 1.129 ns. In OpenSTA's path at tt in `make block-report` of 2026-12-21 the flip-flop and its output inverter give 0.278 ns and the three hold cells of the block 1.150 ns, 1.428 ns in all, 26% over that need.
+The chain input launches from the source's flip-flop at the rising CK edge, and must reach the first stage after the closing edge of the pulse that the same edge starts, 0.763 ns after CK at the first index of the generator's negative_unate closing arc. At the greatest hold entry the need is 1.2 (0.763 - 0.064 + 0.008 + 0.100) = 0.968 ns. In OpenSTA's path at tt in `make block-report` of 2026-12-21 the flip-flop and its output inverter give 0.280 ns and the three hold cells of the block 1.112 ns, 1.392 ns in all, 44% over that need.
 
-OpenSTA checks the same race on the routed block with its own delays, and gives 0.219 ns of hold slack on the worst stage at tt and 0.437 ns at ss, in `make block-report` of 2026-12-21.
+OpenSTA checks the same race on the routed block with its own delays, and gives 0.218 ns of hold slack on the worst stage at tt and 0.435 ns at ss, in `make block-report` of 2026-12-21.
 
 Timing
 ------
@@ -129,23 +129,26 @@ Timing
      - worst setup slack
      - worst hold slack
      - worst hold slack of the chain
-     - opening skew of pulse_clk
-     - closing skew of pulse_clk
+     - opening skew of the pulse clocks
+     - closing skew of the pulse clocks
      - least pulse at a latch
+     - least min_pulse_width slack
    * - tt
-     - 6.723
+     - 6.756
      - 0.096
-     - 0.219
+     - 0.218
      - 0.008
      - 0.008
-     - 0.629
+     - 0.531
+     - 0.237
    * - ss
-     - 6.019
+     - 6.076
      - 0.208
-     - 0.437
+     - 0.435
      - 0.009
      - 0.009
-     - 1.007
+     - 0.876
+     - 0.415
 
 The worst hold slack of the whole block is between two flip-flops of the source. pulse_clk carries 22.7 fF of wire in the flow's SPEF of 2026-12-21, about 131 um at the platform's setRC capacitance of 0.173 fF/um, far less than the 550 um that the pulse bench assumes. An Elmore estimate of the delay to its far end, 272 Ohm of that wire times half its capacitance and half of the sixteen pins' 96 fF, gives about 16 ps. That bounds the near-to-far skew from above, since the nearest pins see part of that delay too, and OpenSTA gives 8 ps at tt.
 
@@ -156,9 +159,9 @@ block/hk_regbank/hk_regbank_tb.v drives CK at 20 ns, releases RST_N and, for 80 
 
 - Icarus cannot compile the kit's models with timing, because of their ifnone edge paths. A copy without those paths is written to a temporary folder for each run.
 - Icarus reads neither COND entries nor triples in the SDF header, so those are left out, and their unconditional twins stay.
-- OpenSTA writes the generator's opening arc on CLK (and closing arc on CLKB) with one value, which SDF applies to both edges. The conversion keeps it for the rising edge alone, so that each edge of the pulse takes its own arc.
+- OpenSTA writes the generator's positive_unate and negative_unate arcs as two IOPATH entries with no edge, and SDF would apply the later to both CK edges. block/hk_regbank/timing.tcl writes each generator's arcs with their senses beside the SDF, and the conversion writes them again as one path from each CK edge, so that each pulse opens and closes on the arcs of its own CK edge.
 
-`make block-report` of 2026-12-20 gave 120 cycles, 80 checked, 0 mismatches and 0 unknown. tests/test_block_gatesim.py annotates stage_hold08 with no delay, and the chain then races and the bench reports mismatches.
+`make block-report` of 2026-12-21 gave 120 cycles, 80 checked, 0 mismatches and 0 unknown. tests/test_block_gatesim.py annotates stage_hold08 with no delay, and the chain then races and the bench reports mismatches.
 
 Pin access
 ----------

@@ -119,9 +119,9 @@ A pulse generator has no stored state, so it has its own procedure. One transien
      - CK slew as above, at the lightest load
      - 5
 
-Each output has two arcs from CK, both non_unate since either CK edge starts a pulse. The arc of type combinational_rise holds the edge that opens the pulse on CLK, or closes it on CLKB, and combinational_fall the other edge. Each delay and slew is the greater of its values after a rising and after a falling CK edge. The pulse width is the closing delay less the opening delay, and the characteriser fails a point where it is not positive after either CK edge. Each output carries the user attribute pulse_width, declared by `define` in the library's header, which is the closing less the opening delay of its arcs at the first index point. That is the width of the pulse after the slower CK edge, and OpenSTA and Yosys read it without a warning. The energy of a CK edge leaves out the C V\ :sup:`2` of both loads, and its tables are an internal_power of CK. Leakage is taken with CK low and with CK high. CK slews stop at 0.6408 ns, the max_transition of CK, because the pulse narrows as the CK edge slows.
+Each CK edge opens and closes its own pulse, so each output has two arcs from CK of type combinational with tables of their own. The positive_unate arc holds the output edges that follow a CK edge of the same sense, and the negative_unate arc those that follow the other. On CLK the positive_unate arc therefore holds the opening after a rising CK edge and the closing after a falling one, and the negative_unate arc the opening after a falling CK edge and the closing after a rising one. On CLKB, whose pulse is low, the same holds with rise and fall exchanged. OpenSTA then takes each edge of a pulse from the CK edge that starts it. The pulse width after each CK edge is the closing delay less the opening delay, and the characteriser fails a point where it is not positive. Each output carries the user attributes pulse_width_after_rise and pulse_width_after_fall, declared by `define` in the library's header, which are the widths after a rising and after a falling CK edge at the first index point. OpenSTA and Yosys read them without a warning. The energy of a CK edge leaves out the C V\ :sup:`2` of both loads, and its tables are an internal_power of CK. Leakage is taken with CK low and with CK high. CK slews stop at 0.6408 ns, the max_transition of CK, because the pulse narrows as the CK edge slows.
 
-The Verilog model of a pulse generator raises CLK and lowers CLKB at every CK edge and ends the pulse after the pulse_width of CLK in the tt Liberty file. Its specify block holds the opening delay of each output for both output edges, so that a simulator that honours specify delays the whole pulse by the opening delay and keeps its width.
+The Verilog model of a pulse generator raises CLK and lowers CLKB at every CK edge and ends the pulse after the width of that CK edge in the tt Liberty file. Its specify block has an edge path from each CK edge to each output, whose rise and fall delays are the opening and closing delays after that CK edge. A Verilog path delay counts from the input's change, so a simulator that honours specify opens and closes each pulse on the delays of its own CK edge.
 
 Normal operation
 ----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture sorts its findings into three kinds of failure: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second review of the plan added five cases (R1 to R5), a review after the block landed six more (H1 to H6), of which this chapter lists those answered so far, and a review after the healing redesign more again, of which it lists H8 to H11. This table gives each finding, the fix in the design, and the test or run that covers it. Where that part is not built yet the row says so and names its row in signoff/pending.
+The design review of the architecture sorts its findings into three kinds of failure: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). A second review of the plan added five cases (R1 to R5), a review after the block landed seven more (H1 to H7), of which this chapter lists those answered so far, and a review after the healing redesign more again, of which it lists H8 to H11. This table gives each finding, the fix in the design, and the test or run that covers it. Where that part is not built yet the row says so and names its row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -34,7 +34,7 @@ Findings of the first review
      - ve_pulsegen_x1 without Liberty arcs gives a zero-width pulse in the Verilog model and no clock on CLK.
      - medium
      - CK to CLK and CK to CLKB arcs on both CK edges, the pulse width in Liberty and Verilog, and a generated clock on CLK.
-     - ve_pulsegen_x1's Liberty holds CK to CLK and CK to CLKB arcs of both kinds, opening and closing, each the slower of the two CK edges, and the user attribute pulse_width on each output. Its Verilog model makes a pulse of that width at tt. The liberty check of `signoff run` reads them. The block's constraints declare a generated clock on CLK whose edges take the generator's opening and closing arcs. Its Verilog model opens on the opening arc and closes on the closing arc, because a Verilog path delay counts from the input's change. The routed chain shifts a fixed pattern in Icarus Verilog with the routed block's SDF at tt, with 0 mismatches in 80 cycles, and races when one hold cell has no delay (tests/test_block_gatesim.py).
+     - ve_pulsegen_x1's Liberty holds a positive_unate and a negative_unate arc from CK on each output, so that each CK edge has its own opening and closing, and the user attributes pulse_width_after_rise and pulse_width_after_fall. Its Verilog model makes a pulse of the width of each CK edge at tt and opens and closes it on edge paths of that CK edge. The liberty check of `signoff run` reads them. The block's constraints declare a generated clock on CLK for each CK edge, whose edges take that CK edge's opening and closing arcs. The routed chain shifts a fixed pattern in Icarus Verilog with the routed block's SDF at tt, with 0 mismatches in 80 cycles, and races when one hold cell has no delay (tests/test_block_gatesim.py).
    * - L1
      - No limit judged the chain, the pulse width or the skew.
      - high
@@ -136,8 +136,12 @@ Cases of the review after the block landed
      - The narrowest passing pulse of min_pulse_width and of the pulse bench's least write search is made of two overlapping ramps that never reach the rail at slow slews, so it is not a pulse of its stated slew.
      - Every candidate pulse reaches within 5% of the rail at its stated slew. The search starts at the least width that does, and a pulse short of that is refused.
      - The least pulse search starts at 0.95 of the edge's full ramp and refuses a shorter pulse. At a CLK slew of 329 ps the least pulse of ve_latq_x1 at both corners and of ve_sehpl_x1 at tt is that width, 521.6 ps, in `make liberty` of 2026-12-21.
+   * - H4
+     - The generator's arcs held the slower CK edge, so OpenSTA timed both pulses as the wider.
+     - Each CK edge has its own arcs and pulse clock.
+     - timer_rise_sehpl_x1 and timer_fall_sehpl_x1, pending.
 
-The cases of that review on the block's timing are not answered yet.
+The other cases of that review on the block's timing are not answered yet.
 
 Cases of the review after the healing redesign
 ----------------------------------------------

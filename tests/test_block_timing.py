@@ -11,13 +11,16 @@ CASES = Path(__file__).parent / "cases" / "block"
 def test_figures_are_read():
     figures = parse((CASES / "sta_output.txt").read_text())
     assert figures == {"setup_slack_ns": 8.412, "hold_slack_ns": 0.193, "chain_hold_slack_ns": 0.193,
-                       "pulse_opening_skew_ns": 0.021, "pulse_closing_skew_ns": 0.034, "pulse_width_ns": 0.627}
+                       "pulse_opening_skew_ns": 0.021, "pulse_closing_skew_ns": 0.034, "pulse_width_ns": 0.627,
+                       "pulse_width_slack_ns": 0.333}
 
 
 @pytest.mark.parametrize("change", [
     ("chain_hold_slack_ns 0.193\n", ""),
     ("worst slack min 0.193\n", "worst slack min 0.193\nworst slack min 0.100\n"),
     ("pulse_closing_skew_ns 0.034", "pulse_closing_skew_ns nan-ish"),
+    ("stage16/CLK (high)", "stage16/CLKB (high)"),
+    ("0.333 (MET)", "0.333 (MET)\nstage15/CLK (high)                       0.294     0.627     0.333 (MET)"),
     ("worst slack max 8.412\n", "Error: 1670 6_final.spef line 1, syntax error\nworst slack max 8.412\n"),
 ])
 def test_garbled_output_fails(change):
@@ -59,8 +62,10 @@ def test_routed_block_meets_setup_and_hold(routed):
     assert figures["chain_hold_slack_ns"] >= figures["hold_slack_ns"]
 
 
-def test_pulse_at_the_latches_is_the_liberty_width(routed):
+def test_least_pulse_at_the_latches_is_the_narrower_liberty_width(routed):
     corner, figures = routed
     library = read(f"build/lib/{corner}/vettedlatch_{corner}.lib").one("library")
-    width = float(library.one("cell", "ve_pulsegen_x1").one("pin", "CLK").attributes["pulse_width"])
+    pin = library.one("cell", "ve_pulsegen_x1").one("pin", "CLK")
+    width = min(float(pin.attributes[f"pulse_width_after_{edge}"]) for edge in ("rise", "fall"))
     assert figures["pulse_width_ns"] == pytest.approx(width, rel=0.05)
+    assert figures["pulse_width_slack_ns"] >= 0

@@ -1,6 +1,7 @@
 import pytest
 
-from vettedlatch.char.clocked import latest_arrival
+from vettedlatch.char.bench import BenchError
+from vettedlatch.char.clocked import latest_arrival, latest_writes
 from vettedlatch.char.run import CharacterisationError
 
 
@@ -38,3 +39,43 @@ def test_a_row_without_a_verdict_fails():
     del found[1]["written_1"]
     with pytest.raises(CharacterisationError, match="lacks"):
         latest_arrival(found, 1)
+
+
+class StubPair:
+    """A pair whose write of each value passes up to its own latest arrival, with a D to output delay that dips to
+    flat in the pulse and rises towards the closing edge."""
+
+    def __init__(self, latest, flat=500e-12, opening=250e-12, closing=800e-12, early=True):
+        self.latest, self.flat, self.opening, self.closing, self.early = latest, flat, opening, closing, early
+        self.latch = type("Latch", (), {"name": "ve_stub_x1"})
+        self.calls = 0
+
+    def writes(self, arrivals, slew, rising):
+        self.calls += 1
+        found = {}
+        for value, arrival in arrivals.items():
+            written = arrival <= self.latest[value] + 20e-12 and (self.early or arrival > 0)
+            delay = self.flat + max(0.0, self.opening - arrival) + max(0.0, arrival - self.latest[value]) * 5
+            found[value] = {"written": written, "delay": delay if written else None, "opening": self.opening, "closing": self.closing}
+        return found
+
+
+@pytest.mark.parametrize("latest", [{1: 420e-12, 0: 433e-12}, {1: 433e-12, 0: 420e-12}])
+def test_latest_writes_finds_each_value_within_resolution_in_either_order(latest):
+    pair = StubPair(latest)
+    found = latest_writes(pair, 18.6e-12, True)
+    for value, arrival in latest.items():
+        limit = arrival + 0.1 * pair.flat / 5
+        assert found["latest"][value] <= limit < found["latest"][value] + 1e-12
+        assert found["flat"][value] == pytest.approx(pair.flat)
+    assert found["runs"] == pair.calls
+
+
+def test_latest_writes_that_pass_up_to_the_closing_edge_fail():
+    with pytest.raises(BenchError, match="brackets nothing"):
+        latest_writes(StubPair({1: 900e-12, 0: 420e-12}), 18.6e-12, True)
+
+
+def test_latest_writes_without_an_early_write_fail():
+    with pytest.raises(BenchError, match="does not write"):
+        latest_writes(StubPair({1: 420e-12, 0: 420e-12}, early=False), 18.6e-12, True)

@@ -69,12 +69,17 @@ def lef(tmp_path):
 
 
 @pytest.mark.parametrize("rise, fall", [((200e-12, 400e-12), (250e-12, 520e-12)), ((250e-12, 520e-12), (200e-12, 400e-12))])
-def test_delays_are_the_slower_input_edge_and_widths_the_narrower(tmp_path, rise, fall):
+def test_each_output_edge_follows_its_own_input_edge_in_either_order(tmp_path, rise, fall):
     data = assemble_pulse(CELL, cells.corners()["tt"], results(rise, fall), lef(tmp_path))
-    assert data["arcs"]["high_rise"][0][0] == pytest.approx(250e-12)
-    assert data["arcs"]["high_fall"][0][0] == pytest.approx(770e-12)
-    assert data["widths"]["high"][0][0] == pytest.approx(400e-12)
-    assert data["widths"]["low"][-1][-1] == pytest.approx(400e-12)
+    positive, negative = data["arcs"]["positive"], data["arcs"]["negative"]
+    assert positive["high_rise"][0][0] == pytest.approx(rise[0])
+    assert positive["high_fall"][0][0] == pytest.approx(sum(fall))
+    assert negative["high_rise"][0][0] == pytest.approx(fall[0])
+    assert negative["high_fall"][0][0] == pytest.approx(sum(rise))
+    assert positive["low_fall"][-1][-1] == pytest.approx(fall[0])
+    assert negative["low_rise"][-1][-1] == pytest.approx(sum(fall))
+    assert data["widths"]["rise"]["high"][0][0] == pytest.approx(rise[1])
+    assert data["widths"]["fall"]["low"][-1][-1] == pytest.approx(fall[1])
     assert data["capacitance"]["CK"] == pytest.approx(9e-15 / 1.2)
 
 
@@ -96,47 +101,54 @@ def library(tmp_path):
     return path, read(path).one("library")
 
 
-def test_each_output_has_an_opening_and_a_closing_arc_from_the_input(library):
+def test_each_output_has_a_positive_and_a_negative_unate_arc_from_the_input(library):
     _, lib = library
     cell = lib.one("cell", "ve_pulsegen_x1")
-    arcs = {(pin, group.attributes["timing_type"]): group for pin in ("CLK", "CLKB") for group in cell.one("pin", pin).all("timing")}
-    assert set(arcs) == {(pin, kind) for pin in ("CLK", "CLKB") for kind in ("combinational_rise", "combinational_fall")}
-    assert all(group.attributes["related_pin"] == "CK" for group in arcs.values())
-    assert values(arcs[("CLK", "combinational_rise")].one("cell_rise"))[0][0] == pytest.approx(0.23, abs=1e-6)
-    assert values(arcs[("CLK", "combinational_fall")].one("cell_fall"))[0][0] == pytest.approx(0.68, abs=1e-6)
-    assert values(arcs[("CLKB", "combinational_fall")].one("cell_fall"))[0][0] == pytest.approx(0.23, abs=1e-6)
+    arcs = {(pin, group.attributes["timing_sense"]): group for pin in ("CLK", "CLKB") for group in cell.one("pin", pin).all("timing")}
+    assert set(arcs) == {(pin, sense) for pin in ("CLK", "CLKB") for sense in ("positive_unate", "negative_unate")}
+    assert all(group.attributes["related_pin"] == "CK" and group.attributes["timing_type"] == "combinational" for group in arcs.values())
+    assert values(arcs[("CLK", "positive_unate")].one("cell_rise"))[0][0] == pytest.approx(0.20, abs=1e-6)
+    assert values(arcs[("CLK", "positive_unate")].one("cell_fall"))[0][0] == pytest.approx(0.68, abs=1e-6)
+    assert values(arcs[("CLK", "negative_unate")].one("cell_rise"))[0][0] == pytest.approx(0.23, abs=1e-6)
+    assert values(arcs[("CLK", "negative_unate")].one("cell_fall"))[0][0] == pytest.approx(0.60, abs=1e-6)
+    assert values(arcs[("CLKB", "negative_unate")].one("cell_fall"))[0][0] == pytest.approx(0.20, abs=1e-6)
     assert len(lib.all("lu_table_template")) == 1
 
 
-def test_verilog_pulse_opens_and_closes_on_the_liberty_arcs(library):
+def test_verilog_pulse_opens_and_closes_on_the_arcs_of_each_input_edge(library):
     path, lib = library
     cell = lib.one("cell", "ve_pulsegen_x1")
-    assert [cell.one("pin", pin).attributes["pulse_width"] for pin in ("CLK", "CLKB")] == ["0.45", "0.45"]
+    pin = cell.one("pin", "CLK")
+    assert (pin.attributes["pulse_width_after_rise"], pin.attributes["pulse_width_after_fall"]) == ("0.4", "0.45")
     text = pulse_model(CELL, lib, str(path))
-    assert "pulse <= #(0.45) 1'b0;" in text
-    assert "(CK => CLK) = (0.23, 0.68);" in text
-    assert "(CK => CLKB) = (0.68, 0.23);" in text
+    assert "pulse <= #(CK ? 0.4 : 0.45) 1'b0;" in text
+    assert "(posedge CK => (CLK +: CK)) = (0.2, 0.6);" in text
+    assert "(negedge CK => (CLK +: CK)) = (0.23, 0.68);" in text
+    assert "(posedge CK => (CLKB -: CK)) = (0.6, 0.2);" in text
+    assert "(negedge CK => (CLKB -: CK)) = (0.68, 0.23);" in text
 
 
 def test_verilog_pulse_narrower_than_its_opening_delay_fails(library):
     path, _ = library
-    path.write_text(path.read_text().replace("pulse_width : 0.45;", "pulse_width : 0.2;"))
+    path.write_text(path.read_text().replace("pulse_width_after_fall : 0.45;", "pulse_width_after_fall : 0.2;"))
     with pytest.raises(ModelError, match="narrower than its opening delay"):
         pulse_model(CELL, read(path).one("library"), str(path))
 
 
-def test_verilog_without_a_closing_arc_fails(library):
+def test_verilog_without_a_negative_unate_arc_fails(library):
     path, _ = library
-    text = re.sub(r"timing_type : combinational_fall;", "timing_type : combinational;", path.read_text(), count=1)
+    text = re.sub(r"timing_sense : negative_unate;", "timing_sense : non_unate;", path.read_text(), count=1)
     path.write_text(text)
-    with pytest.raises(ModelError, match="closing"):
+    with pytest.raises(ModelError, match="negative unate"):
         pulse_model(CELL, read(path).one("library"), str(path))
 
 
-def test_verilog_without_a_pulse_width_fails(library):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_verilog_without_a_pulse_width_fails(library, edge):
     path, _ = library
-    path.write_text(path.read_text().replace("pulse_width : 0.45;", "", 1))
-    with pytest.raises(ModelError, match="pulse_width"):
+    text = re.sub(rf"pulse_width_after_{edge} : [\d.]+;", "", path.read_text(), count=1)
+    path.write_text(text)
+    with pytest.raises(ModelError, match=f"pulse_width_after_{edge}"):
         pulse_model(CELL, read(path).one("library"), str(path))
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from vettedlatch.char.search import SearchError, drive, least_passing, least_passing_from
+from vettedlatch.char.search import SearchError, drive, latest_passing, least_passing, least_passing_from
 
 RESOLUTION = 2e-12
 
@@ -75,3 +75,20 @@ def test_search_from_the_floor_returns_the_floor_or_a_passing_value_within_resol
 def test_search_from_the_floor_with_nothing_passing_is_undecided():
     with pytest.raises(SearchError, match="nothing passes"):
         floor_run(least_passing_from(10e-12, 30e-12, 20e-12, RESOLUTION, 1e-9), 1.1e-9)
+
+
+@pytest.mark.parametrize("passing, failing", [(100e-12, 900e-12), (900e-12, 100e-12)])
+def test_bracket_search_returns_the_passing_end_within_resolution_from_either_side(passing, failing):
+    boundary = 432.7e-12
+    rising = passing < failing
+    results, calls = drive({"only": latest_passing(passing, failing, 0.5e-12)},
+                           lambda asked: {key: (value <= boundary) == rising for key, value in asked.items()})
+    found = results["only"]
+    assert ((found <= boundary) if rising else (found > boundary)) and abs(found - boundary) <= 0.5e-12
+    assert calls == 11
+
+
+@pytest.mark.parametrize("passing, failing, resolution", [(1e-10, 1e-10, 1e-12), (1e-10, 2e-10, 0.0)])
+def test_bracket_search_without_a_bracket_is_refused(passing, failing, resolution):
+    with pytest.raises(SearchError):
+        next(latest_passing(passing, failing, resolution))

@@ -81,7 +81,7 @@ Pins
 Timing
 ------
 
-The Liberty files hold, for each output, an arc of type combinational_rise and one of type combinational_fall from CK, each the slower of the two CK edges, on CK slews of 18.6 to 640.8 ps and loads of 1 fF to 0.3 pF. The pulse on CLK opens at its rise and closes at its fall, and the pulse on CLKB opens at its fall and closes at its rise. The table gives the first index point, a CK slew of 18.6 ps and 1 fF on each output, after each CK edge.
+The Liberty files hold, for each output, a positive_unate and a negative_unate arc from CK, on CK slews of 18.6 to 640.8 ps and loads of 1 fF to 0.3 pF, so that each CK edge opens and closes its own pulse. The pulse on CLK opens at its rise and closes at its fall, and the pulse on CLKB opens at its fall and closes at its rise. The positive_unate arc holds the output edges after the CK edge of the same sense, and the negative_unate arc those after the other. The table gives the first index point, a CK slew of 18.6 ps and 1 fF on each output, after each CK edge.
 
 .. list-table:: ve_pulsegen_x1 from `make liberty` of 2026-12-20
    :header-rows: 1
@@ -107,7 +107,16 @@ The Liberty files hold, for each output, an arc of type combinational_rise and o
      - 133.7
      - 146.0
 
-The pulse after a falling CK edge is about 100 ps wider at tt, because the PMOS of the long delay inverters is weaker than their NMOS. The capacitance of CK is 9.45 fF at tt and 8.44 fF at ss, and the mean leakage is 1.63 nW at tt and 8.38 nW at ss, most of it in the output stages. The Liberty file states the pulse_width of each output, the closing less the opening delay of its arcs at the first index point, 629.1 ps on CLK at tt. The Verilog model makes a pulse of that width after the opening delay of 268.3 ps on CLK and 253.2 ps on CLKB.
+The pulse after a falling CK edge is about 100 ps wider at tt, because the PMOS of the long delay inverters is weaker than their NMOS. The capacitance of CK is 9.45 fF at tt and 8.44 fF at ss, and the mean leakage is 1.63 nW at tt and 8.38 nW at ss, most of it in the output stages. The Liberty file states the pulse_width_after_rise and pulse_width_after_fall of each output, the closing less the opening delay after each CK edge at the first index point. On CLK they are 530.8 and 629.1 ps at tt and 873.6 and 1007.3 ps at ss. The Verilog model makes a pulse of the tt width of each CK edge, and its edge paths open and close the pulse on the delays of that CK edge.
+
+A block times each pulse with a generated clock of its own on CLK, one on the rising and one on the falling CK edge, as block/hk_regbank/constraint.sdc declares them.
+
+.. code-block:: tcl
+
+   create_generated_clock -name pulse_rise -source [get_ports CK] -edges {1 1 3} -edge_shift {0 0.001 0} [get_pins pulse/CLK]
+   create_generated_clock -name pulse_fall -source [get_ports CK] -edges {2 2 4} -edge_shift {0 0.001 0} -add -master_clock CK [get_pins pulse/CLK]
+
+OpenSTA adds the opening arc to the first edge and the closing arc to the second, so the second edge is shifted by 1 ps and not by the width.
 
 `signoff` has no static function to simulate for this cell, so its logic and arcs checks take the pulse bench in place of their own runs, as the cell's [[cell]] entry in signoff/vettedlatch.toml says.
 

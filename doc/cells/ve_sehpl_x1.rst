@@ -229,6 +229,71 @@ In a block the latch is written by ve_pulsegen_x1, so what a user times is the a
 
 D may arrive well after the CK edge and still be written, because the pulse opens 230 to 430 ps after the edge and lasts 530 to 1010 ps. Where D arrives before the pulse opens, the output follows the pulse, and the delay from D falls one for one as D arrives later. In the flat part the output follows D. Near the latest arrival the delay rises, as D meets the closing edge, and the latest arrival is the last one whose delay stays within 10% of the flat part's, the setup definition of the characterisation chapter. vettedlatch.views.sweep compares it with the closing delay of CLK in the generator's Liberty file less the latch's setup at the first index point, and refuses a report where the two differ by more than 20 ps. That is the second source for this figure, and it would catch a sweep taken against the other CK edge, which moves the closing delay by 135 ps at tt. In `make clock-report` of 2026-12-21 the two agreed within 17 ps. After the characteriser began each race from a fresh write, the Liberty setup of a rising D at ss is 4.7 ps shorter, 539.5 ps, while a second run of the clocked sweep gave the same latest arrivals, so at ss a write of 1 arrives at most 875 ps after its CK edge against 896.5 ps from the Liberty files. The report refuses that 21.5 ps, so the table, plot and data below are still those of the first run, and the miss stands in signoff/pending as library:report:clock_sweep. The write leaves the 10% push-out 21.5 ps earlier than the Liberty files say, so a timer that takes the generator's closing delay less the latch's setup accepts a write of 1 at ss that arrives up to 21.5 ps too late. The arrival window is so wide because the pulse is long. The chain of the routed block has to cover the same pulse with hold cells between its stages.
 
+Timer against the cells
+-----------------------
+
+The bench timer_ve_sehpl_x1 holds OpenSTA to the extracted cells. It runs ve_pulsegen_x1 driving one ve_sehpl_x1, with 1 fF on each pulse net and on Q_N and with D and CK at a slew of 18.6 ps. After each CK edge it writes a 1 and a 0, each over the other value written on the CK edge before, and bisects to 1 ps the latest arrival of D that writes within the 10% push-out of the flat delay. The flat delay is the least D to output delay of seven arrivals from a tenth of the pulse before it opens to three tenths after it. OpenSTA then times the same pair with the shipped Liberty of the corner and the clock lines of block/hk_regbank/constraint.sdc, with D 3 ns after each CK edge, and the latest arrival it accepts is 3 ns plus the worst slack of the latch's D check. The rows timer_rise_sehpl_x1 and timer_fall_sehpl_x1 of signoff/vettedlatch.toml require the cells' latest arrival after each CK edge to be no earlier than OpenSTA's, for both values.
+
+.. list-table:: Latest arrival of D after the CK edge, from `signoff sim` of timer_ve_sehpl_x1 of 2026-12-21 (ps)
+   :header-rows: 1
+
+   * - corner
+     - CK edge
+     - value written
+     - extracted cells
+     - OpenSTA
+     - cells less OpenSTA
+   * - tt
+     - rising
+     - 1
+     - 427.7
+     - 442.5
+     - -14.8
+   * - tt
+     - rising
+     - 0
+     - 422.1
+     - 430.8
+     - -8.7
+   * - tt
+     - falling
+     - 1
+     - 561.6
+     - 577.1
+     - -15.5
+   * - tt
+     - falling
+     - 0
+     - 559.0
+     - 565.4
+     - -6.4
+   * - ss
+     - rising
+     - 1
+     - 697.7
+     - 717.9
+     - -20.2
+   * - ss
+     - rising
+     - 0
+     - 699.2
+     - 707.9
+     - -8.7
+   * - ss
+     - falling
+     - 1
+     - 880.9
+     - 906.2
+     - -25.3
+   * - ss
+     - falling
+     - 0
+     - 890.1
+     - 896.2
+     - -6.1
+
+OpenSTA is later than the cells at every point, by 6 to 25 ps, so both rows stand in signoff/pending. Its closing edge at the latch agrees with the simulated one within 1 ps. The latch's setup tables are characterised with CLKB switching together with CLK, while ve_pulsegen_x1 raises CLKB 25 ps at tt and 34 ps at ss before it lowers CLK at 1 fF, and behind the generator the latch needs 6 to 25 ps more setup than its tables give. No run here has shown that the early CLKB accounts for the difference. tests/test_timer.py holds OpenSTA's latest arrival of a 0 after a rising CK edge at tt within 2 ps of the closing arc less the setup read from the Liberty tables by hand, and checks the cells' latest arrival of that write in the ngspice program, which writes it within the push-out there and not 8 ps later.
+
 Layout
 ------
 

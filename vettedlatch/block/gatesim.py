@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .timing import arcs_beside
+
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 RESULT = re.compile(r"^hk_regbank cycles (\d+) checked (\d+) mismatches (\d+) unknown (\d+)$", re.M)
 
@@ -42,37 +44,73 @@ def text_of(node):
     return "(" + " ".join(text_of(item) if isinstance(item, list) else item for item in node) + ")"
 
 
-def pulse_paths(entries):
-    """A pulse generator's rise-only arcs, which OpenSTA writes with one value.
-
-    SDF applies a lone value to both edges, so the opening delay of CLK (or the closing delay of CLKB) would
-    overwrite the other edge's arc. The Verilog model takes each edge from its own arc.
-    """
-    kept = []
-    for entry in entries:
-        if entry[:1] == ["IOPATH"] and len(entry) == 4 and isinstance(entry[3], list) and entry[3]:
-            entry = entry + [[]]
-        kept.append(entry)
-    return kept
+ARC = re.compile(r"^(\S+) (\S+) (positive_unate|negative_unate) (\S+) (\S+)$")
 
 
-def icarus_sdf(text):
+def pulse_arcs(text):
+    """{(instance, output): {sense: (rise, fall)}} from the lines that the block's timing script writes beside the SDF."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = ARC.match(line.strip())
+        if not match:
+            raise SimulationError(f"cannot read the pulse arc line {line!r}")
+        instance, output, sense, rise, fall = match.groups()
+        try:
+            delays = (float(rise), float(fall))
+        except ValueError:
+            raise SimulationError(f"the pulse arc line {line!r} holds a delay that is not a number") from None
+        arcs = found.setdefault((instance, output), {})
+        if sense in arcs:
+            raise SimulationError(f"{instance}/{output} has two {sense} arcs")
+        arcs[sense] = delays
+    for (instance, output), arcs in found.items():
+        if len(arcs) != 2:
+            raise SimulationError(f"{instance}/{output} lacks a positive or a negative unate arc")
+    return found
+
+
+def triple(value):
+    return [f"{value:.4f}:{value:.4f}:{value:.4f}"]
+
+
+def pulse_paths(instance, arcs):
+    """Edge paths of a pulse generator. OpenSTA writes its positive and negative unate arcs as two IOPATH entries with
+    no edge, and SDF would apply the later to both CK edges. After a rising CK edge an output rises by the positive arc
+    and falls by the negative one, and after a falling CK edge the other way round."""
+    outputs = sorted(output for name, output in arcs if name == instance)
+    if not outputs:
+        raise SimulationError(f"no pulse arcs for the pulse generator {instance}")
+    paths = []
+    for output in outputs:
+        positive, negative = arcs[(instance, output)]["positive_unate"], arcs[(instance, output)]["negative_unate"]
+        paths.append(["IOPATH", ["posedge", "CK"], output, triple(positive[0]), triple(negative[1])])
+        paths.append(["IOPATH", ["negedge", "CK"], output, triple(negative[0]), triple(positive[1])])
+    return paths
+
+
+def icarus_sdf(text, arcs=None):
     """The SDF that OpenSTA writes, in the subset that Icarus reads.
 
     Icarus refuses COND entries and min::max triples in the header, so the
     conditional delays are dropped (their unconditional twins stay) and so are
-    the header's operating conditions.
+    the header's operating conditions. The paths of each pulse generator are
+    written again from its arcs, by CK edge.
     """
+    arcs = {} if arcs is None else arcs
     root = tree(text)
     root[:] = [item for item in root if not (isinstance(item, list) and item[:1] in (["VOLTAGE"], ["PROCESS"], ["TEMPERATURE"]))]
     paths = 0
     for cell in (item for item in root if isinstance(item, list) and item[:1] == ["CELL"]):
         kind = next((item[1] for item in cell if isinstance(item, list) and item[:1] == ["CELLTYPE"]), "")
+        instance = next((" ".join(item[1:]) for item in cell if isinstance(item, list) and item[:1] == ["INSTANCE"]), "")
         for delay in (item for item in cell if isinstance(item, list) and item[:1] == ["DELAY"]):
             for absolute in (item for item in delay if isinstance(item, list)):
                 entries = [item for item in absolute[1:] if not (isinstance(item, list) and item[:1] == ["COND"])]
                 if kind.strip('"').startswith("ve_pulsegen_"):
-                    entries = pulse_paths(entries)
+                    entries = [item for item in entries if not (isinstance(item, list) and item[:1] == ["IOPATH"])]
+                    entries += pulse_paths(instance, arcs)
                 absolute[1:] = entries
                 paths += sum(1 for item in entries if isinstance(item, list) and item[:1] == ["IOPATH"])
     if paths == 0:
@@ -102,7 +140,8 @@ def parse(output):
 
 
 def simulate(netlist, sdf, bench, models, work):
-    for path in [netlist, sdf, bench, *models]:
+    arcs = arcs_beside(sdf)
+    for path in [netlist, sdf, arcs, bench, *models]:
         if not Path(path).is_file():
             raise SimulationError(f"missing {path}")
     for tool in ("iverilog", "vvp"):
@@ -111,7 +150,7 @@ def simulate(netlist, sdf, bench, models, work):
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     converted = work / "hk_regbank_icarus.sdf"
-    converted.write_text(icarus_sdf(Path(sdf).read_text()))
+    converted.write_text(icarus_sdf(Path(sdf).read_text(), pulse_arcs(arcs.read_text())))
     with tempfile.TemporaryDirectory() as folder:
         command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect", f'-DSDF="{converted.resolve()}"',
                    "-o", str(work / "hk_regbank.vvp"), "-s", "hk_regbank_tb", str(bench), str(netlist),

@@ -15,11 +15,18 @@ FIGURES = {
     "pulse_opening_skew_ns": re.compile(r"^pulse_opening_skew_ns (\S+)$", re.M),
     "pulse_closing_skew_ns": re.compile(r"^pulse_closing_skew_ns (\S+)$", re.M),
     "pulse_width_ns": re.compile(r"^pulse_width_ns (\S+)$", re.M),
+    "pulse_width_slack_ns": re.compile(r"^stage\d+/CLK \(high\)\s+\S+\s+\S+\s+(\S+) \((?:MET|VIOLATED)\)$", re.M),
 }
 
 
 class TimingError(Exception):
     pass
+
+
+def arcs_beside(sdf):
+    """The file of pulse generator arcs that the timing script writes beside an SDF."""
+    sdf = Path(sdf)
+    return sdf.with_name(f"{sdf.stem}_pulse_arcs.txt")
 
 
 def parse(output):
@@ -52,6 +59,7 @@ def analyse(corner, block, project_lib, work, sdf=None):
     environment = dict(os.environ, LIBERTY=" ".join(map(str, liberty)), **{key: str(value) for key, value in inputs.items()})
     if sdf:
         environment["SDF"] = str(sdf)
+        environment["PULSE_ARCS"] = str(arcs_beside(sdf))
     script = Path(__file__).resolve().parents[2] / "block/hk_regbank/timing.tcl"
     run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, env=environment, timeout=600)
     work = Path(work)
@@ -81,7 +89,8 @@ def main(argv=None):
     lines = ["corner " + " ".join(names)] + [f"{corner} " + " ".join(f"{figures[name]:.3f}" for name in names) for corner, figures in rows]
     Path(arguments.block, "timing.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 0 if all(figures["setup_slack_ns"] >= 0 and figures["hold_slack_ns"] >= 0 for _, figures in rows) else 1
+    return 0 if all(figures["setup_slack_ns"] >= 0 and figures["hold_slack_ns"] >= 0 and figures["pulse_width_slack_ns"] >= 0
+                    for _, figures in rows) else 1
 
 
 if __name__ == "__main__":

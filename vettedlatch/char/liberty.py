@@ -103,7 +103,8 @@ def write(path, corner, cells, timings):
     out.open(f"library (vettedlatch_{corner['name']})")
     out.put(f'comment : "vettedlatch at {corner["name"]}, {number(corner["vdd"])} V, {number(corner["temp"])} C";')
     if any(cell.get("kind") == "pulse" for cell in cells):
-        out.put("define (pulse_width, pin, float);")
+        for edge in ("rise", "fall"):
+            out.put(f"define (pulse_width_after_{edge}, pin, float);")
     out.put("delay_model : table_lookup;")
     out.put("capacitive_load_unit (1,pf);")
     out.put('current_unit : "1uA";')
@@ -225,11 +226,13 @@ def latch(out, cell, timing, forms):
 
 
 def pulse(out, cell, timing, forms):
-    """A pulse generator. Each output has one arc for the edge that opens its pulse and one for the edge that closes it.
+    """A pulse generator. Each output has a positive_unate arc, whose edges follow the input edge of the same sense,
+    and a negative_unate arc, whose edges follow the other, so that each input edge opens and closes its own pulse.
 
-    The user attribute pulse_width of each output is the closing less the opening delay at the first index point.
+    The user attributes pulse_width_after_rise and pulse_width_after_fall of each output are the closing less the
+    opening delay after a rising and after a falling input edge, at the first index point.
     """
-    arcs, source = cell["arcs"], timing["input"]
+    arcs, widths, source = cell["arcs"], cell["widths"], timing["input"]
     head(out, cell, lambda state: f"{'' if state[source] else '!'}{source}")
 
     out.open(f"pin ({source})")
@@ -243,21 +246,20 @@ def pulse(out, cell, timing, forms):
     out.close()
     out.close()
 
-    for pin, edges in ((timing["high"], (("rise", "combinational_rise"), ("fall", "combinational_fall"))),
-                       (timing["low"], (("fall", "combinational_fall"), ("rise", "combinational_rise")))):
-        prefix = "high" if pin == timing["high"] else "low"
-        opening, closing = edges[0][0], edges[1][0]
+    for pin, prefix in ((timing["high"], "high"), (timing["low"], "low")):
         out.open(f"pin ({pin})")
         out.put("direction : output;")
-        out.put(f"pulse_width : {number((arcs[f'{prefix}_{closing}'][0][0] - arcs[f'{prefix}_{opening}'][0][0]) / NS)};")
+        for edge in ("rise", "fall"):
+            out.put(f"pulse_width_after_{edge} : {number(widths[edge][prefix][0][0] / NS)};")
         out.put(f"max_capacitance : {number(cell['loads'][-1] / PF)};")
-        for edge, kind in edges:
+        for sense in ("positive", "negative"):
             out.open("timing ()")
             out.put(f'related_pin : "{source}";')
-            out.put("timing_sense : non_unate;")
-            out.put(f"timing_type : {kind};")
-            out.table(f"cell_{edge}", *form(forms, "input_delay"), arcs[f"{prefix}_{edge}"], NS)
-            out.table(f"{edge}_transition", *form(forms, "input_delay"), arcs[f"{prefix}_{edge}_slew"], NS)
+            out.put(f"timing_sense : {sense}_unate;")
+            out.put("timing_type : combinational;")
+            for edge in ("rise", "fall"):
+                out.table(f"cell_{edge}", *form(forms, "input_delay"), arcs[sense][f"{prefix}_{edge}"], NS)
+                out.table(f"{edge}_transition", *form(forms, "input_delay"), arcs[sense][f"{prefix}_{edge}_slew"], NS)
             out.close()
         out.close()
     out.close()

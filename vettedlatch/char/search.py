@@ -51,6 +51,16 @@ def least_passing_from(lowest, guess, spread, resolution, highest):
     return (yield from least_passing(guess, spread, resolution, lowest, highest))
 
 
+def latest_passing(passing, failing, resolution):
+    """Generator of probes between a passing and a failing value, which it does not ask, halving the bracket to the
+    resolution and returning the passing end. Either end may be the greater."""
+    if resolution <= 0 or passing == failing:
+        raise SearchError(f"bad search: passing {passing} failing {failing} resolution {resolution}")
+    while abs(passing - failing) > resolution:
+        passing, failing = yield from verdict((passing + failing) / 2, passing, failing)
+    return passing
+
+
 def drive(searches, probe):
     """Runs several searches in lockstep. probe takes {key: value} and returns {key: passed}.
 

@@ -95,19 +95,34 @@ def check_ahead(ahead, transparent, what, share=AHEAD_SHARE, floor=AHEAD_FLOOR):
                                     f"{transparent * 1e12:.4g} ps, differ by more than {share * 100:g}% or {floor * 1e12:g} ps")
 
 
-def worse(first, second):
-    return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
-
-
-def narrower(first, second):
-    return [[min(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
-
-
 PULSE_KEYS = ("high_rise", "high_rise_slew", "high_fall", "high_fall_slew", "low_fall", "low_fall_slew", "low_rise", "low_rise_slew")
 
 
+def unate_arcs(edges):
+    """Each output edge's delay and slew after the input edge of the same sense (positive) and of the other (negative)."""
+    arcs = {"positive": {}, "negative": {}}
+    for key in PULSE_KEYS:
+        output = "rise" if key.split("_")[1] == "rise" else "fall"
+        other = "fall" if output == "rise" else "rise"
+        arcs["positive"][key] = edges[output][key]
+        arcs["negative"][key] = edges[other][key]
+    return arcs
+
+
+def pulse_widths(edges):
+    """Closing less opening delay of the high and the low pulse after each input edge."""
+    return {
+        edge: {
+            "high": [[fall - rise for rise, fall in zip(*pair)] for pair in zip(edges[edge]["high_rise"], edges[edge]["high_fall"])],
+            "low": [[rise - fall for fall, rise in zip(*pair)] for pair in zip(edges[edge]["low_fall"], edges[edge]["low_rise"])],
+        }
+        for edge in ("rise", "fall")
+    }
+
+
 def assemble_pulse(cell, corner, results, lef):
-    """Tables of a pulse generator. Each delay and slew is the greater of the two input edges, each width the lesser."""
+    """Tables of a pulse generator, each delay and slew after the input edge that starts it, and the width of the pulse
+    after each input edge."""
     timing = cell.timing
     rows = rows_of(results, "edges")
     shape = (len(timing.input_slews), len(timing.loads))
@@ -115,14 +130,9 @@ def assemble_pulse(cell, corner, results, lef):
     for edge in ("rise", "fall"):
         points = [{"points": [point[edge] for point in row["points"]]} for row in rows]
         edges[edge] = {key: grid(points, key, shape) for key in (*PULSE_KEYS, "energy", "charge")}
-    arcs = {key: worse(edges["rise"][key], edges["fall"][key]) for key in PULSE_KEYS}
-    widths = {
-        "high": narrower(*[[[fall - rise for rise, fall in zip(*pair)] for pair in zip(edges[edge]["high_rise"], edges[edge]["high_fall"])]
-                           for edge in ("rise", "fall")]),
-        "low": narrower(*[[[rise - fall for fall, rise in zip(*pair)] for pair in zip(edges[edge]["low_fall"], edges[edge]["low_rise"])]
-                          for edge in ("rise", "fall")]),
-    }
-    if any(value <= 0 for table in widths.values() for line in table for value in line):
+    arcs = unate_arcs(edges)
+    widths = pulse_widths(edges)
+    if any(value <= 0 for found in widths.values() for table in found.values() for line in table for value in line):
         raise CharacterisationError(f"{cell.name} at {corner.name} has a pulse of no width")
     charges = [edges[edge]["charge"][0][0] for edge in ("rise", "fall")]
     rest = single(results, "rest")
