@@ -123,7 +123,7 @@ OpenSTA adds the opening arc to the first edge and the closing arc to the second
 Pulse bench
 -----------
 
-The pulse bench, described in the chapter on hardening benches, drives sixteen extracted ve_sehpl_x1 through 550 um of wire on each output.
+The pulse bench, described in the chapter on hardening benches, drives sixteen extracted ve_sehpl_x1 through 550 um of wire on each output. The pulse narrows faster than the write of ve_sehpl_x1 as the temperature falls, and at -40 C it no longer writes every latch of the rated load.
 
 .. list-table:: Pulse bench in the `signoff run` of `make check` of 2026-12-21
    :header-rows: 1

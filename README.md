@@ -1,6 +1,6 @@
 # vettedlatch
 
-vettedlatch is a library of single-event-upset and single-event-transient hardened sequential cells for IHP SG13G2. Every cell is one row of 3.78 um high, runs from 1.2 V on the kit's low-voltage devices and abuts the kit's sg13g2_stdcell cells. The library is meant for the housekeeping controller of a spacecraft.
+vettedlatch is a library of single-event-upset and single-event-transient hardened sequential cells for IHP SG13G2. Every cell is one row of 3.78 um high, runs from 1.2 V on the kit's low-voltage devices and abuts the kit's sg13g2_stdcell cells. The library is meant for the housekeeping controller of a spacecraft. The cells are characterised and verified at 25 C and 125 C only (tt at 1.20 V, ss at 1.08 V) and are not for colder use in this release. At -40 C the pulse of ve_pulsegen_x1 at its rated load is too short to write ve_sehpl_x1, at ss and 1.08 V with any CK edge and at tt and 1.2 V with a CK edge of 640.8 ps, so the register fails to store writes there.
 
 Each cell has an xschem schematic, a layout script on klayout.db, and views generated from them (CDL, LEF, Liberty at tt and ss, Verilog). The Liberty files come from the project's own ngspice runs on the extracted cells. The reference manual is in doc/, starting at doc/index.rst.
 
