@@ -80,7 +80,6 @@ class Pair:
                 row[f"delay_{value}"] = row[f"clock_{value}"] = None
         return row
 
-
     def writes(self, arrivals, slew, rising):
         """Writes a 1 and then a 0, each after a CK edge of the sense given, D crossing 50% at its arrival after the edge.
 
