@@ -77,7 +77,7 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
    * - block report
      - build/block/ and the Verilog models
      - vettedlatch.block on OpenSTA and Icarus Verilog, `make block-report`
-     - build/block/timing.txt, 6_final_tt.sdf and gatesim/
+     - build/block/timing.txt, 6_final_tt.sdf with the generator's arcs in 6_final_tt_pulse_arcs.txt, and gatesim/
      - never
    * - block picture
      - build/block/6_final.gds
@@ -85,8 +85,8 @@ Each cell has one source of truth for its circuit, the xschem schematic cells/NA
      - doc/block_hk_regbank.png
      - yes
    * - benches
-     - extracted netlists and the platform's setRC.tcl
-     - benches/pulse.py, benches/seu.py, benches/pairs.py and benches/seu_pulsegen.py, run by `signoff run`
+     - extracted netlists, the platform's setRC.tcl, and for benches/timer.py the shipped Liberty and the block's clock lines
+     - benches/pulse.py, benches/seu.py, benches/pairs.py, benches/seu_pulsegen.py and benches/timer.py, run by `signoff run`
      - figures in build/signoff/vettedlatch/report.json
      - never
    * - sign-off
@@ -109,23 +109,23 @@ Normal operation
 Budget
 ------
 
-.. list-table:: Stage times of .ci/run on a clean clone of commit 7882665 with an empty HOME, 8 cores (nproc 8), 2026-12-21
+.. list-table:: Stage times of .ci/run on a clean clone of commit 15a2885 with an empty HOME, 8 cores (nproc 8), 2026-12-22
    :header-rows: 1
 
    * - stage
      - time (s)
      - budget on 8 cores (s)
    * - Debian packages and tool check
-     - 1
+     - 0
      - 120, with `make` less its characterisation and the block
-   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 418 s, and the flow of the routed block
-     - 665
+   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 340 s, and the flow of the routed block
+     - 543
      - 120 and 60 for extraction, 300 for characterisation, 300 for the block
-   * - `make check`, with 543 own tests and four listed misses in 288 s, `make block-report`, `make pin-access` with OpenROAD for 200 s on one thread, and `signoff run` with two faults, the routed check and the pulse, upset and pair benches
-     - 1317
+   * - `make check`, with 579 own tests and four listed misses in 392 s, `make block-report`, `make pin-access` with OpenROAD for 201 s on one thread, and `signoff run` with two faults, the routed check and the pulse, upset, pair and timer benches
+     - 1656
      - 540
 
-The whole run took 1983 s, 33 minutes, within the 40 minutes that CI may take on 8 cores and the 60 that the specification allows. In its `signoff run` the spec check took 627 s and the faults check 198 s. seu_ve_sehpl_x1 took 418 s at tt and 386 s at ss for 255 and 226 transients, pairs_ve_sehpl_x1 395 s and 356 s for 302 and 314, seu_ve_pulsegen_x1 610 s and 579 s for 124 and 108, and the pulse bench 62 s and 213 s, all sharing the eight cores. The upset bench now hits only the senses that a net's diffusions allow and no pairs, and its keeper checks add 40 transients at each corner. The own tests took 288 s against 144 s before, most of the growth in the keeper bisections and pair charges of tests/test_seu.py, and they run on one core while the other seven wait.
+The whole run took 2199 s, 37 minutes, within the 40 minutes that CI may take on 8 cores and the 60 that the specification allows. In its `signoff run` the spec check took 837 s and the faults check 222 s. seu_ve_sehpl_x1 took 369 s and 389 s at the two corners, pairs_ve_sehpl_x1 376 s and 422 s, seu_ve_pulsegen_x1 623 s and 646 s, the pulse bench 171 s and 179 s, and timer_ve_sehpl_x1 421 s and 431 s for 36 and 37 transients, all sharing the eight cores. The timer bench runs ve_pulsegen_x1 and ve_sehpl_x1 together with the characteriser's time-step control, about 7 s a transient on an idle core, and the spec check took 210 s longer than in the clean-clone run of commit 7882665, which took 1983 s in all. The own tests took 392 s against 288 s in that run. They now include tests/test_timer.py, which runs the cells' search at tt and two decks in the ngspice program, and they run on one core while the other seven wait.
 
 The characterisation of 2026-12-21 ran 1472 transients for the three cells at both corners, 808 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. The delay with the data well ahead adds one transient to each table point of setup and hold, and the setup sweep of ve_sehpl_x1 has 161 points. Every race now starts from a fresh write of both values, so each race of ve_sehpl_x1 waits two settling times of 1.6 ns before its edges, where it waited one of 1.2 ns. The setup sweep, which was one job, now runs as four. The characterisation took 418 s in the clean-clone run of commit 7882665, 416 s in that of commit 2ac3753 and 348 s in that of commit 45e7432 with the same characteriser, against 318 s before.
 

@@ -292,7 +292,7 @@ The bench timer_ve_sehpl_x1 holds OpenSTA to the extracted cells. It runs ve_pul
      - 896.2
      - -6.1
 
-OpenSTA is later than the cells at every point, by 6 to 25 ps, so both rows stand in signoff/pending. Its closing edge at the latch agrees with the simulated one within 1 ps. The latch's setup tables are characterised with CLKB switching together with CLK, while ve_pulsegen_x1 raises CLKB 25 ps at tt and 34 ps at ss before it lowers CLK at 1 fF, and behind the generator the latch needs 6 to 25 ps more setup than its tables give. No run here has shown that the early CLKB accounts for the difference. tests/test_timer.py holds OpenSTA's latest arrival of a 0 after a rising CK edge at tt within 2 ps of the closing arc less the setup read from the Liberty tables by hand, and checks the cells' latest arrival of that write in the ngspice program, which writes it within the push-out there and not 8 ps later.
+OpenSTA is later than the cells at every point, by 6 to 25 ps, so both rows stand in signoff/pending. Its closing edge at the latch agrees with the simulated one within 1 ps. The latch's setup tables are characterised with CLKB switching together with CLK, while ve_pulsegen_x1 raises CLKB 25 ps at tt and 34 ps at ss before it lowers CLK at 1 fF, and behind the generator the latch needs 6 to 25 ps more setup than its tables give. No run here has shown that the early CLKB accounts for the difference. tests/test_timer.py holds OpenSTA's latest arrival of a 0 after a rising CK edge at tt within 2 ps of the closing arc less the setup read from the Liberty tables by hand, and runs the cells' search for that write with two grid arrivals and a resolution of 4 ps, whose latest arrival the ngspice program writes within the push-out, and 8 ps later does not.
 
 Layout
 ------
