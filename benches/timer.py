@@ -168,6 +168,7 @@ def bench(environment):
     if abs(data_slew - clock_slew) > 1e-15:
         raise TimerError("the first D slew of the latch and the first CK slew of the generator differ, and the pair runs both at one slew")
 
+    timer_latest = timer(SHIPPED / place.name / f"vettedlatch_{place.name}.lib", folder / "timer", data_slew, clock_slew)
     pair = Pair(latch, generator, place, {LATCH: netlist, GENERATOR: netlist}, folder / "pair", models=header, pulse_load=PULSE_LOAD)
     cells_latest, record = {}, {"corner": place.name, "slew": data_slew, "pulse_load": PULSE_LOAD}
     try:
@@ -177,7 +178,6 @@ def bench(environment):
             cells_latest |= {(edge, value): seconds for value, seconds in found["latest"].items()}
     finally:
         pair.session.close()
-    timer_latest = timer(SHIPPED / place.name / f"vettedlatch_{place.name}.lib", folder / "timer", data_slew, clock_slew)
     found = figures(cells_latest, timer_latest)
     record |= {"timer": {f"{edge} {value}": seconds for (edge, value), seconds in timer_latest.items()}, "figures": found}
     (folder / "timer.json").write_text(json.dumps(record, indent=1, default=str) + "\n")

@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from vettedlatch.char.liberty import by_input_edge
+
 from .timing import arcs_beside
 
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
@@ -77,16 +79,16 @@ def triple(value):
 
 def pulse_paths(instance, arcs):
     """Edge paths of a pulse generator. OpenSTA writes its positive and negative unate arcs as two IOPATH entries with
-    no edge, and SDF would apply the later to both CK edges. After a rising CK edge an output rises by the positive arc
-    and falls by the negative one, and after a falling CK edge the other way round."""
+    no edge, and SDF would apply the later to both CK edges."""
     outputs = sorted(output for name, output in arcs if name == instance)
     if not outputs:
         raise SimulationError(f"no pulse arcs for the pulse generator {instance}")
     paths = []
     for output in outputs:
-        positive, negative = arcs[(instance, output)]["positive_unate"], arcs[(instance, output)]["negative_unate"]
-        paths.append(["IOPATH", ["posedge", "CK"], output, triple(positive[0]), triple(negative[1])])
-        paths.append(["IOPATH", ["negedge", "CK"], output, triple(negative[0]), triple(positive[1])])
+        delays = by_input_edge(arcs[(instance, output)]["positive_unate"], arcs[(instance, output)]["negative_unate"])
+        for edge, keyword in (("rise", "posedge"), ("fall", "negedge")):
+            rise, fall = delays[edge]
+            paths.append(["IOPATH", [keyword, "CK"], output, triple(rise), triple(fall)])
     return paths
 
 

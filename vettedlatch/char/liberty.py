@@ -265,6 +265,13 @@ def pulse(out, cell, timing, forms):
     out.close()
 
 
+def by_input_edge(positive, negative):
+    """(rise, fall) delays of a pulse output after a rising and after a falling input edge, from the (rise, fall) of its
+    positive and negative unate arcs. After a rising input edge the output rises by its positive arc and falls by its
+    negative one, and after a falling input edge the other way round."""
+    return {"rise": (positive[0], negative[1]), "fall": (negative[0], positive[1])}
+
+
 def head(out, cell, condition):
     """Opens the cell's group with its area and the leakage of each state, under the condition that names the state."""
     out.open(f"cell ({cell['name']})")

@@ -33,9 +33,7 @@ def least_passing(guess, spread, resolution, lowest, highest):
             raise SearchError(f"everything passes down to {lowest}")
         passing, failing = yield from verdict(max(passing - step, lowest), passing, failing)
         step *= 2
-    while passing - failing > resolution:
-        passing, failing = yield from verdict((passing + failing) / 2, passing, failing)
-    return passing
+    return (yield from latest_passing(passing, failing, resolution))
 
 
 def least_passing_from(lowest, guess, spread, resolution, highest):

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from vettedlatch.char import cell as cells
-from vettedlatch.char.liberty import LibertyError, number, read, values
+from vettedlatch.char.liberty import LibertyError, by_input_edge, number, read, values
 
 
 class ModelError(Exception):
@@ -79,13 +79,8 @@ def pulse_model(cell, library, source):
         arcs = {arc.attributes.get("timing_sense"): arc for arc in group.all("timing") if arc.attributes.get("related_pin") == timing.input}
         if set(arcs) != {"positive_unate", "negative_unate"}:
             raise ModelError(f"{cell.name} lacks a positive or a negative unate arc from {timing.input} to {pin} in {source}")
-        positive, negative = arcs["positive_unate"], arcs["negative_unate"]
-
-        # after a rising input edge an output rises by its positive arc and falls by its negative one
-        delays[pin] = {
-            "rise": (first(positive, "cell_rise"), first(negative, "cell_fall")),
-            "fall": (first(negative, "cell_rise"), first(positive, "cell_fall")),
-        }
+        delays[pin] = by_input_edge(*[(first(arcs[sense], "cell_rise"), first(arcs[sense], "cell_fall"))
+                                      for sense in ("positive_unate", "negative_unate")])
         for edge in ("rise", "fall"):
             try:
                 width = float(group.attributes[f"pulse_width_after_{edge}"])
