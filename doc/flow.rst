@@ -109,7 +109,7 @@ Normal operation
 Budget
 ------
 
-.. list-table:: Stage times of .ci/run on a clean clone of commit 15a2885 with an empty HOME, 8 cores (nproc 8), 2026-12-22
+.. list-table:: Stage times of .ci/run on a clean clone of commit 72d8077 with an empty HOME, 8 cores (nproc 8), 2026-12-22
    :header-rows: 1
 
    * - stage
@@ -118,14 +118,14 @@ Budget
    * - Debian packages and tool check
      - 0
      - 120, with `make` less its characterisation and the block
-   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 340 s, and the flow of the routed block
-     - 543
+   * - `make`, with the virtual environment, the views and the extraction of three cells, their characterisation at tt and ss in 310 s, and the flow of the routed block
+     - 510
      - 120 and 60 for extraction, 300 for characterisation, 300 for the block
-   * - `make check`, with 579 own tests and four listed misses in 392 s, `make block-report`, `make pin-access` with OpenROAD for 201 s on one thread, and `signoff run` with two faults, the routed check and the pulse, upset, pair and timer benches
-     - 1656
+   * - `make check`, with 579 own tests and four listed misses in 432 s, `make block-report`, `make pin-access` with OpenROAD for 242 s on one thread, and `signoff run` with two faults, the routed check and the pulse, upset, pair and timer benches
+     - 1874
      - 540
 
-The whole run took 2199 s, 37 minutes, within the 40 minutes that CI may take on 8 cores and the 60 that the specification allows. In its `signoff run` the spec check took 837 s and the faults check 222 s. seu_ve_sehpl_x1 took 369 s and 389 s at the two corners, pairs_ve_sehpl_x1 376 s and 422 s, seu_ve_pulsegen_x1 623 s and 646 s, the pulse bench 171 s and 179 s, and timer_ve_sehpl_x1 421 s and 431 s for 36 and 37 transients, all sharing the eight cores. The timer bench runs ve_pulsegen_x1 and ve_sehpl_x1 together with the characteriser's time-step control, about 7 s a transient on an idle core, and the spec check took 210 s longer than in the clean-clone run of commit 7882665, which took 1983 s in all. The own tests took 392 s against 288 s in that run. They now include tests/test_timer.py, which runs the cells' search at tt and two decks in the ngspice program, and they run on one core while the other seven wait.
+The whole run took 2384 s, 39.7 minutes, just within the 40 minutes that CI may take on 8 cores and within the 60 that the specification allows. In its `signoff run` the spec check took 969 s and the faults check 226 s. seu_ve_sehpl_x1 took 397 s and 503 s at the two corners, pairs_ve_sehpl_x1 417 s and 501 s, seu_ve_pulsegen_x1 711 s and 668 s, the pulse bench 135 s and 63 s, and timer_ve_sehpl_x1 664 s and 751 s, all sharing the eight cores. The timer bench runs ve_pulsegen_x1 and ve_sehpl_x1 together with the characteriser's time-step control, about 7 s a transient on an idle core and 36 or 37 transients a corner. The clean-clone run of commit 15a2885, with the same benches, took 2199 s, with 837 s of spec check and the timer bench at 421 s and 431 s, and that of commit 7882665, before the timer bench, 1983 s. The own tests took 432 s against 288 s in the run of commit 7882665. They now include tests/test_timer.py, which runs the cells' search at tt and two decks in the ngspice program, and they run on one core while the other seven wait. Running them beside `make block-report`, `make pin-access` and `signoff run` is the next step before any run is cut, since the total is now at the 40 minutes.
 
 The characterisation of 2026-12-21 ran 1472 transients for the three cells at both corners, 808 of them for ve_sehpl_x1, whose runs are longer than those of ve_latq_x1. The delay with the data well ahead adds one transient to each table point of setup and hold, and the setup sweep of ve_sehpl_x1 has 161 points. Every race now starts from a fresh write of both values, so each race of ve_sehpl_x1 waits two settling times of 1.6 ns before its edges, where it waited one of 1.2 ns. The setup sweep, which was one job, now runs as four. The characterisation took 418 s in the clean-clone run of commit 7882665, 416 s in that of commit 2ac3753 and 348 s in that of commit 45e7432 with the same characteriser, against 318 s before.
 
